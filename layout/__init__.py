@@ -1,0 +1,1 @@
+"""Layout generators for the dynamic-logic cells."""

@@ -1,0 +1,85 @@
+"""Test stages of the library."""
+
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+
+
+def run_pytest():
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "tests"], cwd=ROOT)
+    if result.returncode == 5:
+        print("stage 1: pytest collected no test, which counts as a failure")
+        return False
+    return result.returncode == 0
+
+
+def run_extract():
+    return subprocess.run(["make", "extract"], cwd=ROOT).returncode == 0
+
+
+def run_signoff():
+    process = subprocess.Popen(["signoff", "run", "signoff/dyn.toml"], cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    last = ""
+    for line in process.stdout:
+        print(line, end="", flush=True)
+        if line.strip():
+            last = line.strip()
+    process.wait()
+
+    # Accept only a whole run that is signed off or has every failure pending
+    if process.returncode != 0:
+        return False
+    if not (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN")):
+        print(f"stage 4: the last line of signoff was not PASS or OPEN: {last!r}")
+        return False
+    return True
+
+
+def print_pending():
+    if not PENDING.is_file():
+        print("stage 6: signoff/pending is missing")
+        return False
+    rows = [line for line in PENDING.read_text().splitlines() if line.strip()]
+    print(f"signoff/pending holds {len(rows)} rows:")
+    for row in rows:
+        print(f"  {row}")
+    return True
+
+
+STAGES = [
+    ("1", "unit tests of layout/", run_pytest),
+    ("2", "every layout built and extracted", run_extract),
+    ("3", "routed block and characterisation", None),
+    ("4", "signoff run signoff/dyn.toml with its faults", run_signoff),
+    ("5", "qa run, qa cases and qa kit", None),
+    ("6", "signoff/pending", print_pending),
+]
+
+
+def main():
+    passed = failed = 0
+    for number, title, action in STAGES:
+        print(f"=== stage {number}: {title}", flush=True)
+        start = time.monotonic()
+        if action is None:
+            print(f"stage {number}: not built yet, listed in signoff/pending")
+            continue
+        ok = action()
+        seconds = time.monotonic() - start
+        print(f"=== stage {number}: {'passed' if ok else 'FAILED'} in {seconds:.0f} s, "
+              f"0 transients run by the project", flush=True)
+        if not ok:
+            failed += 1
+            break
+        passed += 1
+    print(f"stages: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
