@@ -75,6 +75,8 @@ def main():
               f"0 transients run by the project", flush=True)
         if not ok:
             failed += 1
+            print("=== the run stops here, and signoff/pending stands as follows")
+            print_pending()
             break
         passed += 1
     print(f"stages: {passed} passed, {failed} failed")
