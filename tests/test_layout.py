@@ -120,28 +120,16 @@ def test_missing_magic_command_fails(tmp_path):
         magic.run(script, "probe_1", tmp_path / "run", magic="no-such-magic", rcfile="unused")
 
 
-def test_magic_exiting_non_zero_fails(tmp_path):
+@pytest.mark.parametrize("body, message", [
+    ("echo broken; exit 2", "exited with 2"),
+    ("exit 0", "wrote no mag view"),
+    ("echo x > probe_1.mag; echo x > probe_1.gds; : > probe_1.lef", "wrote no lef view"),
+])
+def test_faulty_magic_run_fails(tmp_path, body, message):
     script = tmp_path / "probe_1.tcl"
     script.write_text("quit\n")
-    command = fake_magic(tmp_path, "echo broken; exit 2")
-    with pytest.raises(magic.MagicError, match="exited with 2"):
-        magic.run(script, "probe_1", tmp_path / "run", magic=command, rcfile="unused")
-
-
-def test_magic_writing_nothing_fails(tmp_path):
-    script = tmp_path / "probe_1.tcl"
-    script.write_text("quit\n")
-    command = fake_magic(tmp_path, "exit 0")
-    with pytest.raises(magic.MagicError, match="wrote no mag view"):
-        magic.run(script, "probe_1", tmp_path / "run", magic=command, rcfile="unused")
-
-
-def test_magic_writing_an_empty_view_fails(tmp_path):
-    script = tmp_path / "probe_1.tcl"
-    script.write_text("quit\n")
-    command = fake_magic(tmp_path, "echo x > probe_1.mag; echo x > probe_1.gds; : > probe_1.lef")
-    with pytest.raises(magic.MagicError, match="wrote no lef view"):
-        magic.run(script, "probe_1", tmp_path / "run", magic=command, rcfile="unused")
+    with pytest.raises(magic.MagicError, match=message):
+        magic.run(script, "probe_1", tmp_path / "run", magic=fake_magic(tmp_path, body), rcfile="unused")
 
 
 @pytest.mark.skipif(not REAL_MAGIC, reason="needs Magic and PDK_ROOT")
