@@ -59,9 +59,9 @@ class Drawing:
 
     def cut_column(self, layer, x, y_low, y_high, pitch=0.34):
         """As many cuts as fit between y_low and y_high, from the bottom up."""
-        count = int((snap(y_high - y_low) - CUT) / pitch + 1e-9) + 1
-        if y_high - y_low < CUT:
+        if snap(y_high - y_low) < CUT:
             raise ValueError(f"no room for a cut between {y_low} and {y_high}")
+        count = int((snap(y_high - y_low) - CUT) / pitch + 1e-9) + 1
         for index in range(count):
             self.cut(layer, x, y_low + index * pitch)
         return count

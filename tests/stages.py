@@ -67,7 +67,8 @@ def main():
         print(f"=== stage {number}: {title}", flush=True)
         start = time.monotonic()
         if action is None:
-            print(f"stage {number}: not built yet, listed in signoff/pending")
+            print(f"=== stage {number}: not built yet, listed in signoff/pending, 0 s, "
+                  f"0 transients run by the project", flush=True)
             continue
         ok = action()
         seconds = time.monotonic() - start
