@@ -21,8 +21,8 @@ def run_extract():
     return subprocess.run(["make", "extract"], cwd=ROOT).returncode == 0
 
 
-def run_signoff():
-    process = subprocess.Popen(["signoff", "run", "signoff/dyn.toml"], cwd=ROOT,
+def run_signoff(command=("signoff", "run", "signoff/dyn.toml")):
+    process = subprocess.Popen(list(command), cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     last = ""
     for line in process.stdout:
