@@ -1,22 +1,10 @@
 """Tests of the verdict that the test stages accept."""
 
-import importlib.util
 import stat
-from pathlib import Path
 
 import pytest
 
-STAGES = Path(__file__).resolve().parent / "stages.py"
-
-
-def load_stages():
-    specification = importlib.util.spec_from_file_location("stages", STAGES)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-stages = load_stages()
+import stages
 
 
 def fake_signoff(tmp_path, last_line, status):

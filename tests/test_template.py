@@ -1,6 +1,5 @@
 # Row template measurement tests
 
-import importlib.util
 import os
 import random
 import subprocess
@@ -10,6 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from layout import measure_template
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 SCRIPT = REPOSITORY / "layout" / "measure_template.py"
 TEMPLATE = REPOSITORY / "layout" / "template.py"
@@ -18,14 +19,6 @@ CASES = REPOSITORY / "tests" / "cases"
 GRID = 0.005
 
 
-def load_script():
-    specification = importlib.util.spec_from_file_location("measure_template", SCRIPT)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
-
-measure_template = load_script()
 
 
 def kit_file(key):
