@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 CELLS := $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
 
-.PHONY: all setup layout extract views signoff template test clean
+.PHONY: all setup layout extract char verilog datasheet views signoff template test clean
 
 all: setup views signoff
 
@@ -23,13 +23,27 @@ layout:
 extract: layout
 	signoff extract signoff/dyn.toml $(CELLS)
 
+# Liberty at every corner from the extracted netlists, written into build/lib
+char: extract
+	$(PYTHON) -m char.run $(CELLS)
+
+# Verilog models and datasheets from the declarations and the Liberty
+verilog: char
+	$(PYTHON) -m char.verilog $(CELLS)
+
+datasheet: char
+	$(PYTHON) -m char.datasheet $(CELLS)
+
 # Copy the generated views onto their committed paths
-views: layout
+views: layout verilog datasheet
 	@for cell in $(CELLS); do \
 	    cp build/tcl/$$cell.tcl cells/$$cell/$$cell.tcl; \
 	    cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; \
-	    echo "views: cells/$$cell/$$cell.tcl and .lef updated"; \
+	    cp build/verilog/$$cell.v cells/$$cell/$$cell.v; \
+	    cp build/datasheet/$$cell.md cells/$$cell/datasheet.md; \
+	    echo "views: cells/$$cell/$$cell.tcl, .lef, .v and datasheet.md updated"; \
 	done
+	@mkdir -p lib && cp build/lib/*.lib lib/ && echo "views: lib/*.lib updated"
 
 signoff: layout
 	signoff run signoff/dyn.toml

@@ -1,5 +1,6 @@
 """Test stages of the library."""
 
+import re
 import subprocess
 import sys
 import time
@@ -19,6 +20,25 @@ def run_pytest():
 
 def run_extract():
     return subprocess.run(["make", "extract"], cwd=ROOT).returncode == 0
+
+
+def run_characterisation(command=("make", "verilog", "datasheet")):
+    """Characterise every cell and count the transients that the characteriser reports."""
+    process = subprocess.Popen(list(command), cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    transients = None
+    for line in process.stdout:
+        print(line, end="", flush=True)
+        found = re.match(r"\[char\] (\d+) transients in ", line)
+        if found:
+            transients = int(found.group(1))
+    process.wait()
+    if process.returncode != 0:
+        return False
+    if transients is None:
+        print("stage 3: the characteriser reported no transient count")
+        return False
+    return transients
 
 
 def run_signoff(command=("signoff", "run", "signoff/dyn.toml")):
@@ -54,7 +74,8 @@ def print_pending():
 STAGES = [
     ("1", "unit tests of layout/", run_pytest),
     ("2", "every layout built and extracted", run_extract),
-    ("3", "routed block and characterisation", None),
+    ("3", "characterisation, Verilog and datasheets (the routed block is not built yet)",
+     run_characterisation),
     ("4", "signoff run signoff/dyn.toml with its faults", run_signoff),
     ("5", "qa run, qa cases and qa kit", None),
     ("6", "signoff/pending", print_pending),
@@ -70,10 +91,12 @@ def main():
             print(f"=== stage {number}: not built yet, listed in signoff/pending, 0 s, "
                   f"0 transients run by the project", flush=True)
             continue
-        ok = action()
+        outcome = action()
+        ok = outcome is not False
+        transients = 0 if outcome is True or outcome is False else outcome
         seconds = time.monotonic() - start
         print(f"=== stage {number}: {'passed' if ok else 'FAILED'} in {seconds:.0f} s, "
-              f"0 transients run by the project", flush=True)
+              f"{transients} transients run by the project", flush=True)
         if not ok:
             failed += 1
             print("=== the run stops here, and signoff/pending stands as follows")

@@ -30,3 +30,26 @@ def test_only_pass_or_open_is_accepted(tmp_path, last_line, status, accepted):
 def test_missing_pending_list_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(stages, "PENDING", tmp_path / "pending")
     assert stages.print_pending() is False
+
+
+def fake_command(tmp_path, lines, status):
+    path = tmp_path / "fake_make"
+    body = "".join(f"echo '{line}'\n" for line in lines)
+    path.write_text(f"#!/bin/sh\n{body}exit {status}\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return [str(path)]
+
+
+def test_characterisation_gives_its_transient_count(tmp_path):
+    command = fake_command(tmp_path, ["[char] 1/2 dyn_and4_1 tt leakage: 1 transients in 0.5 s",
+                                      "[char] 688 transients in 55 s with 2 workers"], 0)
+    assert stages.run_characterisation(command) == 688
+
+
+@pytest.mark.parametrize("lines, status", [
+    (["[char] 688 transients in 55 s with 2 workers"], 1),
+    (["[char] FAILED: no extracted netlist"], 0),
+    ([], 0),
+])
+def test_characterisation_without_a_count_or_with_an_error_fails(tmp_path, lines, status):
+    assert stages.run_characterisation(fake_command(tmp_path, lines, status)) is False

@@ -1,0 +1,418 @@
+"""Datasheets of the library's cells."""
+
+import argparse
+import math
+import re
+import sys
+from decimal import ROUND_HALF_UP, Decimal
+from pathlib import Path
+
+from char import kit, tables
+from char.cell import Cell, DeclarationError
+from layout import template
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+GENERATOR = "char/datasheet.py"
+SLEW = 0.174e-9              # input slew of the delay point and of both window slews, in s
+LOAD = 0.039e-12             # output load of the delay point, in F
+SLEW_VARIABLES = {"input_net_transition", "input_transition_time"}
+LOAD_VARIABLES = {"total_output_net_capacitance"}
+CONSTRAINT_VARIABLES = {"constrained_pin_transition", "related_pin_transition"}
+ARC_TYPES = {"combinational", "rising_edge", "falling_edge"}
+EDGES = {"rise": "rising", "fall": "falling"}
+SUPPLIES = {"primary_power": "power supply", "primary_ground": "ground supply"}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def library_scales(library, where):
+    """Factors from the library's units to ps, fF and pW."""
+    sizes = tables.unit_sizes(tables.library_units(library, where), where)
+    return {"time": sizes["time"] / 1e-12, "capacitance": sizes["capacitance"] / 1e-15,
+            "power": sizes["power"] / 1e-12}
+
+
+def table(library, group, where):
+    """Axes, values and axis variables of a lookup table."""
+    found = tables.table_template(library, group, where)
+    place = f"{where}, template {tables.name_of(group)}"
+    variables = [tables.text(found, f"variable_{index}", place) for index in (1, 2)]
+    axes, values = tables.table(group, where, found)
+    return axes, values, variables
+
+
+def axis_position(axis, value, where):
+    found = [index for index, point in enumerate(axis) if math.isclose(point, value, rel_tol=1e-6)]
+    if not found:
+        raise DatasheetError(f"{where}: {value:g} is no point of the axis "
+                             f"({', '.join(f'{point:g}' for point in axis)})")
+    return found[0]
+
+
+def lookup(library, group, slew, load, where):
+    """The value of a delay or transition table at a point of both axes."""
+    axes, values, variables = table(library, group, where)
+    if variables[0] in SLEW_VARIABLES and variables[1] in LOAD_VARIABLES:
+        return values[axis_position(axes[0], slew, where), axis_position(axes[1], load, where)]
+    if variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
+        return values[axis_position(axes[0], load, where), axis_position(axes[1], slew, where)]
+    raise DatasheetError(f"{where}: the axes are {variables[0]} and {variables[1]}, "
+                         "not slew and load")
+
+
+def window(library, group, slew, where):
+    axes, values, variables = table(library, group, where)
+    if set(variables) != CONSTRAINT_VARIABLES:
+        raise DatasheetError(f"{where}: the axes are {variables[0]} and {variables[1]}, "
+                             "not the two pin transitions")
+    return tables.bilinear(axes, values, slew, slew, where)
+
+
+def input_edge(timing, out_edge, where):
+    kind = tables.text(timing, "timing_type", where, "combinational")
+    if kind not in ARC_TYPES:
+        raise DatasheetError(f"{where}: the datasheet cannot describe timing_type {kind}")
+    if kind == "rising_edge":
+        return "rise"
+    if kind == "falling_edge":
+        return "fall"
+    sense = tables.text(timing, "timing_sense", where)
+    if sense == "positive_unate":
+        return out_edge
+    if sense == "negative_unate":
+        return "fall" if out_edge == "rise" else "rise"
+    raise DatasheetError(f"{where}: the datasheet cannot name the input edge of a {sense} arc")
+
+
+def arcs(library, cell, declaration, scales, where):
+    """Delay and output transition of every output arc at the stated point, in ps."""
+    pins = list(declaration["clock_pins"]) + list(declaration["inputs"])
+    slew = SLEW / (scales["time"] * 1e-12)
+    load = LOAD / (scales["capacitance"] * 1e-15)
+    found = {}
+    for output in declaration["outputs"]:
+        pin = tables.find(cell, "pin", output, where)
+        at_pin = f"{where}, pin {output}"
+        for timing in pin.get_groups("timing"):
+            related = tables.text(timing, "related_pin", at_pin)
+            if related not in pins:
+                raise DatasheetError(f"{where}: {output} has an arc from {related}, "
+                                     "which the declaration does not name")
+            when = tables.text(timing, "when", at_pin, "")
+            for out_edge in ("rise", "fall"):
+                delay = tables.subgroup(timing, f"cell_{out_edge}", at_pin)
+                transition = tables.subgroup(timing, f"{out_edge}_transition", at_pin)
+                if delay is None and transition is None:
+                    continue
+                label = f"{related} {EDGES[input_edge(timing, out_edge, where)]} to " \
+                        f"{output} {EDGES[out_edge]}" + (f" when {when}" if when else "")
+                place = f"{where}, arc {label}"
+                if delay is None or transition is None:
+                    raise DatasheetError(f"{place}: needs one cell_{out_edge} and one "
+                                         f"{out_edge}_transition table")
+                if label in found:
+                    raise DatasheetError(f"{place}: the arc is given twice")
+                key = (declaration["outputs"].index(output), pins.index(related), when,
+                       0 if out_edge == "rise" else 1)
+                found[label] = (key, {
+                    "delay": lookup(library, delay, slew, load, f"{place}, cell_{out_edge}")
+                    * scales["time"],
+                    "transition": lookup(library, transition, slew, load,
+                                         f"{place}, {out_edge}_transition") * scales["time"]})
+    if not found:
+        raise DatasheetError(f"{where}: the outputs have no timing arc")
+    ordered = sorted(found.items(), key=lambda item: item[1][0])
+    return {label: figures for label, (_, figures) in ordered}
+
+
+def windows(library, cell, declaration, scales, where):
+    """Falling-input setup and hold of every data input to its clock's rising edge, in ps."""
+    slew = SLEW / (scales["time"] * 1e-12)
+    found = {}
+    for name in declaration["inputs"]:
+        pin = tables.find(cell, "pin", name, where)
+        figures = {}
+        for kind in ("setup", "hold"):
+            timings = [timing for timing in pin.get_groups("timing")
+                       if tables.text(timing, "timing_type", where, "") == f"{kind}_rising"]
+            if len(timings) != 1:
+                raise DatasheetError(f"{where}: pin {name} has {len(timings)} {kind}_rising "
+                                     "groups, not one")
+            place = f"{where}, pin {name} {kind}_rising"
+            related = tables.text(timings[0], "related_pin", place)
+            constraint = tables.subgroup(timings[0], "fall_constraint", place)
+            if constraint is None:
+                raise DatasheetError(f"{place}: needs one fall_constraint table")
+            value = window(library, constraint, slew, f"{place} fall_constraint")
+            figures[kind] = value * scales["time"]
+            figures.setdefault("clock", related)
+            if figures["clock"] != related:
+                raise DatasheetError(f"{where}: pin {name} has setup and hold to different pins")
+        found[name] = figures
+    return found
+
+
+def leakage(cell, declaration, scales, where):
+    """Leakage in every declared state and its mean, in pW."""
+    values = {}
+    for group in cell.get_groups("leakage_power"):
+        when = tables.text(group, "when", f"{where}, leakage_power").replace(" ", "")
+        if when in values:
+            raise DatasheetError(f"{where}: two leakage_power groups share the state {when}")
+        value = tables.number(group, "value", f"{where}, leakage_power {when}")
+        values[when] = value * scales["power"]
+    states = {}
+    for state in declaration.get("leakage", []):
+        when = state["when"].replace(" ", "")
+        if when not in values:
+            raise DatasheetError(f"{where}: no leakage_power for the state {state['name']} "
+                                 f"({when})")
+        states[state["name"]] = {"when": when, "value": values.pop(when)}
+    if not states:
+        raise DatasheetError(f"{where}: the declaration names no leakage state")
+    if values:
+        raise DatasheetError(f"{where}: leakage_power states that the declaration does not name: "
+                             f"{', '.join(values)}")
+    mean = tables.number(cell, "cell_leakage_power", where) * scales["power"]
+    expected = sum(state["value"] for state in states.values()) / len(states)
+    if not math.isclose(mean, expected, rel_tol=1e-3, abs_tol=1e-3 * scales["power"]):
+        raise DatasheetError(f"{where}: cell_leakage_power {mean:g} pW is not the mean of the "
+                             f"states, {expected:g} pW")
+    return states, mean
+
+
+def corner_figures(library, declaration, corner, where):
+    """Every figure of the page at one corner, in ps, fF, pW and um2."""
+    scales = library_scales(library, where)
+    for key, expected in (("nom_voltage", corner["vdd"]), ("nom_temperature", corner["temp"])):
+        if not math.isclose(tables.number(library, key, where), expected, rel_tol=1e-6):
+            raise DatasheetError(f"{where}: {key} is not {expected:g}, the {corner['name']} "
+                                 "corner's")
+    comment = tables.text(library, "comment", where).strip()
+    if not comment:
+        raise DatasheetError(f"{where}: the comment naming the run is empty")
+    cell = tables.find(library, "cell", declaration["name"], where)
+    where = f"{where}, cell {declaration['name']}"
+    capacitance = {}
+    for name in list(declaration["clock_pins"]) + list(declaration["inputs"]):
+        pin = tables.find(cell, "pin", name, where)
+        value = tables.number(pin, "capacitance", f"{where}, pin {name}")
+        capacitance[name] = value * scales["capacitance"]
+    states, mean = leakage(cell, declaration, scales, where)
+    return {"comment": comment,
+            "area": tables.number(cell, "area", where),
+            "arcs": arcs(library, cell, declaration, scales, where),
+            "windows": windows(library, cell, declaration, scales, where),
+            "capacitance": capacitance,
+            "leakage": states,
+            "mean": mean,
+            "ports": port_rows(declaration, cell, where)}
+
+
+def port_rows(declaration, cell, where):
+    roles = {}
+    for name in declaration["clock_pins"]:
+        roles[name] = ("input", "clock")
+    for name in declaration["inputs"]:
+        roles[name] = ("input", "data input")
+    for name in declaration["outputs"]:
+        roles[name] = ("output", "output")
+    supplies = {tables.name_of(group): tables.text(group, "pg_type", where, "")
+                for group in cell.get_groups("pg_pin")}
+    rows = []
+    for name in declaration["ports"]:
+        if name in roles:
+            pin = tables.find(cell, "pin", name, where)
+            direction = tables.text(pin, "direction", f"{where}, pin {name}")
+            if direction != roles[name][0]:
+                raise DatasheetError(f"{where}: pin {name} is {direction} in Liberty and "
+                                     f"{roles[name][0]} in the declaration")
+            rows.append((name, *roles[name]))
+        elif supplies.get(name) in SUPPLIES:
+            rows.append((name, "inout", SUPPLIES[supplies[name]]))
+        else:
+            raise DatasheetError(f"{where}: port {name} is neither a declared pin nor a "
+                                 "power or ground pg_pin")
+    return rows
+
+
+def corner_heading(corner):
+    return f"{corner['name']}, {corner['vdd']:.2f} V, {corner['temp']:g} C"
+
+
+def figure(value, digits):
+    # Round the shortest decimal form half away from zero, so 181.95 gives 182.0 and not 181.9
+    rounded = Decimal(repr(float(value))).quantize(Decimal(1).scaleb(-digits), ROUND_HALF_UP)
+    text = f"{rounded:f}"
+    return text[1:] if re.fullmatch(r"-0\.?0*", text) else text
+
+
+def cell_text(text):
+    return str(text).replace("|", "\\|")
+
+
+def markdown_table(heading, rows):
+    lines = ["| " + " | ".join(heading) + " |", "|" + " --- |" * len(heading)]
+    lines += ["| " + " | ".join(cell_text(item) for item in row) + " |" for row in rows]
+    return lines
+
+
+def check_declaration(declaration):
+    for key in ("name", "function", "input_rule", "precharge_input_rule", "style", "footing",
+                "sites", "ports", "inputs", "clock_pins", "outputs", "precharged", "leakage"):
+        if key not in declaration or declaration[key] in ("", [], None):
+            raise DatasheetError(f"the declaration of {declaration.get('name', 'the cell')} "
+                                 f"gives no {key}")
+    for entry in declaration["precharged"]:
+        for key in ("node", "clock", "keeper", "keeper_gate", "footer"):
+            if not entry.get(key):
+                raise DatasheetError(f"the declaration of {declaration['name']} gives no {key} "
+                                     f"for the precharged node {entry.get('node', '')}".rstrip())
+
+
+def render(declaration, corners, libraries, figures):
+    """The datasheet page from the declaration and the figures of every corner."""
+    name = declaration["name"]
+    headings = [corner_heading(corner) for corner in corners]
+    first = figures[0]
+
+    # Check that the corners agree on what the rows name
+    for corner, found in zip(corners, figures):
+        agree = {"area": math.isclose(found["area"], first["area"], rel_tol=1e-9),
+                 "ports": found["ports"] == first["ports"],
+                 "arcs": list(found["arcs"]) == list(first["arcs"]),
+                 "window clocks": [window["clock"] for window in found["windows"].values()]
+                 == [window["clock"] for window in first["windows"].values()]}
+        for item, same in agree.items():
+            if not same:
+                raise DatasheetError(f"the {item} of {name} differ between {corners[0]['name']} "
+                                     f"and {corner['name']}")
+
+    sources = [f"cells/{name}/cell.toml", *libraries]
+    lines = [f"<!-- Generated by {GENERATOR} from {', '.join(sources[:-1])} and {sources[-1]}; "
+             "do not edit. -->",
+             "", f"# {name}", "",
+             f"{name} is a {declaration['footing']} {declaration['style']} cell. "
+             f"Its function is {declaration['function']}.", "",
+             f"The data inputs must be {declaration['input_rule']}. "
+             f"The input rule in precharge is {declaration['precharge_input_rule']}.", ""]
+
+    # Describe ports and declaration
+    lines += ["## Ports", ""]
+    lines += markdown_table(["Pin", "Direction", "Use"], first["ports"])
+    sites = int(declaration["sites"])
+    lines += ["", "## Declaration", "",
+              f"The table repeats what cells/{name}/cell.toml declares. "
+              f"The cell is {sites} sites ({sites * template.SITE_WIDTH:.2f} um) wide, "
+              f"and its area is {first['area']:.2f} um2.", ""]
+    rows = [("Style", declaration["style"]), ("Footing", declaration["footing"])]
+    several = len(declaration["precharged"]) > 1
+    for entry in declaration["precharged"]:
+        suffix = f" of {entry['node']}" if several else ""
+        rows += [("Precharged node", f"{entry['node']}, clocked by {entry['clock']}"),
+                 (f"Keeper{suffix}", f"{entry['keeper']}, gated by {entry['keeper_gate']}"),
+                 (f"Footer{suffix}", f"gated by {entry['footer']}")]
+    lines += markdown_table(["Item", "Declared"], rows)
+
+    # Tabulate delays and transitions
+    slew, load = figure(SLEW * 1e12, 0), figure(LOAD * 1e15, 0)
+    lines += ["", "## Delay", "",
+              f"Delays and output transitions are read from the Liberty tables at an input slew "
+              f"of {slew} ps and a load of {load} fF, which is a point of both table axes. "
+              "They are given in ps.", ""]
+    for title, key in (("Delay", "delay"), ("Output transition", "transition")):
+        rows = [(f"{title} from {label}",
+                 *(figure(found["arcs"][label][key], 0) for found in figures))
+                for label in first["arcs"]]
+        lines += markdown_table(["Arc", *headings], rows) + [""]
+
+    # Tabulate the falling-input windows
+    clocks = sorted({first["windows"][pin]["clock"] for pin in first["windows"]})
+    edge = f"the rising {clocks[0]} edge" if len(clocks) == 1 else "the rising edge of its clock"
+    outputs = " or ".join(declaration["outputs"])
+    lines += ["## Input window", "",
+              f"A data input that falls later than the setup time before {edge}, and earlier "
+              f"than the hold time after it, can leave {outputs} wrong or glitching. A negative "
+              "setup time means that the input may fall that long after the edge. The times are "
+              f"interpolated in the fall_constraint tables at a slew of {slew} ps on both pins and "
+              "are given in ps.", ""]
+    rows = []
+    for pin in declaration["inputs"]:
+        clock = first["windows"][pin]["clock"]
+        for kind, title in (("setup", "Setup"), ("hold", "Hold")):
+            rows.append((f"{title} of {pin} falling to {clock} rising",
+                         *(figure(found["windows"][pin][kind], 0) for found in figures)))
+    lines += markdown_table(["Constraint", *headings], rows)
+
+    # Tabulate capacitance and leakage
+    lines += ["", "## Capacitance and leakage", "",
+              "Pin capacitances are given in fF, and leakage power in pW. The mean is the "
+              "cell_leakage_power of the Liberty file.", ""]
+    rows = [(pin, *(figure(found["capacitance"][pin], 2) for found in figures))
+            for pin in list(declaration["clock_pins"]) + list(declaration["inputs"])]
+    lines += markdown_table(["Pin", *headings], rows) + [""]
+    rows = [(state, f"`{first['leakage'][state]['when']}`",
+             *(figure(found["leakage"][state]["value"], 1) for found in figures))
+            for state in first["leakage"]]
+    rows.append(("mean", "over the states above", *(figure(found["mean"], 1) for found in figures)))
+    lines += markdown_table(["State", "Condition", *headings], rows)
+
+    # Name the run
+    comments = [found["comment"] for found in figures]
+    if len(set(comments)) == 1:
+        source = f"The figures at every corner come from the run `{comments[0]}`."
+    else:
+        source = "The figures come from these runs: " + ", ".join(
+            f"`{comment}` at {corner['name']}" for corner, comment in zip(corners, comments)) + "."
+    lines += ["", source]
+    return "\n".join(lines) + "\n"
+
+
+def datasheet(declaration, corners, folder):
+    """The page of one cell from its declaration and the Liberty files in folder."""
+    check_declaration(declaration)
+    libraries, figures = [], []
+    for corner in corners:
+        path = Path(folder) / f"{corner['library']}.lib"
+        libraries.append(path.name)
+        try:
+            figures.append(corner_figures(tables.read_library(path), declaration, corner,
+                                          str(path)))
+        except tables.LibertyError as error:
+            raise DatasheetError(str(error)) from error
+    return render(declaration, corners, libraries, figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to describe (default: every cell)")
+    parser.add_argument("--lib", type=Path, default=BUILD / "lib",
+                        help="folder of the Liberty files (default: build/lib)")
+    parser.add_argument("--out", type=Path, default=BUILD / "datasheet",
+                        help="folder of the pages (default: build/datasheet)")
+    args = parser.parse_args(argv)
+    names = args.cells or sorted(path.parent.name for path in ROOT.glob("cells/*/cell.toml"))
+    if not names:
+        print("[datasheet] FAILED: no cell has a cells/*/cell.toml", file=sys.stderr, flush=True)
+        return 1
+    for name in names:
+        page = args.out / f"{name}.md"
+        try:
+            text = datasheet(Cell.load(name).data, kit.corners(), args.lib)
+        except (DatasheetError, DeclarationError, kit.KitError) as error:
+            # Remove a stale page so that no old figures pass for new ones
+            page.unlink(missing_ok=True)
+            print(f"[datasheet] FAILED: {name}: {error}", file=sys.stderr, flush=True)
+            return 1
+        page.parent.mkdir(parents=True, exist_ok=True)
+        page.write_text(text)
+        shown = page.relative_to(ROOT) if page.is_relative_to(ROOT) else page
+        print(f"[datasheet] wrote {shown}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

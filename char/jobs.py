@@ -1,0 +1,379 @@
+"""Decks and measurements of the characteriser's jobs."""
+
+from pathlib import Path
+
+import numpy as np
+
+from char import measure, spice
+
+STEP = 10e-12                # largest time step of every transient
+START = 0.2e-9               # first edge of a run
+SETTLE = 1.0e-9              # settling time after an edge
+SETTLE_PER_FARAD = 2.5e4     # and 25 ns more for each pF of load
+HOLD = 100e-6                # how long a leakage state is held, for floating nodes to settle
+HOLD_STEP = 1e-6             # largest time step while it is held
+CONSTRAINT_LOAD = 1e-15      # the least load of the axis, which shows the largest glitch
+CONSTRAINT_TAIL = 2.5e-9     # evaluate time after the later edge of a constraint run
+INSTANCES = 8                # data edges of one constraint transient
+SWEEPS = 3                   # constraint transients, each narrowing the bracket
+GLITCH_SHARE = 0.1           # a setup holds while the output stays below this share of VDD
+EVALUATED_SHARE = 0.9        # a hold holds once the output ends above this share of VDD
+
+
+def node(port):
+    return port.lower()
+
+
+def ramp_time(slew, thresholds, edge):
+    """Full swing of a straight ramp whose transition between the slew thresholds is slew."""
+    share = (thresholds[f"slew_upper_{edge}"] - thresholds[f"slew_lower_{edge}"]) / 100
+    return slew / share
+
+
+def pwl(points):
+    values = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+    return f"[ {values} 1000 {points[-1][1]:.6g} ]"
+
+
+class Waveform:
+    """Piecewise-linear levels of one source, built edge by edge."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def edge(self, start, duration, level):
+        if start < self.points[-1][0]:
+            raise ValueError("edges of one source must come in order")
+        self.points.append((start, self.points[-1][1]))
+        self.points.append((start + duration, level))
+
+    def text(self):
+        return pwl(self.points)
+
+    def initial(self):
+        return self.points[0][1]
+
+
+def instance_lines(cell, suffix="", supply="vdd", pin_nodes=None):
+    pin_nodes = pin_nodes or {}
+    nodes = []
+    for port in cell.ports:
+        if port == "VDD":
+            nodes.append(supply)
+        elif port == "VSS":
+            nodes.append("0")
+        else:
+            nodes.append(pin_nodes.get(port, node(port) + suffix))
+    return f"xdut{suffix} {' '.join(nodes)} {cell.name}"
+
+
+def transient(stop, files, vectors, step=None):
+    step = step or STEP
+    return [f"tran {step / 5:.4e} {stop:.6e} 0 {step:.4e}",
+            f"wrdata {files} {' '.join(vectors)}", "destroy all"]
+
+
+def control(lines):
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", *lines,
+                      "quit", ".endc", ".end"]) + "\n"
+
+
+# Delay, slew, energy and pin capacitance of one arc over the grid
+
+def delay_plan(cell, arc, slew, load, vdd, thresholds, fastest):
+    """Source waveforms of one grid point, with the measured edge and the stop time."""
+    pin, clock = arc["pin"], cell.clocks[0]
+    settle = SETTLE + SETTLE_PER_FARAD * load
+    fast = ramp_time(fastest, thresholds, "rise")
+    waves = {name: Waveform(vdd if arc["state"].get(name) else 0.0) for name in cell.pins}
+    waves[pin] = Waveform(0.0 if arc["in_edge"] == "rise" else vdd)
+    edge_time = START
+    if pin == clock and arc["in_edge"] == "fall":
+        waves[clock] = Waveform(0.0)
+        waves[clock].edge(START, fast, vdd)
+        edge_time = START + fast + settle
+    elif pin != clock:
+        waves[clock] = Waveform(0.0)
+        waves[clock].edge(START, fast, vdd)
+        edge_time = START + fast + SETTLE
+    duration = ramp_time(slew, thresholds, arc["in_edge"])
+    waves[pin].edge(edge_time, duration, vdd if arc["in_edge"] == "rise" else 0.0)
+    return waves, edge_time, edge_time + duration + settle
+
+
+def delay_deck(cell, corner, arc, netlist, points):
+    vdd = corner["vdd"]
+    pin, output = arc["pin"], arc["output"]
+    first = points[0]
+    lines = [spice.header(f"{cell.name} {pin} to {output} {arc['out_edge']} at {corner['name']}",
+                          corner, netlist)]
+    lines.append(f"vvdd vdd 0 {vdd}")
+    for name, wave in first["waves"].items():
+        level = wave.initial()
+        lines.append(f"v{node(name)} {node(name)} 0 pwl(0 {level:.6g} 1000 {level:.6g})")
+    lines.append(instance_lines(cell))
+    lines.append(f"cload {node(output)} 0 {first['load']:.6e}")
+    vectors = [f"v({node(pin)})", f"v({node(output)})", f"i(v{node(pin)})", "i(vvdd)"]
+    body = []
+    for index, point in enumerate(points):
+        for name, wave in point["waves"].items():
+            body.append(f"alter @v{node(name)}[pwl] = {wave.text()}")
+        body.append(f"alter cload = {point['load']:.6e}")
+        body += transient(point["stop"], f"point{index}.txt", vectors)
+    return "\n".join(lines) + "\n" + control(body)
+
+
+def run_arc(cell, corner, arc, netlist, header, folder):
+    """Delay, slew, energy and input capacitance tables of one arc in one ngspice process."""
+    vdd = corner["vdd"]
+    thresholds = header["thresholds"]
+    slews, loads = header["delay_axes"]
+    points = []
+    for slew in slews:
+        for load in loads:
+            waves, edge, stop = delay_plan(cell, arc, slew * 1e-9, load * 1e-12, vdd,
+                                           thresholds, slews[0] * 1e-9)
+            points.append({"slew": slew, "load": load * 1e-12, "waves": waves,
+                           "edge": edge, "stop": stop})
+    spice.run(delay_deck(cell, corner, arc, netlist, points), folder, "arc")
+    pin, output = node(arc["pin"]), node(arc["output"])
+    shape = (len(slews), len(loads))
+    tables = {name: np.full(shape, np.nan) for name in ("delay", "slew", "energy", "capacitance")}
+    for index, point in enumerate(points):
+        row, column = divmod(index, len(loads))
+        where = f"{arc['pin']} to {arc['output']} at slew {point['slew']} ns, load {loads[column]} pF"
+        data = spice.read_wrdata(Path(folder) / f"point{index}.txt")
+        time = data["time"]
+        try:
+            before = np.interp(point["edge"], time, data[f"v({output})"])
+            expected = 0.0 if arc["out_edge"] == "rise" else vdd
+            if abs(before - expected) > 0.1 * vdd:
+                raise measure.MeasureError(f"the output is at {before:.3g} V before the edge")
+            tables["delay"][row, column] = measure.delay(
+                time, data[f"v({pin})"], data[f"v({output})"], vdd, arc["in_edge"],
+                arc["out_edge"], thresholds, after=point["edge"])
+            tables["slew"][row, column] = measure.slew(
+                time, data[f"v({output})"], vdd, arc["out_edge"], thresholds, after=point["edge"])
+            tables["energy"][row, column] = measure.internal_energy(
+                time, data["i(vvdd)"], vdd, point["edge"], point["load"], arc["out_edge"])
+            tables["capacitance"][row, column] = measure.charge_capacitance(
+                time, data[f"i(v{pin})"], vdd, point["edge"])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{cell.name} {corner['name']} {where}: {error}") from error
+    for name, table in tables.items():
+        if not np.all(np.isfinite(table)):
+            raise measure.MeasureError(f"{cell.name} {corner['name']} {arc['pin']} to "
+                                       f"{arc['output']}: the {name} table is not complete")
+    return {"tables": tables, "transients": len(points)}
+
+
+# Leakage of every declared state, each driven by a transient and then held
+
+def leakage_deck(cell, corner, netlist, fastest_ramp):
+    vdd = corner["vdd"]
+    lines = [spice.header(f"{cell.name} leakage states at {corner['name']}", corner, netlist)]
+    vectors = []
+    for index, state in enumerate(cell.leakage):
+        suffix = f"_{index}"
+        lines.append(f"vvdd{suffix} vdd{suffix} 0 {vdd}")
+        for name in cell.pins:
+            wave = Waveform(0.0)
+            if state["levels"][name]:
+                # Data inputs rise in precharge, and the clock after them
+                start = 1e-9 if name in cell.clocks else START
+                wave.edge(start, fastest_ramp, vdd)
+            lines.append(f"v{node(name)}{suffix} {node(name)}{suffix} 0 pwl"
+                         f"({' '.join(f'{t:.6e} {v:.6g}' for t, v in wave.points)})")
+            vectors.append(f"i(v{node(name)}{suffix})")
+        lines.append(instance_lines(cell, suffix, f"vdd{suffix}"))
+        vectors.append(f"i(vvdd{suffix})")
+        for output in cell.outputs:
+            lines.append(f"cload{suffix}_{node(output)} {node(output)}{suffix} 0 1e-15")
+    body = transient(HOLD, "leakage.txt", vectors, HOLD_STEP)
+    return "\n".join(lines) + "\n" + control(body)
+
+
+def run_leakage(cell, corner, netlist, header, folder):
+    vdd = corner["vdd"]
+    fastest = ramp_time(header["delay_axes"][0][0] * 1e-9, header["thresholds"], "rise")
+    spice.run(leakage_deck(cell, corner, netlist, fastest), folder, "leakage")
+    data = spice.read_wrdata(Path(folder) / "leakage.txt")
+    time = data["time"]
+    powers = {}
+    for index, state in enumerate(cell.leakage):
+        suffix = f"_{index}"
+        total = -vdd * data[f"i(vvdd{suffix})"]
+        for name in cell.pins:
+            level = vdd if state["levels"][name] else 0.0
+            total = total - level * data[f"i(v{node(name)}{suffix})"]
+        try:
+            powers[state["when"]] = measure.static_power(time, total)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{cell.name} {corner['name']} leakage in "
+                                       f"{state['when']}: {error}") from error
+    return {"powers": powers, "transients": 1}
+
+
+# Falling-edge setup and hold of a data input to the rising clock edge
+
+def constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp, clock_ramp,
+                    preamble=None):
+    """One transient of a copy of the cell for each offset of the falling data edge.
+
+    preamble replaces the title, models and netlist lines of the deck."""
+    vdd = corner["vdd"]
+    clock = cell.clocks[0]
+    clock_middle = START + max(clock_ramp / 2, data_ramp / 2 - min(offsets))
+    stop = clock_middle + max(clock_ramp / 2, max(offsets) + data_ramp / 2) + CONSTRAINT_TAIL
+    title = f"{cell.name} {pin} falling around {clock} rising at {corner['name']}"
+    lines = [preamble or spice.header(title, corner, netlist)]
+    lines.append(f"vvdd vdd 0 {vdd}")
+    clock_wave = Waveform(0.0)
+    clock_wave.edge(clock_middle - clock_ramp / 2, clock_ramp, vdd)
+    lines.append(f"v{node(clock)} {node(clock)} 0 pwl"
+                 f"({' '.join(f'{t:.6e} {v:.6g}' for t, v in clock_wave.points)})")
+    for name in cell.pins:
+        if name not in (clock, pin):
+            level = vdd if state[name] else 0.0
+            lines.append(f"v{node(name)} {node(name)} 0 {level}")
+    vectors = []
+    for index, offset in enumerate(offsets):
+        suffix = f"_{index}"
+        wave = Waveform(vdd)
+        wave.edge(clock_middle + offset - data_ramp / 2, data_ramp, 0.0)
+        lines.append(f"v{node(pin)}{suffix} {node(pin)}{suffix} 0 pwl"
+                     f"({' '.join(f'{t:.6e} {v:.6g}' for t, v in wave.points)})")
+        pins = {name: node(name) for name in cell.pins if name != pin}
+        lines.append(instance_lines(cell, suffix, pin_nodes=pins))
+        for output in cell.outputs:
+            lines.append(f"cload{suffix}_{node(output)} {node(output)}{suffix} 0 {CONSTRAINT_LOAD}")
+            vectors.append(f"v({node(output)}{suffix})")
+    body = transient(stop, "sweep.txt", vectors)
+    return "\n".join(lines) + "\n" + control(body)
+
+
+def outcomes(data, cell, count, vdd):
+    """Whether each copy kept its output low (setup) and whether it evaluated (hold)."""
+    output = node(cell.outputs[0])
+    quiet, evaluated = [], []
+    for index in range(count):
+        wave = data[f"v({output}_{index})"]
+        quiet.append(bool(np.max(wave) <= GLITCH_SHARE * vdd))
+        evaluated.append(bool(wave[-1] >= EVALUATED_SHARE * vdd))
+    return quiet, evaluated
+
+
+def boundary(offsets, passes, passing_side):
+    """The bracket in which a pass turns into a failure along increasing offsets.
+
+    passing_side is "low" when small offsets pass (setup) and "high" when large
+    offsets pass (hold). The answer is (passing offset, failing offset)."""
+    flags = passes if passing_side == "low" else passes[::-1]
+    ordered = offsets if passing_side == "low" else offsets[::-1]
+    if not flags[0]:
+        raise measure.MeasureError(f"the offset {ordered[0] * 1e12:.1f} ps, which must pass, "
+                                   f"fails")
+    if all(flags):
+        raise measure.MeasureError(f"every offset in {offsets[0] * 1e12:.1f} to "
+                                   f"{offsets[-1] * 1e12:.1f} ps passes")
+    first_fail = flags.index(False)
+    if any(flags[first_fail:]):
+        raise measure.MeasureError("the outcome changes more than once along the offsets")
+    return ordered[first_fail - 1], ordered[first_fail]
+
+
+def inner(bracket, count):
+    low, high = sorted(bracket)
+    return [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
+
+
+def next_offsets(setup_bracket, hold_bracket):
+    """Offsets of the next sweep, shared between the brackets when they are one."""
+    if sorted(setup_bracket) == sorted(hold_bracket):
+        return inner(setup_bracket, INSTANCES)
+    return inner(setup_bracket, INSTANCES // 2) + inner(hold_bracket, INSTANCES // 2)
+
+
+def constraint_window(data_ramp, clock_ramp):
+    """Offsets of the data edge that surely pass setup and surely pass hold.
+
+    A data edge that ends before the clock starts to rise cannot discharge the
+    node, and one that starts a nanosecond after the clock has risen leaves it
+    discharged."""
+    reach = (data_ramp + clock_ramp) / 2
+    return -reach, reach + 1e-9
+
+
+def run_constraint(cell, corner, pin, data_slew, clock_slew, netlist, header, folder):
+    """Setup and hold of a falling data input to the rising clock, by three sweeps."""
+    vdd = corner["vdd"]
+    thresholds = header["thresholds"]
+    state = cell.side_states(pin, cell.outputs[0])[0]
+    data_ramp = ramp_time(data_slew, thresholds, "fall")
+    clock_ramp = ramp_time(clock_slew, thresholds, "rise")
+    low, high = constraint_window(data_ramp, clock_ramp)
+    offsets = [low + (high - low) * index / (INSTANCES - 1) for index in range(INSTANCES)]
+    where = (f"{cell.name} {corner['name']} {pin} falling, slew {data_slew * 1e9:g} ns, "
+             f"{cell.clocks[0]} slew {clock_slew * 1e9:g} ns")
+    quiet, evaluated = {}, {}
+    try:
+        for sweep in range(SWEEPS):
+            run_folder = Path(folder) / f"sweep{sweep + 1}"
+            spice.run(constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp,
+                                      clock_ramp), run_folder, "sweep")
+            flags = outcomes(spice.read_wrdata(run_folder / "sweep.txt"), cell, len(offsets), vdd)
+            quiet.update(zip(offsets, flags[0]))
+            evaluated.update(zip(offsets, flags[1]))
+            every = sorted(quiet)
+            setup_bracket = boundary(every, [quiet[offset] for offset in every], "low")
+            hold_bracket = boundary(every, [evaluated[offset] for offset in every], "high")
+            offsets = next_offsets(setup_bracket, hold_bracket)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{where}: {error}") from error
+    # The setup is how long before the clock the data must fall, the hold how long after
+    return {"setup": -setup_bracket[0], "hold": hold_bracket[0],
+            "setup_bracket": setup_bracket, "hold_bracket": hold_bracket,
+            "transients": SWEEPS}
+
+
+# Input capacitance of data pins falling in precharge
+
+def fall_capacitance_deck(cell, corner, netlist, pins, ramp):
+    vdd = corner["vdd"]
+    lines = [spice.header(f"{cell.name} data inputs falling in precharge at {corner['name']}",
+                          corner, netlist)]
+    lines.append(f"vvdd vdd 0 {vdd}")
+    vectors = []
+    for index, pin in enumerate(pins):
+        suffix = f"_{index}"
+        state = cell.side_states(pin, cell.outputs[0])[0]
+        for name in cell.pins:
+            if name == pin:
+                wave = Waveform(vdd)
+                wave.edge(START, ramp, 0.0)
+                lines.append(f"v{node(name)}{suffix} {node(name)}{suffix} 0 pwl"
+                             f"({' '.join(f'{t:.6e} {v:.6g}' for t, v in wave.points)})")
+                vectors.append(f"i(v{node(name)}{suffix})")
+            else:
+                level = vdd if state[name] and name not in cell.clocks else 0.0
+                lines.append(f"v{node(name)}{suffix} {node(name)}{suffix} 0 {level}")
+        lines.append(instance_lines(cell, suffix))
+    body = transient(START + ramp + SETTLE, "fall.txt", vectors)
+    return "\n".join(lines) + "\n" + control(body)
+
+
+def run_fall_capacitance(cell, corner, netlist, header, folder, slew):
+    """Capacitance of each data input falling while the clock is low."""
+    pins = [pin for pin in cell.pins if pin not in cell.clocks]
+    ramp = ramp_time(slew, header["thresholds"], "fall")
+    spice.run(fall_capacitance_deck(cell, corner, netlist, pins, ramp), folder, "fall")
+    data = spice.read_wrdata(Path(folder) / "fall.txt")
+    found = {}
+    for index, pin in enumerate(pins):
+        try:
+            found[pin] = measure.charge_capacitance(data["time"], data[f"i(v{node(pin)}_{index})"],
+                                                    corner["vdd"], START)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{cell.name} {corner['name']} {pin} falling: "
+                                       f"{error}") from error
+    return {"capacitance": found, "transients": 1}

@@ -1,0 +1,221 @@
+"""Characterisation of the library at every corner."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from char import jobs, kit, liberty, measure, spice
+from char.cell import Cell, DeclarationError
+from char.tables import LibertyError, unit_sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+GENERATOR = "char/run.py from the cells' declarations and extracted netlists"
+CAPACITANCE_POINT = (2, 0)    # slew and load indices of the reported pin capacitance
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def ngspice_version(ngspice="ngspice"):
+    """The version that ngspice prints, such as ngspice-45."""
+    try:
+        result = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CharacterisationError(f"ngspice cannot be started: {error}") from error
+    found = re.search(r"ngspice-[0-9][0-9.]*", result.stdout)
+    if result.returncode != 0 or not found:
+        raise CharacterisationError("ngspice -v names no version")
+    return found.group(0)
+
+
+def library_scales(header):
+    try:
+        return unit_sizes(header["units"], "the kit's header")
+    except LibertyError as error:
+        raise CharacterisationError(str(error)) from error
+
+
+def slowest(results):
+    """Per grid point, the tables of the side state with the largest delay."""
+    if not results:
+        raise CharacterisationError("no side state to choose from")
+    delays = np.stack([result["delay"] for result in results])
+    choice = np.argmax(delays, axis=0)
+    picked = {}
+    for name in results[0]:
+        stacked = np.stack([result[name] for result in results])
+        picked[name] = np.take_along_axis(stacked, choice[None], axis=0)[0]
+    return picked
+
+
+def plan(cell, corner, header, netlist, folder):
+    """Every job of one cell at one corner, as (name, key, function) triples."""
+    found = []
+    for output in cell.outputs:
+        for pin in cell.pins:
+            edges = ["rise", "fall"] if pin in cell.clocks else ["rise"]
+            states = cell.side_states(pin, output)
+            for edge in edges:
+                for index, state in enumerate(states):
+                    arc = {"pin": pin, "in_edge": edge, "out_edge": edge, "output": output,
+                           "state": state}
+                    name = f"arc_{pin}_{output}_{edge}_{index}"
+                    found.append((name, ("arc", output, pin, edge, index),
+                                  lambda arc=arc, name=name:
+                                  jobs.run_arc(cell, corner, arc, netlist, header, folder / name)))
+    axis = header["constraint_axis"]
+    for pin in cell.pins:
+        if pin in cell.clocks:
+            continue
+        for row, data_slew in enumerate(axis):
+            for column, clock_slew in enumerate(axis):
+                name = f"window_{pin}_{row}{column}"
+                found.append((name, ("window", pin, row, column),
+                              lambda pin=pin, data_slew=data_slew, clock_slew=clock_slew, name=name:
+                              jobs.run_constraint(cell, corner, pin, data_slew * 1e-9,
+                                                  clock_slew * 1e-9, netlist, header,
+                                                  folder / name)))
+    found.append(("leakage", ("leakage",),
+                  lambda: jobs.run_leakage(cell, corner, netlist, header, folder / "leakage")))
+    slew = header["delay_axes"][0][CAPACITANCE_POINT[0]] * 1e-9
+    found.append(("fall_capacitance", ("fall_capacitance",),
+                  lambda: jobs.run_fall_capacitance(cell, corner, netlist, header,
+                                                    folder / "fall_capacitance", slew)))
+    return found
+
+
+def assemble(cell, header, outcomes):
+    """Library values of one cell at one corner from the outcomes of its jobs."""
+    scales = library_scales(header)
+    time_scale, capacitance_scale = scales["time"], scales["capacitance"]
+    energy_scale = capacitance_scale  # C V^2 with the voltage unit of 1 V
+    states = {}
+    result = {"arcs": {}, "capacitance": {}, "constraints": {}, "leakage": {}}
+    for key, outcome in outcomes.items():
+        if key[0] == "arc":
+            states.setdefault(key[1:4], []).append(outcome["tables"])
+    for (output, pin, edge), tables in states.items():
+        picked = slowest(tables)
+        result["arcs"].setdefault(output, {}).setdefault(pin, {})[edge] = {
+            "delay": picked["delay"] / time_scale,
+            "slew": picked["slew"] / time_scale,
+            "energy": picked["energy"] / energy_scale,
+            "capacitance": picked["capacitance"] / capacitance_scale}
+    falling = outcomes[("fall_capacitance",)]["capacitance"]
+    output = cell.outputs[0]
+    for pin in cell.pins:
+        arcs = result["arcs"][output][pin]
+        rise = arcs["rise"]["capacitance"][CAPACITANCE_POINT]
+        if pin in cell.clocks:
+            fall = arcs["fall"]["capacitance"][CAPACITANCE_POINT]
+        else:
+            fall = falling[pin] / capacitance_scale
+        result["capacitance"][pin] = {"rise": rise, "fall": fall,
+                                      "capacitance": max(rise, fall)}
+    for pin in cell.pins:
+        if pin in cell.clocks:
+            continue
+        size = len(header["constraint_axis"])
+        setup, hold = np.full((size, size), np.nan), np.full((size, size), np.nan)
+        for row in range(size):
+            for column in range(size):
+                window = outcomes[("window", pin, row, column)]
+                setup[row, column] = window["setup"] / time_scale
+                hold[row, column] = window["hold"] / time_scale
+        result["constraints"][pin] = {"setup": setup, "hold": hold}
+    for when, power in outcomes[("leakage",)]["powers"].items():
+        result["leakage"][when] = power / scales["power"]
+    return result
+
+
+def timed(job):
+    started = time.monotonic()
+    outcome = job()
+    outcome["seconds"] = time.monotonic() - started
+    return outcome
+
+
+def characterise(cells, corners, header, workers):
+    """Run every job in one pool and return the results by corner and cell."""
+    started = time.monotonic()
+    tasks = {}
+    counts = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for corner in corners:
+            for cell in cells:
+                netlist = BUILD / "extracted" / f"{cell.name}.spice"
+                if not netlist.is_file():
+                    raise CharacterisationError(f"{cell.name}: no extracted netlist at "
+                                                f"{netlist.relative_to(ROOT)}; run make extract")
+                folder = BUILD / "char" / cell.name / corner["name"]
+                shutil.rmtree(folder, ignore_errors=True)
+                for name, key, job in plan(cell, corner, header, netlist, folder):
+                    tasks[pool.submit(timed, job)] = (corner["name"], cell.name, name, key)
+        outcomes = {}
+        total = len(tasks)
+        for done, future in enumerate(as_completed(tasks), start=1):
+            corner_name, cell_name, name, key = tasks[future]
+            try:
+                outcome = future.result()
+            except (spice.SimulationError, measure.MeasureError, DeclarationError) as error:
+                for other in tasks:
+                    other.cancel()
+                raise CharacterisationError(str(error)) from error
+            outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
+            counts[(cell_name, corner_name)] = counts.get((cell_name, corner_name), 0) + \
+                outcome["transients"]
+            print(f"[char] {done}/{total} {cell_name} {corner_name} {name}: "
+                  f"{outcome['transients']} transients in {outcome['seconds']:.1f} s",
+                  flush=True)
+    return outcomes, counts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help="ngspice runs at once (default: the number of cores)")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        names = args.cells or sorted(path.parent.name for path in ROOT.glob("cells/*/cell.toml"))
+        cells = [Cell.load(name) for name in names]
+        header = kit.read_header()
+        corners = kit.corners()
+        run = (f"make char: char/run.py with {ngspice_version()} on the netlists of "
+               f"signoff extract, at {', '.join(corner['name'] for corner in corners)}")
+        # Remove the old libraries, so that a failed run leaves none to be mistaken for new
+        for corner in corners:
+            (BUILD / "lib" / f"{corner['library']}.lib").unlink(missing_ok=True)
+        outcomes, counts = characterise(cells, corners, header, max(1, args.jobs))
+        for corner in corners:
+            results = [(cell, assemble(cell, header, outcomes[(corner["name"], cell.name)]))
+                       for cell in cells]
+            path = BUILD / "lib" / f"{corner['library']}.lib"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(liberty.write(corner["library"], corner, header, results,
+                                         GENERATOR, run))
+            print(f"[char] wrote {path.relative_to(ROOT)}", flush=True)
+    except (CharacterisationError, DeclarationError, kit.KitError, spice.SimulationError,
+            measure.MeasureError) as error:
+        print(f"[char] FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    for (cell_name, corner_name), count in sorted(counts.items()):
+        print(f"[char] {cell_name} at {corner_name}: {count} transients", flush=True)
+    print(f"[char] {sum(counts.values())} transients in {time.monotonic() - started:.0f} s "
+          f"with {args.jobs} workers", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

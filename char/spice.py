@@ -1,0 +1,130 @@
+"""ngspice runs of the characteriser."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# Accuracy of every transient, close to what signoff simulates with
+OPTIONS = ".option noinit klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-13"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's device models cannot be found")
+    path = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise SimulationError(f"the kit's ngspice folder is missing: {path}")
+    return path
+
+
+def model_lines(corner):
+    """The kit's model sections for a corner of signoff/dyn.limits.toml."""
+    models = kit_root() / "models"
+    sections = [
+        ("cornerMOSlv.lib", f"mos_{corner['process']}"),
+        ("cornerRES.lib", f"res_{corner.get('res', 'typ')}"),
+        ("cornerCAP.lib", f"cap_{corner.get('cap', 'typ')}"),
+    ]
+    lines = []
+    for name, section in sections:
+        path = models / name
+        if not path.is_file():
+            raise SimulationError(f"the kit's model file is missing: {path}")
+        lines.append(f".lib {path} {section}")
+    return lines
+
+
+def spiceinit():
+    osdi = kit_root() / "osdi"
+    lines = ["* device models compiled for ngspice", "set num_threads=1"]
+    for name in OSDI_MODELS:
+        path = osdi / name
+        if not path.is_file():
+            raise SimulationError(f"the kit's compiled model is missing: {path}")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def header(title, corner, netlist):
+    """Title, models, temperature and the cell's netlist of a deck."""
+    lines = [f"* {title}"]
+    lines += model_lines(corner)
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
+              f".include {Path(netlist).resolve()}", OPTIONS]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, name="deck", ngspice="ngspice", timeout=900):
+    """Run one deck with one thread in its own folder and return its printed log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except OSError as error:
+        raise SimulationError(f"ngspice cannot be started: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path}: ngspice did not finish within {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {result.returncode}, see {name}.log")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise SimulationError(f"{path}: ngspice reported '{line.strip()}'")
+    return log
+
+
+class Waves(dict):
+    """Vectors of one waveform file by name, refusing a name that the file lacks."""
+
+    def __init__(self, path, vectors):
+        super().__init__(vectors)
+        self.path = path
+
+    def __missing__(self, name):
+        raise SimulationError(f"{self.path}: ngspice wrote no vector {name}")
+
+
+def read_wrdata(path):
+    """Read a file of 'wrdata' with one time column and named vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: ngspice wrote no waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path}: the waveform file is empty")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise SimulationError(f"{path}: the first line names no vectors: {lines[0][:60]!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SimulationError(f"{path}:{number}: {len(fields)} values where "
+                                  f"{len(names)} vectors are named")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise SimulationError(f"{path}:{number}: unreadable number ({error})") from error
+    if len(rows) < 3:
+        raise SimulationError(f"{path}: only {len(rows)} time points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: the waveform holds a value that is not finite")
+    return Waves(path, {name.lower(): data[:, index] for index, name in enumerate(names)})

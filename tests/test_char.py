@@ -1,0 +1,596 @@
+"""Tests of the characteriser."""
+
+import math
+import os
+import shutil
+import stat
+
+import numpy as np
+import pytest
+
+from char import jobs, measure, run, spice
+from char.cell import Cell, DeclarationError, Expression, parse_state
+from char.tables import LibertyError, unit_scale
+
+REAL_NGSPICE = shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
+needs_ngspice = pytest.mark.skipif(not REAL_NGSPICE, reason="ngspice or PDK_ROOT is absent")
+
+VDD = 1.2
+THRESHOLDS = {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
+              "slew_lower_rise": 20, "slew_lower_fall": 20,
+              "slew_upper_rise": 80, "slew_upper_fall": 80}
+
+
+def rc_delay(tau, ramp):
+    """Delay from the input's 50 % to the output's 50 % of a ramp into an RC stage."""
+    return tau * math.log(2 * tau * math.expm1(ramp / tau) / ramp) - ramp / 2
+
+
+def write_script(folder, name, body, executable=True):
+    path = folder / name
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    if executable:
+        path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return str(path)
+
+
+@pytest.fixture
+def fake_kit(tmp_path, monkeypatch):
+    """A PDK_ROOT holding empty model files under the kit's own paths."""
+    root = tmp_path / "pdk"
+    ngspice = root / spice.KIT / "libs.tech" / "ngspice"
+    (ngspice / "osdi").mkdir(parents=True)
+    (ngspice / "models").mkdir()
+    for name in spice.OSDI_MODELS:
+        (ngspice / "osdi" / name).write_text("")
+    for name in ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"):
+        (ngspice / "models" / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    return ngspice
+
+
+# Compare measurements of real ngspice runs with hand calculations
+
+@needs_ngspice
+def test_rc_stage_matches_the_closed_form(tmp_path):
+    duration, start = 1e-12, 100e-12
+    stages = {"rise": (10e3, 10e-15), "fall": (20e3, 10e-15)}
+    lines = ["* RC stages driven by straight ramps"]
+    for edge, (resistance, capacitance) in stages.items():
+        low, high = (0, VDD) if edge == "rise" else (VDD, 0)
+        lines += [f"v{edge} in_{edge} 0 pwl(0 {low} {start:.6e} {low} "
+                  f"{start + duration:.6e} {high} 1000 {high})",
+                  f"r{edge} in_{edge} out_{edge} {resistance:.6e}",
+                  f"c{edge} out_{edge} 0 {capacitance:.6e}"]
+    lines.append(spice.OPTIONS)
+    vectors = ["v(in_rise)", "v(out_rise)", "v(in_fall)", "v(out_fall)"]
+    deck = "\n".join(lines) + "\n" + jobs.control(jobs.transient(2.5e-9, "rc.txt", vectors, 1e-12))
+    spice.run(deck, tmp_path, "rc")
+    data = spice.read_wrdata(tmp_path / "rc.txt")
+
+    for edge, (resistance, capacitance) in stages.items():
+        tau = resistance * capacitance
+        source, output = data[f"v(in_{edge})"], data[f"v(out_{edge})"]
+        delay = measure.delay(data["time"], source, output, VDD, edge, edge, THRESHOLDS)
+        slew = measure.slew(data["time"], output, VDD, edge, THRESHOLDS)
+        assert delay == pytest.approx(rc_delay(tau, duration), rel=0.03), f"{edge} delay"
+        assert slew == pytest.approx(tau * math.log(4), rel=0.03), f"{edge} slew"
+
+
+@needs_ngspice
+def test_charge_of_a_capacitor_gives_its_capacitance(tmp_path):
+    capacitance = 5e-15
+    lines = ["* capacitors charged and discharged by straight ramps",
+             f"vrise rise 0 pwl(0 0 100p 0 200p {VDD} 1000 {VDD})",
+             f"crise rise 0 {capacitance}",
+             f"vfall fall 0 pwl(0 {VDD} 100p {VDD} 200p 0 1000 0)",
+             f"cfall fall 0 {capacitance}",
+             spice.OPTIONS]
+    deck = "\n".join(lines) + "\n" + jobs.control(
+        jobs.transient(0.5e-9, "charge.txt", ["i(vrise)", "i(vfall)"], 1e-12))
+    spice.run(deck, tmp_path, "charge")
+    data = spice.read_wrdata(tmp_path / "charge.txt")
+    time = data["time"]
+
+    # Check the sign convention that charge_capacitance relies on
+    assert -measure.integral(time, data["i(vrise)"], 50e-12) / VDD == \
+        pytest.approx(capacitance, rel=0.02)
+    assert -measure.integral(time, data["i(vfall)"], 50e-12) / VDD == \
+        pytest.approx(-capacitance, rel=0.02)
+    for name in ("i(vrise)", "i(vfall)"):
+        found = measure.charge_capacitance(time, data[name], VDD, 50e-12)
+        assert found == pytest.approx(capacitance, rel=0.02), name
+
+
+# Measure synthetic waveforms with known crossings
+
+TIME = np.linspace(0.0, 4e-9, 40001)
+
+
+def ramp(start, duration, edge):
+    share = np.clip((TIME - start) / duration, 0.0, 1.0)
+    return VDD * (share if edge == "rise" else 1.0 - share)
+
+
+def exponential(start, tau, edge):
+    decay = np.exp(-np.clip(TIME - start, 0.0, None) / tau)
+    return VDD * (1.0 - decay if edge == "rise" else decay)
+
+
+def test_rising_and_falling_outputs_keep_their_own_time_constants():
+    taus = {"rise": 100e-12, "fall": 250e-12}
+    for edge, tau in taus.items():
+        source = ramp(0.5e-9, 10e-12, edge)
+        output = exponential(0.505e-9, tau, edge)
+        delay = measure.delay(TIME, source, output, VDD, edge, edge, THRESHOLDS)
+        slew = measure.slew(TIME, output, VDD, edge, THRESHOLDS)
+        assert delay == pytest.approx(tau * math.log(2), rel=1e-3), f"{edge} delay"
+        assert slew == pytest.approx(tau * math.log(4), rel=1e-3), f"{edge} slew"
+
+        # Refuse the other edge, because the output ends on the wrong rail
+        other = "fall" if edge == "rise" else "rise"
+        with pytest.raises(measure.MeasureError, match="ends at"):
+            measure.delay(TIME, source, output, VDD, other, other, THRESHOLDS)
+        with pytest.raises(measure.MeasureError, match="ends at"):
+            measure.slew(TIME, output, VDD, other, THRESHOLDS)
+
+
+def test_each_edge_reads_its_own_thresholds():
+    thresholds = {"input_rise": 30, "input_fall": 70, "output_rise": 60, "output_fall": 40,
+                  "slew_lower_rise": 10, "slew_upper_rise": 90,
+                  "slew_lower_fall": 30, "slew_upper_fall": 70}
+    tau, start, duration, settle = 100e-12, 0.5e-9, 100e-12, 0.7e-9
+
+    # Measure the rising input at 30 % and the output at 60 %
+    source, output = ramp(start, duration, "rise"), exponential(settle, tau, "rise")
+    expected = settle + tau * math.log(1 / 0.4) - (start + 0.3 * duration)
+    assert measure.delay(TIME, source, output, VDD, "rise", "rise", thresholds) == \
+        pytest.approx(expected, rel=1e-3)
+    assert measure.slew(TIME, output, VDD, "rise", thresholds) == \
+        pytest.approx(tau * math.log(9), rel=1e-3)
+
+    # Measure the falling input at 70 % and the output at 40 %
+    source, output = ramp(start, duration, "fall"), exponential(settle, tau, "fall")
+    expected = settle + tau * math.log(1 / 0.4) - (start + 0.3 * duration)
+    assert measure.delay(TIME, source, output, VDD, "fall", "fall", thresholds) == \
+        pytest.approx(expected, rel=1e-3)
+    assert measure.slew(TIME, output, VDD, "fall", thresholds) == \
+        pytest.approx(tau * math.log(0.7 / 0.3), rel=1e-3)
+
+
+def test_internal_energy_removes_leakage_and_load_charge():
+    leakage, charge, load = 1e-6, 20e-15, 4e-15
+    pulse = np.clip(2 * charge / 0.1e-9 * (1 - abs(TIME - 1.05e-9) / 0.05e-9), 0.0, None)
+    current = -(leakage + pulse)
+    rise = measure.internal_energy(TIME, current, VDD, 0.5e-9, load, "rise")
+    fall = measure.internal_energy(TIME, current, VDD, 0.5e-9, load, "fall")
+    assert rise == pytest.approx(VDD * charge - load * VDD ** 2, rel=1e-4)
+    assert fall == pytest.approx(VDD * charge, rel=1e-4)
+
+
+def test_static_power_of_a_settled_state():
+    power = 3e-12 + 1e-12 * np.exp(-TIME / 0.1e-9)
+    assert measure.static_power(TIME, power) == pytest.approx(3e-12, rel=1e-6)
+
+
+# Refuse broken waveforms and ngspice runs, and never return a zero
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty"),
+    ("time v(a)\n0 0\n1e-12 abc\n2e-12 1\n", "unreadable number"),
+    ("time v(a)\n0 0\n1e-12\n2e-12 1\n", "1 values where 2"),
+    ("0 0\n1e-12 1\n2e-12 1\n3e-12 1\n", "names no vectors"),
+    ("time v(a)\n0 0\n1e-12 nan\n2e-12 1\n", "not finite"),
+    ("time v(a)\n0 0\n1e-12 inf\n2e-12 1\n", "not finite"),
+    ("time v(a)\n0 0\n1e-12 1\n", "only 2 time points"),
+])
+def test_garbled_waveform_file_is_refused(tmp_path, text, words):
+    path = tmp_path / "point0.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError, match=words):
+        spice.read_wrdata(path)
+
+
+def test_missing_waveform_file_is_refused(tmp_path):
+    with pytest.raises(spice.SimulationError, match="wrote no waveform file"):
+        spice.read_wrdata(tmp_path / "point0.txt")
+
+
+def test_waveform_file_is_read_by_name(tmp_path):
+    path = tmp_path / "point0.txt"
+    path.write_text(" time  V(A)  i(vdd) \n 0 0 1\n 1e-12 0.5 2\n 2e-12 1 3\n")
+    data = spice.read_wrdata(path)
+    assert sorted(data) == ["i(vdd)", "time", "v(a)"]
+    assert list(data["v(a)"]) == [0.0, 0.5, 1.0]
+
+
+def test_fake_ngspice_runs_in_its_folder(tmp_path, fake_kit):
+    ngspice = write_script(tmp_path, "ngspice", 'echo "arguments $*"; cat .spiceinit')
+    log = spice.run("* probe\n.end\n", tmp_path / "run", "probe", ngspice=ngspice)
+    assert "arguments -b probe.sp" in log
+    assert str(fake_kit / "osdi" / "psp103.osdi") in log
+    assert (tmp_path / "run" / "probe.log").read_text() == log
+
+
+@pytest.mark.parametrize("body, words", [
+    ("echo 'circuit parsed'; exit 1", "exited with 1"),
+    ("echo 'Error: no such vector v(x)'", "no such vector"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-10'", "Timestep too small"),
+    ("echo 'fatal error in the device model' >&2", "fatal error"),
+])
+def test_failing_ngspice_is_refused(tmp_path, fake_kit, body, words):
+    ngspice = write_script(tmp_path, "ngspice", body)
+    with pytest.raises(spice.SimulationError, match=words):
+        spice.run("* probe\n.end\n", tmp_path / "run", "probe", ngspice=ngspice)
+    assert (tmp_path / "run" / "probe.log").is_file()
+
+
+def test_ngspice_that_does_not_finish_is_refused(tmp_path, fake_kit):
+    ngspice = write_script(tmp_path, "ngspice", "exec sleep 10")
+    with pytest.raises(spice.SimulationError, match="did not finish"):
+        spice.run("* probe\n.end\n", tmp_path / "run", "probe", ngspice=ngspice, timeout=0.5)
+
+
+@pytest.mark.parametrize("executable", [False, True])
+def test_ngspice_that_cannot_start_is_refused(tmp_path, fake_kit, executable):
+    ngspice = str(tmp_path / "absent")
+    if not executable:
+        ngspice = write_script(tmp_path, "ngspice", "exit 0", executable=False)
+    with pytest.raises(spice.SimulationError, match="cannot be started"):
+        spice.run("* probe\n.end\n", tmp_path / "run", "probe", ngspice=ngspice)
+
+
+def test_missing_kit_is_refused(tmp_path, fake_kit, monkeypatch):
+    corner = {"process": "tt", "temp": 25, "vdd": VDD}
+    assert f".lib {fake_kit / 'models' / 'cornerMOSlv.lib'} mos_tt" in \
+        spice.header("probe", corner, tmp_path / "probe.spice")
+    (fake_kit / "osdi" / "r3_cmc.osdi").unlink()
+    with pytest.raises(spice.SimulationError, match="r3_cmc.osdi"):
+        spice.spiceinit()
+    (fake_kit / "models" / "cornerCAP.lib").unlink()
+    with pytest.raises(spice.SimulationError, match="cornerCAP.lib"):
+        spice.model_lines(corner)
+    monkeypatch.setattr(spice, "KIT", "nokit")
+    with pytest.raises(spice.SimulationError, match="nokit"):
+        spice.spiceinit()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT is not set"):
+        spice.run("* probe\n.end\n", tmp_path / "run", "probe")
+
+
+def test_wave_that_never_crosses_is_refused():
+    high = np.full_like(TIME, VDD)
+    rising = exponential(1e-9, 100e-12, "rise")
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.delay(TIME, ramp(0.5e-9, 10e-12, "rise"), high, VDD, "rise", "rise", THRESHOLDS)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.delay(TIME, np.zeros_like(TIME), rising, VDD, "rise", "rise", THRESHOLDS)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.slew(TIME, high, VDD, "rise", THRESHOLDS)
+    with pytest.raises(measure.MeasureError, match="never crosses"):
+        measure.crossing(TIME, rising, VDD / 2, "rise", after=2e-9)
+    with pytest.raises(measure.MeasureError, match="unknown edge"):
+        measure.crossing(TIME, rising, VDD / 2, "up")
+
+
+def test_output_that_does_not_reach_its_rail_is_refused():
+    source = ramp(0.5e-9, 10e-12, "rise")
+    halfway = 0.5 * exponential(0.5e-9, 100e-12, "rise")
+    with pytest.raises(measure.MeasureError, match="ends at"):
+        measure.delay(TIME, source, halfway, VDD, "rise", "rise", THRESHOLDS)
+    with pytest.raises(measure.MeasureError, match="ends at"):
+        measure.slew(TIME, halfway, VDD, "rise", THRESHOLDS)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, None), (5e-9, None), (1e-9, 5e-9),
+                                         (2e-9, 1e-9), (2e-9, 2e-9)])
+def test_window_outside_the_run_is_refused(start, stop):
+    current = np.full_like(TIME, -1e-6)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.integral(TIME, current, start, stop)
+    if stop is None:
+        with pytest.raises(measure.MeasureError, match="outside the run"):
+            measure.charge_capacitance(TIME, current, VDD, start)
+        with pytest.raises(measure.MeasureError, match="outside the run"):
+            measure.internal_energy(TIME, current, VDD, start, 1e-15, "rise")
+
+
+def test_pin_without_charge_is_refused():
+    with pytest.raises(measure.MeasureError, match="no charge"):
+        measure.charge_capacitance(TIME, np.zeros_like(TIME), VDD, 1e-9)
+
+
+@pytest.mark.parametrize("first, last", [(1e-12, 3e-12), (3e-12, 1e-12)])
+def test_leakage_that_still_moves_is_refused(first, last):
+    drifting = first + (last - first) * TIME / TIME[-1]
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.static_power(TIME, drifting)
+    with pytest.raises(measure.MeasureError, match="too few points"):
+        measure.static_power(np.array([0.0, 1e-9, 2e-9]), np.full(3, 3e-12))
+
+
+def test_leakage_that_decays_slowly_is_refused():
+    # A tail with a time constant of half the run still moves by about 4% at its end
+    decaying = 3e-12 * (1 + np.exp(-TIME / (TIME[-1] / 2)))
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.static_power(TIME, decaying)
+
+
+def test_leakage_just_inside_the_spread_limit_is_taken():
+    drifting = 3e-12 * (1 + 0.0009 * TIME / TIME[-1] * 10)
+    assert measure.static_power(TIME, drifting) == pytest.approx(3e-12, rel=1e-2)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.static_power(TIME, 3e-12 * (1 + 0.0011 * TIME / TIME[-1] * 10))
+
+
+# Pick the slowest side state and the worst value in either order
+
+def side_state_tables(delay, tag):
+    delay = np.array(delay, dtype=float)
+    return {"delay": delay, "slew": 10 * delay + tag, "energy": 100 * tag + delay,
+            "capacitance": np.full(delay.shape, float(tag))}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_takes_every_table_from_the_slower_state(reverse):
+    results = [side_state_tables([[1, 4, 2], [6, 3, 1]], 1),
+               side_state_tables([[3, 2, 5], [1, 7, 2]], 2)]
+    if reverse:
+        results.reverse()
+    picked = run.slowest(results)
+    chosen = np.array([[2, 1, 2], [1, 2, 2]], dtype=float)
+    delay = np.array([[3, 4, 5], [6, 7, 2]], dtype=float)
+    np.testing.assert_array_equal(picked["delay"], delay)
+    np.testing.assert_array_equal(picked["slew"], 10 * delay + chosen)
+    np.testing.assert_array_equal(picked["energy"], 100 * chosen + delay)
+    np.testing.assert_array_equal(picked["capacitance"], chosen)
+
+
+def test_slowest_of_no_state_is_refused():
+    with pytest.raises(run.CharacterisationError, match="no side state"):
+        run.slowest([])
+
+
+OFFSETS = [-2e-12, -1e-12, 0.0, 1e-12, 2e-12]
+
+
+@pytest.mark.parametrize("passes, side, bracket", [
+    ([True, True, True, False, False], "low", (0.0, 1e-12)),
+    ([True, False, False, False, False], "low", (-2e-12, -1e-12)),
+    ([True, True, True, True, False], "low", (1e-12, 2e-12)),
+    ([False, False, True, True, True], "high", (0.0, -1e-12)),
+    ([False, False, False, False, True], "high", (2e-12, 1e-12)),
+    ([False, True, True, True, True], "high", (-1e-12, -2e-12)),
+])
+def test_boundary_brackets_the_change(passes, side, bracket):
+    assert jobs.boundary(OFFSETS, passes, side) == bracket
+
+
+@pytest.mark.parametrize("passes, side, words", [
+    ([False] * 5, "low", "which must pass, fails"),
+    ([False] * 5, "high", "which must pass, fails"),
+    ([False, True, True, True, True], "low", "-2.0 ps, which must pass"),
+    ([True, True, True, True, False], "high", "2.0 ps, which must pass"),
+    ([True] * 5, "low", "every offset"),
+    ([True] * 5, "high", "every offset"),
+    ([True, False, True, False, False], "low", "more than once"),
+    ([False, False, True, False, True], "high", "more than once"),
+])
+def test_boundary_without_one_change_is_refused(passes, side, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        jobs.boundary(OFFSETS, passes, side)
+
+
+HEADER = {"units": {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"],
+                    "leakage_power_unit": "1pW"},
+          "thresholds": THRESHOLDS,
+          "delay_axes": [[0.01, 0.1, 0.5], [0.001, 0.01]],
+          "constraint_axis": [0.01, 0.5]}
+CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
+
+
+def declaration(function, inputs, **extra):
+    return dict({"name": "dyn_probe_1", "inputs": inputs, "clock_pins": ["CLK"],
+                 "outputs": ["X"], "ports": ["X", *inputs, "CLK", "VDD", "VSS"], "sites": 9,
+                 "liberty_function": function}, **extra)
+
+
+def arc_outcome(delay, tag, capacitance=1e-15):
+    tables = side_state_tables(np.full((3, 2), delay), tag)
+    tables = {name: values * 1e-9 for name, values in tables.items()}
+    tables["capacitance"] = np.full((3, 2), capacitance)
+    return {"tables": tables, "transients": 6}
+
+
+def test_assemble_scales_units_and_takes_the_larger_capacitance():
+    cell = Cell(declaration("CLK & A & B", ["A", "B"],
+                            leakage=[{"name": "precharge", "when": "!CLK & !A & !B"}]))
+    outcomes = {("arc", "X", "CLK", "rise"): arc_outcome(0.05, 1, 2e-15),
+                ("arc", "X", "CLK", "fall"): arc_outcome(0.03, 2, 3e-15),
+                ("arc", "X", "A", "rise"): arc_outcome(0.04, 3, 5e-15),
+                ("arc", "X", "B", "rise"): arc_outcome(0.04, 4, 1e-15),
+                ("leakage",): {"powers": {"!CLK&!A&!B": 7e-12}},
+                ("fall_capacitance",): {"capacitance": {"A": 4e-15, "B": 6e-15}}}
+    for pin in ("A", "B"):
+        for row in range(2):
+            for column in range(2):
+                outcomes[("window", pin, row, column)] = {"setup": 20e-12, "hold": 30e-12}
+    result = run.assemble(cell, HEADER, outcomes)
+
+    arc = result["arcs"]["X"]["CLK"]["rise"]
+    np.testing.assert_allclose(arc["delay"], np.full((3, 2), 0.05))
+    np.testing.assert_allclose(arc["slew"], np.full((3, 2), 1.5))
+    np.testing.assert_allclose(arc["energy"], np.full((3, 2), 100.05e-9 / 1e-12))
+    np.testing.assert_allclose(arc["capacitance"], np.full((3, 2), 0.002))
+    assert result["capacitance"]["CLK"] == pytest.approx(
+        {"rise": 0.002, "fall": 0.003, "capacitance": 0.003})
+    assert result["capacitance"]["A"] == pytest.approx(
+        {"rise": 0.005, "fall": 0.004, "capacitance": 0.005})
+    assert result["capacitance"]["B"] == pytest.approx(
+        {"rise": 0.001, "fall": 0.006, "capacitance": 0.006})
+    np.testing.assert_allclose(result["constraints"]["A"]["setup"], np.full((2, 2), 0.02))
+    np.testing.assert_allclose(result["constraints"]["B"]["hold"], np.full((2, 2), 0.03))
+    assert result["leakage"] == pytest.approx({"!CLK&!A&!B": 7.0})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_characterise_reports_the_slowest_side_state(tmp_path, monkeypatch, reverse):
+    cell = Cell(declaration("CLK & (A | B)", ["A", "B"],
+                            leakage=[{"name": "precharge", "when": "!CLK & !A & !B"}]))
+    slow_at_first_load = np.array([[5, 1]] * 3, dtype=float)
+    slow_at_second_load = np.array([[1, 5]] * 3, dtype=float)
+    if reverse:
+        slow_at_first_load, slow_at_second_load = slow_at_second_load, slow_at_first_load
+
+    # Fake every job, with CLK's delay set by which inputs are high
+    def fake_arc(cell, corner, arc, netlist, header, folder):
+        state = arc["state"]
+        if arc["pin"] != "CLK":
+            delay, tag = np.full((3, 2), 2.0), 0
+        elif state["A"] and state["B"]:
+            delay, tag = np.full((3, 2), 0.5), 3
+        elif state["A"]:
+            delay, tag = slow_at_first_load, 1
+        else:
+            delay, tag = slow_at_second_load, 2
+        tables = {name: values * 1e-9 for name, values in side_state_tables(delay, tag).items()}
+        return {"tables": tables, "transients": 6}
+
+    monkeypatch.setattr(jobs, "run_arc", fake_arc)
+    monkeypatch.setattr(jobs, "run_constraint", lambda *arguments: {
+        "setup": 20e-12, "hold": 30e-12, "transients": 3})
+    monkeypatch.setattr(jobs, "run_leakage", lambda *arguments: {
+        "powers": {"!CLK&!A&!B": 7e-12}, "transients": 1})
+    monkeypatch.setattr(jobs, "run_fall_capacitance", lambda *arguments: {
+        "capacitance": {"A": 1e-15, "B": 1e-15}, "transients": 1})
+    monkeypatch.setattr(run, "BUILD", tmp_path)
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "dyn_probe_1.spice").write_text("* probe\n")
+    outcomes, _ = run.characterise([cell], [CORNER], HEADER, 2)
+    result = run.assemble(cell, HEADER, outcomes[("tt", "dyn_probe_1")])
+
+    arc = result["arcs"]["X"]["CLK"]["rise"]
+    np.testing.assert_allclose(arc["delay"], np.full((3, 2), 5.0))
+    tags = np.where(slow_at_first_load == 5, 1, 2)
+    np.testing.assert_allclose(arc["slew"], 10 * 5 + tags)
+
+
+# Read the cells' declarations
+
+LETTERS = ["A", "B", "C"]
+
+
+@pytest.mark.parametrize("text, reference", [
+    ("!A & B", lambda a, b, c: (not a) and b),
+    ("!(A & B)", lambda a, b, c: not (a and b)),
+    ("A | B & C", lambda a, b, c: a or (b and c)),
+    ("A & B | C", lambda a, b, c: (a and b) or c),
+    ("A ^ B & C", lambda a, b, c: a != (b and c)),
+    ("A & B ^ C", lambda a, b, c: (a and b) != c),
+    ("A | B ^ C", lambda a, b, c: a or (b != c)),
+    ("A ^ B | C", lambda a, b, c: (a != b) or c),
+    ("!A ^ B", lambda a, b, c: (not a) != b),
+    ("A + B * C", lambda a, b, c: a or (b and c)),
+    ("A*B+!C", lambda a, b, c: (a and b) or not c),
+    ("(A | B) & C", lambda a, b, c: (a or b) and c),
+    ("A & 1 | 0 & B", lambda a, b, c: a),
+])
+def test_expression_follows_liberty_precedence(text, reference):
+    expression = Expression(text)
+    for values in np.ndindex(2, 2, 2):
+        levels = dict(zip(LETTERS, map(bool, values)))
+        assert expression.value(levels) == bool(reference(*levels.values())), \
+            f"{text} at {levels}"
+
+
+@pytest.mark.parametrize("text, words", [
+    ("A $ B", "unknown symbol"),
+    ("(A & B", "not closed"),
+    ("!(A | (B & C)", "not closed"),
+    ("A & B)", "unexpected"),
+    ("A &", "ends early"),
+    ("A B", "unexpected"),
+    ("", "empty"),
+])
+def test_broken_expression_is_refused(text, words):
+    with pytest.raises(DeclarationError, match=words):
+        Expression(text)
+
+
+def test_state_names_each_input_once():
+    assert parse_state("CLK & !A & B", ["CLK", "A", "B"]) == {"CLK": True, "A": False, "B": True}
+    with pytest.raises(DeclarationError, match="leaves out B"):
+        parse_state("CLK & !A", ["CLK", "A", "B"])
+    with pytest.raises(DeclarationError, match="each input once"):
+        parse_state("CLK & A & !A & B", ["CLK", "A", "B"])
+    with pytest.raises(DeclarationError, match="each input once"):
+        parse_state("CLK & !!A & B", ["CLK", "A", "B"])
+    with pytest.raises(DeclarationError, match="each input once"):
+        parse_state("CLK & A & B & E", ["CLK", "A", "B"])
+
+
+def test_and4_has_one_side_state_with_the_clock_high():
+    cell = Cell(declaration("CLK & A & B & C & D", ["A", "B", "C", "D"]))
+    assert cell.side_states("A", "X") == [{"CLK": True, "B": True, "C": True, "D": True}]
+    assert cell.side_states("D", "X") == [{"CLK": True, "A": True, "B": True, "C": True}]
+    assert cell.side_states("CLK", "X") == [{"A": True, "B": True, "C": True, "D": True}]
+
+
+def test_or2_has_a_side_state_for_each_input_that_raises_it():
+    cell = Cell(declaration("CLK & (A | B)", ["A", "B"]))
+    assert cell.side_states("A", "X") == [{"CLK": True, "B": False}]
+    clock_states = cell.side_states("CLK", "X")
+    assert sorted(tuple(state.values()) for state in clock_states) == \
+        [(False, True), (True, False), (True, True)]
+    one_hot = Cell(declaration("CLK & (A | B)", ["A", "B"], legal="!(A & B)"))
+    assert one_hot.side_states("CLK", "X") == [{"A": False, "B": True}, {"A": True, "B": False}]
+
+
+def test_function_of_an_unknown_pin_is_refused():
+    with pytest.raises(DeclarationError, match="no inputs"):
+        Cell(declaration("CLK & A & E", ["A", "B"]))
+
+
+@pytest.mark.parametrize("second", ["!CLK & !A & !B", "!CLK&!A&!B", "!A & !CLK & !B"])
+def test_two_leakage_states_of_one_condition_are_refused(second):
+    leakage = [{"name": "precharge", "when": "!CLK & !A & !B"},
+               {"name": "idle", "when": second}]
+    with pytest.raises(DeclarationError, match="share one condition"):
+        Cell(declaration("CLK & A & B", ["A", "B"], leakage=leakage))
+
+
+def test_committed_declaration_is_read():
+    cell = Cell.load("dyn_and4_1")
+    assert cell.pins == ["CLK", "A", "B", "C", "D"]
+    assert len(cell.leakage) == 4
+    assert cell.side_states("A", "X") == [{"CLK": True, "B": True, "C": True, "D": True}]
+
+
+# Convert Liberty units
+
+@pytest.mark.parametrize("text, unit, scale", [
+    ("1ns", "s", 1e-9), ('"1ns"', "s", 1e-9), ("10ps", "s", 1e-11),
+    ("1pW", "W", 1e-12), ("1nW", "W", 1e-9), ("1pf", "f", 1e-12),
+])
+def test_unit_scale(text, unit, scale):
+    assert unit_scale(text, unit, "test") == pytest.approx(scale, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, unit", [
+    ("1ns", "W"),
+    ("1pW", "s"),
+    ("1kW", "W"),
+    ("1xW", "W"),
+])
+def test_wrong_unit_is_refused(text, unit):
+    with pytest.raises(LibertyError):
+        unit_scale(text, unit, "test")
+
+
+def test_vector_that_the_file_lacks_is_refused(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(x)\n 0 0\n 1e-9 0.5\n 2e-9 1.2\n")
+    data = spice.read_wrdata(path)
+    assert data["v(x)"][-1] == pytest.approx(1.2)
+    with pytest.raises(spice.SimulationError, match="no vector v\\(y\\)"):
+        data["v(y)"]

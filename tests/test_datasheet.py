@@ -1,0 +1,353 @@
+"""Tests of the datasheet generator."""
+
+import numpy as np
+import pytest
+
+from liberty.parser import parse_liberty
+
+from char import datasheet, kit
+from char.tables import LibertyError, bilinear
+from char.cell import Cell
+
+SLEWS = [0.0186, 0.174, 2.5074]
+LOADS = [0.001, 0.0234, 0.039]
+POINT = (1, 2)          # slew 0.174 ns and load 0.039 pF
+WINDOW_AXIS = [0.0186, 2.5074]
+FILLER = 9.0            # every table value off the point, so a wrong index shows as 9000 ps
+RUN = "make char: char/run.py with ngspice-45 on the netlists of signoff extract, at tt, ss"
+
+CORNERS = [
+    {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25, "library": "dyn_tt_1p20V_25C"},
+    {"name": "ss", "process": "ss", "vdd": 1.08, "temp": 125, "library": "dyn_ss_1p08V_125C"},
+]
+TT = "tt, 1.20 V, 25 C"
+SS = "ss, 1.08 V, 125 C"
+
+# Declare a made-up two-input domino cell, small enough to write its Liberty by hand
+DECLARATION = {
+    "name": "dyn_and2_1",
+    "function": "X = A & B while CLK is high, X low while CLK is low",
+    "liberty_function": "CLK & A & B",
+    "style": "single-rail domino",
+    "footing": "footed",
+    "sites": 6,
+    "clock_pins": ["CLK"],
+    "inputs": ["A", "B"],
+    "outputs": ["X"],
+    "ports": ["X", "A", "B", "CLK", "VDD", "VSS"],
+    "input_rule": "monotonic rising while CLK is high",
+    "precharge_input_rule": "none, because the foot is off while CLK is low",
+    "precharged": [{"node": "dyn", "clock": "CLK", "output": "X", "keeper": "feedback",
+                    "keeper_gate": "X", "footer": "CLK"}],
+    "leakage": [{"name": "precharge", "when": "!CLK & !A & !B", "inputs": "all low"},
+                {"name": "evaluate_held", "when": "CLK & !A & B", "inputs": "A low"}],
+}
+
+# Give each corner and each arc its own figures, in library units
+FIGURES = {
+    "tt": {"delay": {("CLK", "rise"): 0.101, ("CLK", "fall"): 0.102, ("A", "rise"): 0.103,
+                     ("B", "rise"): 0.104},
+           "transition": {("CLK", "rise"): 0.051, ("CLK", "fall"): 0.052, ("A", "rise"): 0.053,
+                          ("B", "rise"): 0.054},
+           "setup": {"A": [[-0.11135, -0.63864], [-1.0988, -1.8901]], "B": [[-0.05] * 2] * 2},
+           "hold": {"A": [[0.14319, 0.70675], [1.1014, 1.8947]], "B": [[0.06] * 2] * 2},
+           "capacitance": {"CLK": 0.0021, "A": 0.0012, "B": 0.0013},
+           "leakage": {"!CLK&!A&!B": 10.0, "CLK&!A&B": 20.0}},
+    "ss": {"delay": {("CLK", "rise"): 0.201, ("CLK", "fall"): 0.202, ("A", "rise"): 0.203,
+                     ("B", "rise"): 0.204},
+           "transition": {("CLK", "rise"): 0.151, ("CLK", "fall"): 0.152, ("A", "rise"): 0.153,
+                          ("B", "rise"): 0.154},
+           "setup": {"A": [[-0.3] * 2] * 2, "B": [[-0.25] * 2] * 2},
+           "hold": {"A": [[0.4] * 2] * 2, "B": [[0.35] * 2] * 2},
+           "capacitance": {"CLK": 0.0031, "A": 0.0022, "B": 0.0023},
+           "leakage": {"!CLK&!A&!B": 110.0, "CLK&!A&B": 130.0}},
+}
+
+
+def numbers(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def table(kind, template, axes, rows):
+    lines = [f"{kind} ({template}) {{"]
+    for index, axis in enumerate(axes, start=1):
+        lines.append(f'index_{index} ("{numbers(axis)}");')
+    lines.append("values (" + ", ".join(f'"{numbers(row)}"' for row in rows) + ");")
+    return lines + ["}"]
+
+
+def delay_rows(value):
+    return [[value if (row, column) == POINT else FILLER for column in range(len(LOADS))]
+            for row in range(len(SLEWS))]
+
+
+def liberty_text(declaration, corner, figures, run=RUN):
+    """A Liberty file for one corner with the figures given in library units."""
+    name = corner["library"]
+    lines = [f"library ({name}) {{", f'comment : "{run}";', "delay_model : table_lookup;",
+             "capacitive_load_unit (1,pf);", 'leakage_power_unit : "1pW";',
+             'time_unit : "1ns";', 'voltage_unit : "1V";',
+             f"nom_voltage : {corner['vdd']:g};", f"nom_temperature : {corner['temp']:g};",
+             "lu_table_template (delay_3x3) {", "variable_1 : input_net_transition;",
+             "variable_2 : total_output_net_capacitance;",
+             f'index_1 ("{numbers(SLEWS)}");', f'index_2 ("{numbers(LOADS)}");', "}",
+             "lu_table_template (constraint_2x2) {", "variable_1 : constrained_pin_transition;",
+             "variable_2 : related_pin_transition;",
+             f'index_1 ("{numbers(WINDOW_AXIS)}");', f'index_2 ("{numbers(WINDOW_AXIS)}");', "}",
+             f"cell ({declaration['name']}) {{", "area : 9.072;"]
+    mean = sum(figures["leakage"].values()) / len(figures["leakage"])
+    lines.append(f"cell_leakage_power : {mean:g};")
+    for when, value in figures["leakage"].items():
+        lines += ["leakage_power () {", f"value : {value:g};", f'when : "{when}";', "}"]
+    lines += ["pg_pin (VDD) {", "pg_type : primary_power;", "}",
+              "pg_pin (VSS) {", "pg_type : primary_ground;", "}"]
+    for pin in declaration["clock_pins"] + declaration["inputs"]:
+        lines += [f"pin ({pin}) {{", "direction : input;",
+                  f"capacitance : {figures['capacitance'][pin]:g};"]
+        if pin in declaration["inputs"]:
+            for kind in ("setup", "hold"):
+                lines += ["timing () {", 'related_pin : "CLK";', f"timing_type : {kind}_rising;"]
+                lines += table("fall_constraint", "constraint_2x2", [WINDOW_AXIS, WINDOW_AXIS],
+                               figures[kind][pin])
+                lines.append("}")
+        lines.append("}")
+    lines += ["pin (X) {", "direction : output;"]
+    # Write the arcs in reverse, so that the page must order them by the declaration
+    for pin in reversed(declaration["clock_pins"] + declaration["inputs"]):
+        lines += ["timing () {", f'related_pin : "{pin}";', "timing_sense : positive_unate;",
+                  "timing_type : combinational;"]
+        for edge in ("rise", "fall"):
+            if (pin, edge) in figures["delay"]:
+                lines += table(f"cell_{edge}", "delay_3x3", [SLEWS, LOADS],
+                               delay_rows(figures["delay"][(pin, edge)]))
+                lines += table(f"{edge}_transition", "delay_3x3", [SLEWS, LOADS],
+                               delay_rows(figures["transition"][(pin, edge)]))
+        lines.append("}")
+    lines += ["}", "}", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_libraries(folder, declaration=DECLARATION, corners=CORNERS, edit=None):
+    """Both corners' Liberty files, with edit(corner name, text) applied to each text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        text = liberty_text(declaration, corner, FIGURES[corner["name"]])
+        if edit:
+            text = edit(corner["name"], text)
+        path = folder / f"{corner['library']}.lib"
+        print(f"writing {path.name}")
+        path.write_text(text)
+    return folder
+
+
+def tables(page):
+    """Every Markdown table of a page as (heading, rows)."""
+    found, current = [], None
+    for line in page.splitlines():
+        if line.startswith("|"):
+            cells = [cell.strip() for cell in line.strip("|").split(" | ")]
+            if current is None:
+                current = (cells, [])
+                found.append(current)
+            elif set(line) != set("|- "):
+                current[1].append(cells)
+        else:
+            current = None
+    return found
+
+
+def figure(page, label, column):
+    """The one table cell in the row named label and the column headed column."""
+    hits = [row[heading.index(column)] for heading, rows in tables(page) if column in heading
+            for row in rows if row[0] == label]
+    assert len(hits) == 1, f"{len(hits)} cells for {label!r} under {column!r}"
+    return hits[0]
+
+
+def render(folder, declaration=DECLARATION):
+    print(f"rendering {declaration['name']} from {folder.name}")
+    return datasheet.datasheet(declaration, CORNERS, folder)
+
+
+def test_figures_land_in_their_rows_and_columns(tmp_path):
+    page = render(write_libraries(tmp_path))
+    expected = {"Delay from CLK rising to X rising": ("101", "201"),
+                "Delay from CLK falling to X falling": ("102", "202"),
+                "Delay from A rising to X rising": ("103", "203"),
+                "Delay from B rising to X rising": ("104", "204"),
+                "Output transition from CLK rising to X rising": ("51", "151"),
+                "Output transition from CLK falling to X falling": ("52", "152"),
+                "Output transition from B rising to X rising": ("54", "154"),
+                "Setup of B falling to CLK rising": ("-50", "-250"),
+                "Hold of B falling to CLK rising": ("60", "350"),
+                "Setup of A falling to CLK rising": ("-207", "-300"),
+                "CLK": ("2.10", "3.10"),
+                "A": ("1.20", "2.20"),
+                "precharge": ("10.0", "110.0"),
+                "evaluate_held": ("20.0", "130.0"),
+                "mean": ("15.0", "120.0")}
+    for label, (typical, slow) in expected.items():
+        assert figure(page, label, TT) == typical, label
+        assert figure(page, label, SS) == slow, label
+    assert figure(page, "evaluate_held", "Condition") == "`CLK&!A&B`"
+
+
+def test_page_follows_the_declaration(tmp_path):
+    page = render(write_libraries(tmp_path))
+    lines = page.splitlines()
+    assert lines[0] == ("<!-- Generated by char/datasheet.py from cells/dyn_and2_1/cell.toml, "
+                        "dyn_tt_1p20V_25C.lib and dyn_ss_1p08V_125C.lib; do not edit. -->")
+    assert "# dyn_and2_1" in lines
+    arcs = [row[0] for heading, rows in tables(page) if heading[0] == "Arc" for row in rows][:4]
+    assert arcs == ["Delay from CLK rising to X rising", "Delay from CLK falling to X falling",
+                    "Delay from A rising to X rising", "Delay from B rising to X rising"]
+    assert figure(page, "CLK", "Use") == "clock"
+    assert figure(page, "A", "Use") == "data input"
+    assert figure(page, "VSS", "Use") == "ground supply"
+    assert figure(page, "Keeper", "Declared") == "feedback, gated by X"
+    assert "6 sites (2.88 um) wide, and its area is 9.07 um2" in page
+    assert f"The figures at every corner come from the run `{RUN}`." in page
+    assert tmp_path.name not in page
+
+
+def test_window_is_interpolated_bilinearly():
+    # Check a table of round numbers by hand
+    axes = [[0.1, 0.5], [0.2, 0.6]]
+    values = np.array([[1.0, 2.0], [3.0, 4.0]])
+    # u = (0.2 - 0.1) / 0.4 = 0.25, v = (0.3 - 0.2) / 0.4 = 0.25
+    # 0.5625 * 1 + 0.1875 * 2 + 0.1875 * 3 + 0.0625 * 4 = 1.75
+    assert bilinear(axes, values, 0.2, 0.3, "case") == pytest.approx(1.75)
+    with pytest.raises(LibertyError, match="outside the axis"):
+        bilinear(axes, values, 0.05, 0.3, "case")
+
+
+def test_window_of_the_page_at_the_stated_slew(tmp_path):
+    page = render(write_libraries(tmp_path))
+    # u = v = (0.174 - 0.0186) / (2.5074 - 0.0186) = 0.062440
+    u = (0.174 - 0.0186) / (2.5074 - 0.0186)
+    setup = ((1 - u) ** 2 * -0.11135 + u * (1 - u) * (-0.63864 - 1.0988) + u ** 2 * -1.8901)
+    assert setup * 1000 == pytest.approx(-206.96, abs=0.01)
+    assert figure(page, "Setup of A falling to CLK rising", TT) == "-207"
+    assert figure(page, "Hold of A falling to CLK rising", TT) == "239"
+
+
+def break_corner(name, old, new, count=1):
+    def edit(corner, text):
+        if corner != name:
+            return text
+        assert old in text, f"{old!r} is not in the written Liberty"
+        return text.replace(old, new, count)
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda corner, text: text[:len(text) // 2] if corner == "ss" else text, "cannot be parsed"),
+    (lambda corner, text: "no Liberty at all\n" if corner == "tt" else text, "cannot be parsed"),
+    (break_corner("tt", '"0.0186, 0.174, 2.5074"', '"0.0186, 0.1, 2.5074"', -1),
+     "0.174 is no point of the axis"),
+    (break_corner("ss", '"0.001, 0.0234, 0.039"', '"0.001, 0.0234, 0.04"', -1),
+     "0.039 is no point of the axis"),
+    (break_corner("ss", 'leakage_power () {\nvalue : 130;\nwhen : "CLK&!A&B";\n}\n', ""),
+     "no leakage_power for the state evaluate_held"),
+    (break_corner("tt", "cell (dyn_and2_1)", "cell (dyn_or2_1)"), "no cell dyn_and2_1"),
+    (break_corner("tt", "capacitance : 0.0013;", ""), "pin B: no capacitance"),
+    (break_corner("ss", 'comment : "', 'library_note : "'), "no comment"),
+    (break_corner("tt", '"9, 9, 9"', '"9, x, 9"'), "values cannot be read"),
+    (break_corner("tt", "cell_leakage_power : 15;", "cell_leakage_power : 30;"),
+     "not the mean"),
+    (break_corner("ss", "nom_temperature : 125;", "nom_temperature : 25;"),
+     "nom_temperature is not 125"),
+    (break_corner("ss", 'time_unit : "1ns";', 'time_unit : "1nW";'), "no unit of s"),
+    (break_corner("tt", "rise_transition (", "rise_slew ("),
+     "needs one cell_rise and one rise_transition"),
+    (lambda corner, text: text.replace("cell_fall (", "cell_fell (").replace(
+        "fall_transition (", "fall_slew (") if corner == "ss" else text,
+     "the arcs of dyn_and2_1 differ between tt and ss"),
+    (break_corner("tt", "timing_type : hold_rising;", "timing_type : hold_falling;"),
+     "pin A has 0 hold_rising groups"),
+])
+def test_broken_liberty_fails(tmp_path, edit, message):
+    folder = write_libraries(tmp_path, edit=edit)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        render(folder)
+
+
+def test_missing_liberty_file_fails(tmp_path):
+    write_libraries(tmp_path)
+    (tmp_path / "dyn_ss_1p08V_125C.lib").unlink()
+    with pytest.raises(datasheet.DatasheetError,
+                       match="dyn_ss_1p08V_125C.lib: the Liberty file is missing"):
+        render(tmp_path)
+
+
+def test_unreadable_liberty_fails(tmp_path):
+    write_libraries(tmp_path)
+    (tmp_path / "dyn_tt_1p20V_25C.lib").write_bytes(b"library (x) {\xff\xfe }\n")
+    with pytest.raises(datasheet.DatasheetError, match="cannot be read"):
+        render(tmp_path)
+
+
+def test_declaration_without_a_rule_fails(tmp_path):
+    declaration = dict(DECLARATION)
+    del declaration["precharge_input_rule"]
+    with pytest.raises(datasheet.DatasheetError, match="gives no precharge_input_rule"):
+        render(write_libraries(tmp_path), declaration)
+
+
+def test_rounding_prints_no_negative_zero():
+    assert datasheet.figure(-0.4, 0) == "0"
+    assert datasheet.figure(181.95, 1) == "182.0"
+    assert datasheet.figure(-206.96, 0) == "-207"
+
+
+def command_libraries(folder):
+    """Liberty files of the committed dyn_and4_1 declaration under the specification's corners."""
+    declaration = Cell.load("dyn_and4_1").data
+    figures = {
+        "delay": {(pin, "rise"): 0.1 + index / 100
+                  for index, pin in enumerate(declaration["clock_pins"] + declaration["inputs"])},
+        "capacitance": {pin: 0.002 for pin in declaration["clock_pins"] + declaration["inputs"]},
+        "setup": {pin: [[-0.1] * 2] * 2 for pin in declaration["inputs"]},
+        "hold": {pin: [[0.1] * 2] * 2 for pin in declaration["inputs"]},
+        "leakage": {state["when"].replace(" ", ""): 50.0 + index
+                    for index, state in enumerate(declaration["leakage"])}}
+    figures["delay"][("CLK", "fall")] = 0.09
+    figures["transition"] = {arc: value / 2 for arc, value in figures["delay"].items()}
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in kit.corners():
+        (folder / f"{corner['library']}.lib").write_text(liberty_text(declaration, corner, figures))
+    return folder
+
+
+def test_command_writes_the_same_bytes_twice(tmp_path, capsys):
+    libraries = command_libraries(tmp_path / "lib")
+    pages = []
+    for run in ("first", "second"):
+        out = tmp_path / run
+        print(f"running char.datasheet into {run}")
+        assert datasheet.main(["dyn_and4_1", "--lib", str(libraries), "--out", str(out)]) == 0
+        assert f"[datasheet] wrote {out / 'dyn_and4_1.md'}" in capsys.readouterr().out
+        pages.append((out / "dyn_and4_1.md").read_bytes())
+    assert pages[0] == pages[1]
+    assert b"| clock_stopped | `!CLK&A&B&C&D` |" in pages[0]
+
+
+def test_command_fails_without_liberty(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+    stale = out / "dyn_and4_1.md"
+    stale.write_text("old page\n")
+    print("running char.datasheet on an empty Liberty folder")
+    assert datasheet.main(["dyn_and4_1", "--lib", str(tmp_path / "lib"), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert "[datasheet] FAILED: dyn_and4_1:" in error
+    assert "the Liberty file is missing" in error
+    assert not stale.exists()
+
+
+def test_units_are_read_from_the_library():
+    library = parse_liberty('library (units) {\ntime_unit : "1ps";\n'
+                            'leakage_power_unit : "1nW";\n'
+                            "capacitive_load_unit (1,ff);\n}\n")
+    scales = datasheet.library_scales(library, "units")
+    assert scales == pytest.approx({"time": 1.0, "capacitance": 1.0, "power": 1000.0})

@@ -1,0 +1,95 @@
+"""Tests of the falling-input window check."""
+
+import pytest
+
+from char import window
+
+QUIET = {"setup": True, "setup_short": False}
+EVALUATED = {"hold": True, "hold_short": False}
+
+
+def test_offsets_move_toward_the_window_for_either_sign():
+    # A negative setup lets the data fall after the clock edge
+    edges = window.offsets(-0.1, 0.2)
+    assert edges["setup"] == pytest.approx(0.1)
+    assert edges["setup_short"] == pytest.approx(0.13)
+    assert edges["hold"] == pytest.approx(0.2)
+    assert edges["hold_short"] == pytest.approx(0.14)
+    edges = window.offsets(0.1, -0.05)
+    assert edges["setup"] == pytest.approx(-0.1)
+    assert edges["setup_short"] == pytest.approx(-0.07)
+    assert edges["hold_short"] == pytest.approx(-0.065)
+
+
+def test_a_sound_point_has_no_failure():
+    assert window.judge(QUIET, EVALUATED) == []
+
+
+@pytest.mark.parametrize("quiet, evaluated, expected", [
+    ({"setup": False, "setup_short": False}, EVALUATED, "glitches with the data falling at the setup"),
+    ({"setup": True, "setup_short": True}, EVALUATED, "stays quiet with the setup cut short"),
+    (QUIET, {"hold": False, "hold_short": False}, "does not evaluate with the data falling at the hold"),
+    (QUIET, {"hold": True, "hold_short": True}, "still evaluates with the hold cut short"),
+])
+def test_each_failure_is_named(quiet, evaluated, expected):
+    failures = window.judge(quiet, evaluated)
+    assert len(failures) == 1 and expected in failures[0]
+
+
+LIBERTY = """library (test) {
+  cell (dyn_test) {
+    pin (A) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.0186, 2.5074");
+          values ("-0.1, -0.6", "-1.0, -1.8"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (t) { index_1 ("0.0186, 2.5074"); index_2 ("0.0186, 2.5074");
+          values ("0.14, 0.7", "1.1, 1.9"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_tables_are_read_by_pin_and_kind(tmp_path):
+    path = tmp_path / "test.lib"
+    path.write_text(LIBERTY)
+    windows = window.read_windows(path, "dyn_test", "CLK")
+    assert float(windows["A"]["setup"]["values"][1][0]) == pytest.approx(-1.0)
+    assert float(windows["A"]["hold"]["values"][0][1]) == pytest.approx(0.7)
+    assert windows["A"]["setup"]["clock_slews"] == [0.0186, 2.5074]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "the Liberty file is missing"),
+    ("library (test) { cell (dyn_test) { pin (A) ", "cannot be parsed"),
+    (LIBERTY.replace("dyn_test", "dyn_other"), "no cell dyn_test"),
+    (LIBERTY.replace("hold_rising", "combinational"), "not both"),
+    (LIBERTY.replace('related_pin : "CLK";\n        timing_type : hold', 'related_pin : "B";\n        timing_type : hold'), "to another pin"),
+    (LIBERTY.replace("fall_constraint", "rise_constraint"), "no fall_constraint"),
+])
+def test_a_missing_or_garbled_library_fails(tmp_path, text, message):
+    path = tmp_path / "test.lib"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(window.WindowError, match=message):
+        window.read_windows(path, "dyn_test", "CLK")
+
+
+def test_check_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(window.WindowError, match="SIGNOFF_HEADER"):
+        window.signoff_preamble("a test")
+
+
+def test_unknown_corner_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    assert window.main(["dyn_and4_1"]) == 1
+    assert "no corner of the library" in capsys.readouterr().err
