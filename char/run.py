@@ -183,7 +183,7 @@ def characterise(cells, corners, header, workers):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", help="cells to characterise (default: every cell)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+    parser.add_argument("--jobs", type=int, default=spice.cores(),
                         help="ngspice runs at once (default: the number of cores)")
     args = parser.parse_args(argv)
     started = time.monotonic()

@@ -128,3 +128,9 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: the waveform holds a value that is not finite")
     return Waves(path, {name.lower(): data[:, index] for index, name in enumerate(names)})
+
+
+def cores():
+    """Cores that this process may run on, which a CPU affinity mask can limit."""
+    count = os.process_cpu_count() if hasattr(os, "process_cpu_count") else os.cpu_count()
+    return count or 1

@@ -125,7 +125,7 @@ def main(argv=None):
                                    folder / f"{pin}_{row}{column}"))
         print(f"[window] {cell.name} at {name}: {len(points)} points, one transient each",
               flush=True)
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
             found = list(pool.map(lambda point: check_point(cell, corner, *point[:5], preamble,
                                                             point[5], 1e-9), points))
     except (WindowError, DeclarationError, kit.KitError, spice.SimulationError,
