@@ -1,7 +1,6 @@
 """Characterisation of the library at every corner."""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess

@@ -1,8 +1,6 @@
 """Tests of the characteriser."""
 
 import math
-import os
-import shutil
 import stat
 
 import numpy as np
@@ -12,8 +10,6 @@ from char import jobs, measure, run, spice
 from char.cell import Cell, DeclarationError, Expression, parse_state
 from char.tables import LibertyError, unit_scale
 
-REAL_NGSPICE = shutil.which("ngspice") is not None and bool(os.environ.get("PDK_ROOT"))
-needs_ngspice = pytest.mark.skipif(not REAL_NGSPICE, reason="ngspice or PDK_ROOT is absent")
 
 VDD = 1.2
 THRESHOLDS = {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
@@ -51,7 +47,6 @@ def fake_kit(tmp_path, monkeypatch):
 
 # Compare measurements of real ngspice runs with hand calculations
 
-@needs_ngspice
 def test_rc_stage_matches_the_closed_form(tmp_path):
     duration, start = 1e-12, 100e-12
     stages = {"rise": (10e3, 10e-15), "fall": (20e3, 10e-15)}
@@ -77,7 +72,6 @@ def test_rc_stage_matches_the_closed_form(tmp_path):
         assert slew == pytest.approx(tau * math.log(4), rel=0.03), f"{edge} slew"
 
 
-@needs_ngspice
 def test_charge_of_a_capacitor_gives_its_capacitance(tmp_path):
     capacitance = 5e-15
     lines = ["* capacitors charged and discharged by straight ramps",
