@@ -72,7 +72,7 @@ def print_pending():
 
 
 STAGES = [
-    ("1", "unit tests of layout/", run_pytest),
+    ("1", "unit tests of layout/ and char/", run_pytest),
     ("2", "every layout built and extracted", run_extract),
     ("3", "characterisation, Verilog and datasheets (the routed block is not built yet)",
      run_characterisation),
