@@ -1,9 +1,12 @@
 """Declarations of the library's cells and the states that their arcs need."""
 
 import itertools
-import re
 import tomllib
 from pathlib import Path
+
+import sympy
+from liberty.boolean_functions import parse_boolean_function
+from sympy.logic import boolalg
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -12,106 +15,45 @@ class DeclarationError(ValueError):
     pass
 
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
-
-def tokenize(text):
-    tokens = []
-    for name, constant, symbol in TOKEN.findall(text):
-        if name:
-            tokens.append(("name", name))
-        elif constant:
-            tokens.append(("const", constant == "1"))
-        elif symbol.strip():
-            if symbol not in "!&|^()*+":
-                raise DeclarationError(f"unknown symbol {symbol!r} in {text!r}")
-            tokens.append(("op", symbol))
-    return tokens
-
-
 class Expression:
-    """A Boolean expression in Liberty's notation (! & * | + ^ and parentheses)."""
+    """A Boolean function in Liberty's notation, read by the Liberty parser."""
 
     def __init__(self, text):
         self.text = text
-        self.tokens = tokenize(text)
-        if not self.tokens:
-            raise DeclarationError("an empty expression")
-        self.position = 0
-        self.tree = self.parse_or()
-        if self.position != len(self.tokens):
-            raise DeclarationError(f"unexpected {self.tokens[self.position][1]!r} in {text!r}")
-        del self.position
+        try:
+            self.tree = parse_boolean_function(text)
+        except Exception as error:
+            reason = str(error).strip().splitlines()[0] if str(error).strip() else "empty"
+            raise DeclarationError(f"{text!r} is no Boolean function in Liberty's notation "
+                                   f"({reason})") from error
 
-    def next_is(self, *symbols):
-        if self.position < len(self.tokens):
-            kind, value = self.tokens[self.position]
-            return kind == "op" and value in symbols
-        return False
+    def names(self):
+        return {str(symbol.name) for symbol in self.tree.free_symbols}
 
-    def parse_or(self):
-        node = self.parse_xor()
-        while self.next_is("|", "+"):
-            self.position += 1
-            node = ("or", node, self.parse_xor())
-        return node
+    def value(self, levels):
+        missing = self.names() - set(levels)
+        if missing:
+            raise DeclarationError(f"{', '.join(sorted(missing))} has no level in {self.text!r}")
+        return bool(self.tree.subs({sympy.Symbol(name): bool(levels[name])
+                                    for name in self.names()}))
 
-    def parse_xor(self):
-        node = self.parse_and()
-        while self.next_is("^"):
-            self.position += 1
-            node = ("xor", node, self.parse_and())
-        return node
-
-    def parse_and(self):
-        node = self.parse_not()
-        while self.next_is("&", "*"):
-            self.position += 1
-            node = ("and", node, self.parse_not())
-        return node
-
-    def parse_not(self):
-        if self.next_is("!"):
-            self.position += 1
-            return ("not", self.parse_not())
-        if self.next_is("("):
-            self.position += 1
-            node = self.parse_or()
-            if not self.next_is(")"):
-                raise DeclarationError(f"a parenthesis is not closed in {self.text!r}")
-            self.position += 1
-            return node
-        if self.position >= len(self.tokens):
-            raise DeclarationError(f"the expression {self.text!r} ends early")
-        kind, value = self.tokens[self.position]
-        self.position += 1
-        if kind == "name":
-            return ("name", value)
-        if kind == "const":
-            return ("const", value)
-        raise DeclarationError(f"unexpected {value!r} in {self.text!r}")
-
-    def names(self, node=None):
+    def verilog(self, node=None):
+        """The function in Verilog's operators."""
         node = self.tree if node is None else node
-        if node[0] == "name":
-            return {node[1]}
-        if node[0] == "const":
-            return set()
-        return set().union(*(self.names(child) for child in node[1:]))
-
-    def value(self, levels, node=None):
-        node = self.tree if node is None else node
-        kind = node[0]
-        if kind == "name":
-            if node[1] not in levels:
-                raise DeclarationError(f"{node[1]} has no level in {self.text!r}")
-            return bool(levels[node[1]])
-        if kind == "const":
-            return node[1]
-        if kind == "not":
-            return not self.value(levels, node[1])
-        left, right = self.value(levels, node[1]), self.value(levels, node[2])
-        return {"and": left and right, "or": left or right, "xor": left != right}[kind]
+        if isinstance(node, sympy.Symbol):
+            return node.name
+        if node in (sympy.true, sympy.false):
+            return "1'b1" if node == sympy.true else "1'b0"
+        if isinstance(node, boolalg.Not):
+            inner = self.verilog(node.args[0])
+            return f"~{inner}" if isinstance(node.args[0], sympy.Symbol) else f"~({inner})"
+        operators = {boolalg.And: " & ", boolalg.Or: " | ", boolalg.Xor: " ^ "}
+        if type(node) not in operators:
+            raise DeclarationError(f"{self.text!r} holds {type(node).__name__}, "
+                                   "which has no Verilog operator here")
+        parts = [self.verilog(argument) if isinstance(argument, (sympy.Symbol, boolalg.Not))
+                 else f"({self.verilog(argument)})" for argument in node.args]
+        return operators[type(node)].join(parts)
 
 
 def state_text(levels, order):

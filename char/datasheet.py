@@ -204,6 +204,7 @@ def corner_figures(library, declaration, corner, where):
     states, mean = leakage(cell, declaration, scales, where)
     return {"comment": comment,
             "area": tables.number(cell, "area", where),
+            "dont_use": tables.text(cell, "dont_use", where, default="false") == "true",
             "arcs": arcs(library, cell, declaration, scales, where),
             "windows": windows(library, cell, declaration, scales, where),
             "capacitance": capacitance,
@@ -283,6 +284,7 @@ def render(declaration, corners, libraries, figures):
     for corner, found in zip(corners, figures):
         agree = {"area": math.isclose(found["area"], first["area"], rel_tol=1e-9),
                  "ports": found["ports"] == first["ports"],
+                 "dont_use attributes": found["dont_use"] == first["dont_use"],
                  "arcs": list(found["arcs"]) == list(first["arcs"]),
                  "window clocks": [window["clock"] for window in found["windows"].values()]
                  == [window["clock"] for window in first["windows"].values()]}
@@ -296,7 +298,9 @@ def render(declaration, corners, libraries, figures):
              "do not edit. -->",
              "", f"# {name}", "",
              f"{name} is a {declaration['footing']} {declaration['style']} cell. "
-             f"Its function is {declaration['function']}.", "",
+             f"Its function is {declaration['function']}."
+             + (" The Liberty marks it dont_use, so synthesis never maps logic onto it, and "
+                "you place it by name." if first["dont_use"] else ""), "",
              f"The data inputs must be {declaration['input_rule']}. "
              f"The input rule in precharge is {declaration['precharge_input_rule']}.", ""]
 

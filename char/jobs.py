@@ -141,7 +141,8 @@ def run_arc(cell, corner, arc, netlist, header, folder):
     tables = {name: np.full(shape, np.nan) for name in ("delay", "slew", "energy", "capacitance")}
     for index, point in enumerate(points):
         row, column = divmod(index, len(loads))
-        where = f"{arc['pin']} to {arc['output']} at slew {point['slew']} ns, load {loads[column]} pF"
+        where = (f"{arc['pin']} to {arc['output']} at slew {point['slew']} ns, "
+                 f"load {loads[column]} pF")
         data = spice.read_wrdata(Path(folder) / f"point{index}.txt")
         time = data["time"]
         try:

@@ -79,8 +79,10 @@ def cell_lines(cell, result, kit):
     constraint = kit["constraint_axis"]
     area = cell.sites * template.SITE_WIDTH * template.ROW_HEIGHT
     leakage = result["leakage"]
+    # Keep synthesis from mapping static logic onto a clocked cell
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {area:.4f};",
+             "    dont_use : true;",
              f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.5g};"]
     for when, value in leakage.items():
         lines += ["    leakage_power () {", f"      value : {value:.5g};",

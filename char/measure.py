@@ -46,9 +46,8 @@ def slew(time, output, vdd, edge, thresholds, after=0.0):
     settled(output, vdd, edge, "the output")
     lower = vdd * thresholds[f"slew_lower_{edge}"] / 100
     upper = vdd * thresholds[f"slew_upper_{edge}"] / 100
-    if edge == "rise":
-        return crossing(time, output, upper, "rise", after) - crossing(time, output, lower, "rise", after)
-    return crossing(time, output, lower, "fall", after) - crossing(time, output, upper, "fall", after)
+    first, second = (lower, upper) if edge == "rise" else (upper, lower)
+    return crossing(time, output, second, edge, after) - crossing(time, output, first, edge, after)
 
 
 def integral(time, wave, start, stop=None):

@@ -10,7 +10,6 @@ from char.cell import Cell, DeclarationError
 ROOT = Path(__file__).resolve().parent.parent
 SLEW = 0.174     # ns, the input slew of every specify value
 LOAD = 0.039     # pF, the load of every specify delay
-OPERATORS = {"!": "~", "*": "&", "+": "|"}
 
 
 class VerilogError(RuntimeError):
@@ -18,10 +17,7 @@ class VerilogError(RuntimeError):
 
 
 def verilog_expression(cell, output):
-    text = cell.functions[output].text
-    for liberty, verilog in OPERATORS.items():
-        text = text.replace(liberty, verilog)
-    return " ".join(text.split())
+    return cell.functions[output].verilog()
 
 
 def timing_values(liberty_cell, cell):
@@ -63,7 +59,8 @@ def model(cell, delays, windows, source):
     for output in cell.outputs:
         state = f"{output.lower()}_state"
         function = verilog_expression(cell, output)
-        lines += ["", f"  // {output} falls in precharge and, once evaluated, holds until {clock} falls",
+        lines += ["", f"  // {output} falls in precharge, and once evaluated holds until "
+                  f"{clock} falls",
                   f"  reg {state};",
                   f"  always @({' or '.join(cell.pins)})",
                   f"    if ({clock} === 1'b0) {state} = 1'b0;",

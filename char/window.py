@@ -18,10 +18,12 @@ class WindowError(RuntimeError):
 
 
 def read_windows(path, cell_name, clock):
-    """Setup and hold tables of every data pin of a cell, by pin, from a Liberty file."""
+    """Setup and hold tables of every data pin of a cell, by pin, in seconds."""
     windows = {}
     try:
-        cell = tables.find(tables.read_library(path), "cell", cell_name, path)
+        library = tables.read_library(path)
+        scale = tables.unit_sizes(tables.library_units(library, path), path)["time"]
+        cell = tables.find(library, "cell", cell_name, path)
         for pin in cell.get_groups("pin"):
             name = tables.name_of(pin)
             where = f"{path}, pin {name}"
@@ -36,7 +38,9 @@ def read_windows(path, cell_name, clock):
                     raise WindowError(f"{path}: the {kind} of {name} has no fall_constraint")
                 (data_slews, clock_slews), values = tables.table(table, f"{where}, {kind}")
                 windows.setdefault(name, {})[kind.split("_")[0]] = {
-                    "data_slews": data_slews, "clock_slews": clock_slews, "values": values}
+                    "data_slews": [slew * scale for slew in data_slews],
+                    "clock_slews": [slew * scale for slew in clock_slews],
+                    "values": values * scale}
     except tables.LibertyError as error:
         raise WindowError(str(error)) from error
     for name, entry in windows.items():
@@ -68,16 +72,17 @@ def judge(quiet, evaluated):
     return failures
 
 
-def check_point(cell, corner, pin, data_slew, clock_slew, setup, hold, preamble, folder, scale):
-    """Outcomes of the four data edges of one table point in one transient."""
-    thresholds = kit.read_header()["thresholds"]
-    state = cell.side_states(pin, cell.outputs[0])[0]
-    edges = offsets(setup * scale, hold * scale)
+def check_point(cell, corner, thresholds, preamble, point):
+    """Failures of the four data edges of one table point, from one transient."""
+    state = cell.side_states(point["pin"], cell.outputs[0])[0]
+    edges = offsets(point["setup"], point["hold"])
     names = list(edges)
-    deck = jobs.constraint_deck(cell, corner, pin, state, None, [edges[name] for name in names],
-                                jobs.ramp_time(data_slew * scale, thresholds, "fall"),
-                                jobs.ramp_time(clock_slew * scale, thresholds, "rise"),
+    deck = jobs.constraint_deck(cell, corner, point["pin"], state, None,
+                                [edges[name] for name in names],
+                                jobs.ramp_time(point["data_slew"], thresholds, "fall"),
+                                jobs.ramp_time(point["clock_slew"], thresholds, "rise"),
                                 preamble)
+    folder = point["folder"]
     spice.run(deck, folder, "window")
     quiet, evaluated = jobs.outcomes(spice.read_wrdata(Path(folder) / "sweep.txt"),
                                      cell, len(names), corner["vdd"])
@@ -115,29 +120,31 @@ def main(argv=None):
         if missing:
             raise WindowError(f"no window constraints for {', '.join(missing)}")
         preamble = signoff_preamble(f"{cell.name} falling-input window at {name}")
+        thresholds = kit.read_header()["thresholds"]
         points = []
         for pin in data_pins:
             setup, hold = windows[pin]["setup"], windows[pin]["hold"]
             for row, data_slew in enumerate(setup["data_slews"]):
                 for column, clock_slew in enumerate(setup["clock_slews"]):
-                    points.append((pin, data_slew, clock_slew, float(setup["values"][row][column]),
-                                   float(hold["values"][row][column]),
-                                   folder / f"{pin}_{row}{column}"))
+                    points.append({"pin": pin, "data_slew": data_slew, "clock_slew": clock_slew,
+                                   "setup": float(setup["values"][row][column]),
+                                   "hold": float(hold["values"][row][column]),
+                                   "folder": folder / f"{pin}_{row}{column}"})
         print(f"[window] {cell.name} at {name}: {len(points)} points, one transient each",
               flush=True)
         with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
-            found = list(pool.map(lambda point: check_point(cell, corner, *point[:5], preamble,
-                                                            point[5], 1e-9), points))
+            found = list(pool.map(lambda point: check_point(cell, corner, thresholds, preamble,
+                                                            point), points))
     except (WindowError, DeclarationError, kit.KitError, spice.SimulationError,
             measure.MeasureError) as error:
         print(f"[window] FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     failures = 0
     for point, problems in zip(points, found):
-        pin, data_slew, clock_slew, setup, hold = point[:5]
         verdict = "; ".join(problems) if problems else "works at the values, disturbed 30% short"
-        print(f"[window] {pin} slews {data_slew:g}/{clock_slew:g} ns, setup {setup:g} ns, "
-              f"hold {hold:g} ns: {verdict}", flush=True)
+        print(f"[window] {point['pin']} slews {point['data_slew'] * 1e12:.1f} and "
+              f"{point['clock_slew'] * 1e12:.1f} ps, setup {point['setup'] * 1e12:.1f} ps, "
+              f"hold {point['hold'] * 1e12:.1f} ps: {verdict}", flush=True)
         failures += len(problems)
     print(f"failures = {failures}", flush=True)
     return 0

@@ -479,13 +479,15 @@ LETTERS = ["A", "B", "C"]
     ("!(A & B)", lambda a, b, c: not (a and b)),
     ("A | B & C", lambda a, b, c: a or (b and c)),
     ("A & B | C", lambda a, b, c: (a and b) or c),
-    ("A ^ B & C", lambda a, b, c: a != (b and c)),
-    ("A & B ^ C", lambda a, b, c: (a and b) != c),
+    # Liberty binds XOR tighter than AND
+    ("A ^ B & C", lambda a, b, c: (a != b) and c),
+    ("A & B ^ C", lambda a, b, c: a and (b != c)),
     ("A | B ^ C", lambda a, b, c: a or (b != c)),
     ("A ^ B | C", lambda a, b, c: (a != b) or c),
     ("!A ^ B", lambda a, b, c: (not a) != b),
     ("A + B * C", lambda a, b, c: a or (b and c)),
     ("A*B+!C", lambda a, b, c: (a and b) or not c),
+    ("A B + C'", lambda a, b, c: (a and b) or not c),
     ("(A | B) & C", lambda a, b, c: (a or b) and c),
     ("A & 1 | 0 & B", lambda a, b, c: a),
 ])
@@ -497,18 +499,15 @@ def test_expression_follows_liberty_precedence(text, reference):
             f"{text} at {levels}"
 
 
-@pytest.mark.parametrize("text, words", [
-    ("A $ B", "unknown symbol"),
-    ("(A & B", "not closed"),
-    ("!(A | (B & C)", "not closed"),
-    ("A & B)", "unexpected"),
-    ("A &", "ends early"),
-    ("A B", "unexpected"),
-    ("", "empty"),
-])
-def test_broken_expression_is_refused(text, words):
-    with pytest.raises(DeclarationError, match=words):
+@pytest.mark.parametrize("text", ["A $ B", "(A & B", "!(A | (B & C)", "A & B)", "A &", ""])
+def test_broken_expression_is_refused(text):
+    with pytest.raises(DeclarationError, match="no Boolean function"):
         Expression(text)
+
+
+def test_expression_without_a_level_for_a_name_is_refused():
+    with pytest.raises(DeclarationError, match="B has no level"):
+        Expression("A & B").value({"A": True})
 
 
 def test_state_names_each_input_once():
@@ -588,3 +587,15 @@ def test_vector_that_the_file_lacks_is_refused(tmp_path):
     assert data["v(x)"][-1] == pytest.approx(1.2)
     with pytest.raises(spice.SimulationError, match="no vector v\\(y\\)"):
         data["v(y)"]
+
+
+@pytest.mark.parametrize("peak, final, quiet, evaluated", [
+    (0.099 * VDD, 0.0, True, False),
+    (0.101 * VDD, 0.0, False, False),
+    (VDD, 0.901 * VDD, False, True),
+    (VDD, 0.899 * VDD, False, False),
+])
+def test_window_outcomes_just_inside_and_past_each_limit(peak, final, quiet, evaluated):
+    cell = Cell(declaration("CLK & A", ["A"]))
+    wave = np.concatenate([np.zeros(10), [peak], np.full(10, final)])
+    assert jobs.outcomes({"v(x_0)": wave}, cell, 1, VDD) == ([quiet], [evaluated])

@@ -351,3 +351,13 @@ def test_units_are_read_from_the_library():
                             "capacitive_load_unit (1,ff);\n}\n")
     scales = datasheet.library_scales(library, "units")
     assert scales == pytest.approx({"time": 1.0, "capacitance": 1.0, "power": 1000.0})
+
+
+def test_a_dont_use_cell_says_so_and_the_corners_must_agree(tmp_path):
+    marked = lambda corner, text: text.replace("area : 9.072;", "area : 9.072; dont_use : true;")
+    page = render(write_libraries(tmp_path / "both", edit=marked))
+    assert "marks it dont_use" in page
+    assert "dont_use" not in render(write_libraries(tmp_path / "none"))
+    only_tt = lambda corner, text: marked(corner, text) if corner == "tt" else text
+    with pytest.raises(datasheet.DatasheetError, match="dont_use attributes"):
+        render(write_libraries(tmp_path / "one", edit=only_tt))

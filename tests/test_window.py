@@ -26,9 +26,11 @@ def test_a_sound_point_has_no_failure():
 
 
 @pytest.mark.parametrize("quiet, evaluated, expected", [
-    ({"setup": False, "setup_short": False}, EVALUATED, "glitches with the data falling at the setup"),
+    ({"setup": False, "setup_short": False}, EVALUATED,
+     "glitches with the data falling at the setup"),
     ({"setup": True, "setup_short": True}, EVALUATED, "stays quiet with the setup cut short"),
-    (QUIET, {"hold": False, "hold_short": False}, "does not evaluate with the data falling at the hold"),
+    (QUIET, {"hold": False, "hold_short": False},
+     "does not evaluate with the data falling at the hold"),
     (QUIET, {"hold": True, "hold_short": True}, "still evaluates with the hold cut short"),
 ])
 def test_each_failure_is_named(quiet, evaluated, expected):
@@ -37,6 +39,9 @@ def test_each_failure_is_named(quiet, evaluated, expected):
 
 
 LIBERTY = """library (test) {
+  time_unit : "1ns";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1,pf);
   cell (dyn_test) {
     pin (A) {
       direction : input;
@@ -62,9 +67,9 @@ def test_tables_are_read_by_pin_and_kind(tmp_path):
     path = tmp_path / "test.lib"
     path.write_text(LIBERTY)
     windows = window.read_windows(path, "dyn_test", "CLK")
-    assert float(windows["A"]["setup"]["values"][1][0]) == pytest.approx(-1.0)
-    assert float(windows["A"]["hold"]["values"][0][1]) == pytest.approx(0.7)
-    assert windows["A"]["setup"]["clock_slews"] == [0.0186, 2.5074]
+    assert float(windows["A"]["setup"]["values"][1][0]) == pytest.approx(-1.0e-9)
+    assert float(windows["A"]["hold"]["values"][0][1]) == pytest.approx(0.7e-9)
+    assert windows["A"]["setup"]["clock_slews"] == pytest.approx([0.0186e-9, 2.5074e-9])
 
 
 @pytest.mark.parametrize("text, message", [
@@ -72,8 +77,10 @@ def test_tables_are_read_by_pin_and_kind(tmp_path):
     ("library (test) { cell (dyn_test) { pin (A) ", "cannot be parsed"),
     (LIBERTY.replace("dyn_test", "dyn_other"), "no cell dyn_test"),
     (LIBERTY.replace("hold_rising", "combinational"), "not both"),
-    (LIBERTY.replace('related_pin : "CLK";\n        timing_type : hold', 'related_pin : "B";\n        timing_type : hold'), "to another pin"),
+    (LIBERTY.replace('related_pin : "CLK";\n        timing_type : hold',
+                     'related_pin : "B";\n        timing_type : hold'), "to another pin"),
     (LIBERTY.replace("fall_constraint", "rise_constraint"), "no fall_constraint"),
+    (LIBERTY.replace('time_unit : "1ns";', 'time_unit : "1ks";'), "unknown prefix"),
 ])
 def test_a_missing_or_garbled_library_fails(tmp_path, text, message):
     path = tmp_path / "test.lib"

@@ -5,13 +5,13 @@ module dyn_and4_1 (X, A, B, C, D, CLK);
   output X;
   input A, B, C, D, CLK;
 
-  // X falls in precharge and, once evaluated, holds until CLK falls
+  // X falls in precharge, and once evaluated holds until CLK falls
   reg x_state;
   always @(CLK or A or B or C or D)
     if (CLK === 1'b0) x_state = 1'b0;
     else if (CLK !== 1'b1) x_state = 1'bx;
-    else if (x_state === 1'b0) x_state = CLK & A & B & C & D;
-    else if (x_state === 1'bx && (CLK & A & B & C & D) === 1'b1) x_state = 1'b1;
+    else if (x_state === 1'b0) x_state = A & B & C & CLK & D;
+    else if (x_state === 1'bx && (A & B & C & CLK & D) === 1'b1) x_state = 1'b1;
   buf (X, x_state);
 
   specify

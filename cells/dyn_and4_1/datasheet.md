@@ -2,7 +2,7 @@
 
 # dyn_and4_1
 
-dyn_and4_1 is a footed single-rail domino cell. Its function is X = A & B & C & D while CLK is high, X low while CLK is low.
+dyn_and4_1 is a footed single-rail domino cell. Its function is X = A & B & C & D while CLK is high, X low while CLK is low. The Liberty marks it dont_use, so synthesis never maps logic onto it, and you place it by name.
 
 The data inputs must be monotonic rising while CLK is high, stable from the rising to the falling CLK edge once risen. The input rule in precharge is none, because the foot is off while CLK is low.
 
