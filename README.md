@@ -37,7 +37,7 @@ Each cell has a folder under `cells/` with the following files:
 | `CELL.v` | Verilog model with specify delays, generated from `cell.toml` and the tt Liberty |
 | `datasheet.md` | One-page datasheet, generated from `cell.toml` and both Liberty files |
 
-The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`.
+The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`. Every domino cell is marked `dont_use` there, so that synthesis never maps static logic onto a clocked cell, and you instantiate it by name.
 
 Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated X high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave X wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
 
