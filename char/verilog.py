@@ -4,12 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from char import kit, tables
+from char import kit, point, tables
 from char.cell import Cell, DeclarationError
 
 ROOT = Path(__file__).resolve().parent.parent
-SLEW = 0.174     # ns, the input slew of every specify value
-LOAD = 0.039     # pF, the load of every specify delay
 
 
 class VerilogError(RuntimeError):
@@ -20,31 +18,23 @@ def verilog_expression(cell, output):
     return cell.functions[output].verilog()
 
 
-def timing_values(liberty_cell, cell):
-    """Specify delays and window constraints of a cell, in ns, at SLEW and LOAD."""
-    delays, windows = {}, {}
-    for pin in liberty_cell.get_groups("pin"):
-        name = tables.name_of(pin)
-        where = f"cell {cell.name}, pin {name}"
-        for timing in pin.get_groups("timing"):
-            related = tables.text(timing, "related_pin", where)
-            kind = tables.text(timing, "timing_type", where, "combinational")
-            if kind in ("setup_rising", "hold_rising"):
-                table = tables.subgroup(timing, "fall_constraint", f"{where}, {kind}")
-                if table is None:
-                    raise VerilogError(f"the {kind} of {name} has no fall_constraint")
-                windows.setdefault(name, {})[kind.split("_")[0]] = \
-                    tables.interpolate(table, SLEW, SLEW, f"{where}, {kind}")
-                continue
-            for edge in ("rise", "fall"):
-                table = tables.subgroup(timing, f"cell_{edge}", where)
-                if table is not None:
-                    delays.setdefault((name, related), {})[edge] = \
-                        tables.interpolate(table, SLEW, LOAD, f"{where}, cell_{edge}")
+def timing_values(library, liberty_cell, cell, where):
+    """Specify delays and window constraints of a cell, in ns, at the stated point."""
+    scales = point.library_scales(library, where)
+    delays = {}
+    for arc in point.arcs(library, liberty_cell, cell.data, scales, where).values():
+        if arc["when"]:
+            raise VerilogError(f"{where}: the arc from {arc['related']} holds a when, "
+                               "which the model cannot state")
+        delays.setdefault((arc["output"], arc["related"]), {})[arc["out_edge"]] = \
+            arc["delay"] / 1000
     for output in cell.outputs:
         for pin in cell.pins:
             if (output, pin) not in delays:
                 raise VerilogError(f"the Liberty has no arc from {pin} to {output}")
+    windows = {pin: {kind: found[kind] / 1000 for kind in ("setup", "hold")}
+               for pin, found in point.windows(library, liberty_cell, cell.data, scales,
+                                               where).items()}
     return delays, windows
 
 
@@ -87,11 +77,9 @@ def model(cell, delays, windows, source):
 def build(name, typical):
     cell = Cell.load(name)
     path = ROOT / "build" / "lib" / f"{typical['library']}.lib"
-    liberty_cell = tables.find(tables.read_library(path), "cell", name, path)
-    delays, windows = timing_values(liberty_cell, cell)
-    missing = [pin for pin in cell.inputs if pin not in windows]
-    if missing:
-        raise VerilogError(f"no window constraints for {', '.join(missing)} in {path.name}")
+    library = tables.read_library(path)
+    liberty_cell = tables.find(library, "cell", name, path)
+    delays, windows = timing_values(library, liberty_cell, cell, str(path))
     source = f"cells/{name}/cell.toml and lib/{path.name}"
     target = ROOT / "build" / "verilog" / f"{name}.v"
     target.parent.mkdir(parents=True, exist_ok=True)

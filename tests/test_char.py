@@ -2,6 +2,7 @@
 
 import math
 import stat
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -599,3 +600,34 @@ def test_window_outcomes_just_inside_and_past_each_limit(peak, final, quiet, eva
     cell = Cell(declaration("CLK & A", ["A"]))
     wave = np.concatenate([np.zeros(10), [peak], np.full(10, final)])
     assert jobs.outcomes({"v(x_0)": wave}, cell, 1, VDD) == ([quiet], [evaluated])
+
+
+@pytest.mark.parametrize("before, accepted", [(0.09, True), (0.11, False)])
+def test_arc_whose_output_has_not_settled_before_the_edge_is_refused(
+        tmp_path, fake_kit, monkeypatch, before, accepted):
+    cell = Cell(declaration("CLK & A", ["A"]))
+    header = dict(HEADER, delay_axes=[[0.1], [0.001]])
+    arc = {"pin": "CLK", "in_edge": "rise", "out_edge": "rise", "output": "X",
+           "state": {"A": True}}
+    _, edge, stop = jobs.delay_plan(cell, arc, 0.1e-9, 1e-15, VDD, THRESHOLDS, 0.1e-9)
+
+    # Write the one grid point's waves in place of ngspice
+    def fake_run(deck, folder, name):
+        time = np.linspace(0.0, stop, 2001)
+        clock = VDD * np.clip((time - edge) / 0.1e-9 * 0.6, 0.0, 1.0)
+        output = np.where(time < edge + 0.2e-9, before * VDD,
+                          VDD - (1 - before) * VDD * np.exp(-(time - edge - 0.2e-9) / 50e-12))
+        current = np.where((time > edge) & (time < edge + 0.2e-9), -1e-5, 0.0)
+        rows = [" time v(clk) v(x) i(vclk) i(vvdd)"]
+        rows += [f" {a:.9e} {b:.9e} {c:.9e} {d:.9e} {d:.9e}"
+                 for a, b, c, d in zip(time, clock, output, current)]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "point0.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    if accepted:
+        outcome = jobs.run_arc(cell, CORNER, arc, tmp_path / "cell.spice", header, tmp_path)
+        assert outcome["tables"]["delay"][0, 0] > 0
+    else:
+        with pytest.raises(measure.MeasureError, match="before the edge"):
+            jobs.run_arc(cell, CORNER, arc, tmp_path / "cell.spice", header, tmp_path)

@@ -5,7 +5,7 @@ import pytest
 
 from liberty.parser import parse_liberty
 
-from char import datasheet, kit
+from char import datasheet, kit, point
 from char.tables import LibertyError, bilinear
 from char.cell import Cell
 
@@ -349,7 +349,7 @@ def test_units_are_read_from_the_library():
     library = parse_liberty('library (units) {\ntime_unit : "1ps";\n'
                             'leakage_power_unit : "1nW";\n'
                             "capacitive_load_unit (1,ff);\n}\n")
-    scales = datasheet.library_scales(library, "units")
+    scales = point.library_scales(library, "units")
     assert scales == pytest.approx({"time": 1.0, "capacitance": 1.0, "power": 1000.0})
 
 

@@ -14,49 +14,60 @@ AND2 = {"name": "dyn_and2_test", "inputs": ["A", "B"], "clock_pins": ["CLK"], "o
         "liberty_function": "CLK & A & B"}
 
 
-def table(kind, values, first="0.0186, 0.174, 2.5074", second="0.001, 0.039, 0.3"):
+def table(kind, template, values):
     rows = ", ".join(f'"{row}"' for row in values)
-    return (f'{kind} (t) {{ index_1 ("{first}"); index_2 ("{second}"); '
-            f'values ({rows}); }}')
+    return f"{kind} ({template}) {{ values ({rows}); }}"
 
 
-def liberty_cell(clock_rise="0.2, 0.3, 0.5", data_rise="0.1, 0.15, 0.2", with_fall=True):
-    grid = [clock_rise, clock_rise, clock_rise]
-    data = [data_rise, data_rise, data_rise]
-    fall = table("cell_fall", ["0.4, 0.5, 0.6"] * 3) if with_fall else ""
-    window = "0.0186, 2.5074"
-    setup = table("fall_constraint", ["-0.1, -0.3", "-0.5, -0.9"], window, window)
-    hold = table("fall_constraint", ["0.2, 0.4", "0.6, 1.0"], window, window)
+def liberty(time_unit="1ns", scale=1.0, slews="0.0186, 0.174, 2.5074"):
+    """A library and its cell, with times given in time_unit and so multiplied by scale."""
+    def times(*values):
+        return ", ".join(f"{value * scale:g}" for value in values)
+
+    clock = [times(0.2, 0.3, 0.5)] * 3
+    data = [times(0.1, 0.15, 0.2)] * 3
+    fall = [times(0.4, 0.5, 0.6)] * 3
+    setup = table("fall_constraint", "constraint_2x2", [times(-0.1, -0.3), times(-0.5, -0.9)])
+    hold = table("fall_constraint", "constraint_2x2", [times(0.2, 0.4), times(0.6, 1.0)])
     pins = "".join(
         f'pin ({name}) {{ direction : input; '
         f'timing () {{ related_pin : "CLK"; timing_type : setup_rising; {setup} }} '
         f'timing () {{ related_pin : "CLK"; timing_type : hold_rising; {hold} }} }}'
         for name in ("A", "B"))
-    text = (f'library (test) {{ cell (dyn_and2_test) {{ pin (CLK) {{ direction : input; }} {pins} '
+    window = times(0.0186, 2.5074)
+    text = (f'library (test) {{ time_unit : "{time_unit}"; leakage_power_unit : "1pW"; '
+            f'capacitive_load_unit (1,pf); '
+            f'lu_table_template (delay_3x3) {{ variable_1 : input_net_transition; '
+            f'variable_2 : total_output_net_capacitance; '
+            f'index_1 ("{times(*map(float, slews.split(", ")))}"); '
+            f'index_2 ("0.001, 0.039, 0.3"); }} '
+            f'lu_table_template (constraint_2x2) {{ variable_1 : constrained_pin_transition; '
+            f'variable_2 : related_pin_transition; index_1 ("{window}"); '
+            f'index_2 ("{window}"); }} '
+            f'cell (dyn_and2_test) {{ pin (CLK) {{ direction : input; }} {pins} '
             f'pin (X) {{ direction : output; '
-            f'timing () {{ related_pin : "CLK"; {table("cell_rise", grid)} {fall} }} '
-            f'timing () {{ related_pin : "A"; {table("cell_rise", data)} }} '
-            f'timing () {{ related_pin : "B"; {table("cell_rise", data)} }} }} }} }}')
-    return parse_liberty(text).get_groups("cell")[0]
+            f'timing () {{ related_pin : "CLK"; timing_sense : positive_unate; '
+            f'{table("cell_rise", "delay_3x3", clock)} '
+            f'{table("rise_transition", "delay_3x3", clock)} '
+            f'{table("cell_fall", "delay_3x3", fall)} '
+            f'{table("fall_transition", "delay_3x3", fall)} }} '
+            + "".join(f'timing () {{ related_pin : "{name}"; timing_sense : positive_unate; '
+                      f'{table("cell_rise", "delay_3x3", data)} '
+                      f'{table("rise_transition", "delay_3x3", data)} }} '
+                      for name in ("A", "B"))
+            + "} } }")
+    library = parse_liberty(text)
+    return library, library.get_groups("cell")[0]
 
 
-def test_delay_at_an_axis_point_and_between_points():
-    cell = liberty_cell()
-    rise = cell.get_groups("pin")[3].get_groups("timing")[0].get_groups("cell_rise")[0]
-    assert tables.interpolate(rise, 0.174, 0.039, "cell_rise") == pytest.approx(0.3)
-    # Halfway between 0.039 and 0.3 pF lies halfway between 0.3 and 0.5 ns
-    assert tables.interpolate(rise, 0.174, 0.1695, "cell_rise") == pytest.approx(0.4)
+def values(time_unit="1ns", scale=1.0, declaration=AND2, slews="0.0186, 0.174, 2.5074"):
+    library, cell = liberty(time_unit, scale, slews)
+    return verilog.timing_values(library, cell, Cell(declaration), "test")
 
 
-def test_point_outside_the_axes_is_refused():
-    cell = liberty_cell()
-    rise = cell.get_groups("pin")[3].get_groups("timing")[0].get_groups("cell_rise")[0]
-    with pytest.raises(tables.LibertyError, match="outside the axis"):
-        tables.interpolate(rise, 3.0, 0.039, "cell_rise")
-
-
-def test_window_constraints_keep_their_sign_and_edge():
-    delays, windows = verilog.timing_values(liberty_cell(), Cell(AND2))
+@pytest.mark.parametrize("time_unit, scale", [("1ns", 1.0), ("1ps", 1000.0)])
+def test_window_constraints_keep_their_sign_edge_and_unit(time_unit, scale):
+    delays, windows = values(time_unit, scale)
     # Bilinear at 0.174 ns on the 0.0186 and 2.5074 ns axes
     share = (0.174 - 0.0186) / (2.5074 - 0.0186)
     setup = -0.1 + (-0.3 + 0.1) * share
@@ -67,11 +78,16 @@ def test_window_constraints_keep_their_sign_and_edge():
     assert delays[("X", "A")] == {"rise": pytest.approx(0.15)}
 
 
+def test_delay_point_off_the_axes_is_refused():
+    with pytest.raises(tables.LibertyError, match="no point of the axis"):
+        values(slews="0.0186, 0.2, 2.5074")
+
+
 def test_missing_arc_is_refused():
     declaration = dict(AND2, inputs=["A", "B", "C"], liberty_function="CLK & A & B & C",
                        ports=["X", "A", "B", "C", "CLK", "VDD", "VSS"])
     with pytest.raises(verilog.VerilogError, match="no arc from C to X"):
-        verilog.timing_values(liberty_cell(), Cell(declaration))
+        values(declaration=declaration)
 
 
 def test_expression_in_verilog_notation():
@@ -97,7 +113,7 @@ def simulate(tmp_path, model, stimulus):
 
 def test_model_holds_an_evaluated_output_until_the_clock_falls(tmp_path):
     assert shutil.which("iverilog"), "iverilog is not on the PATH"
-    delays, windows = verilog.timing_values(liberty_cell(), Cell(AND2))
+    delays, windows = values()
     model = verilog.model(Cell(AND2), delays, windows, "a test")
     stimulus = ("    #1000 A = 1;\n    #1000 CLK = 1;\n    #1000 A = 0;\n"
                 "    #1000 CLK = 0;\n    #1000 CLK = 1;\n    #1000 A = 1;\n    #1000;\n")
