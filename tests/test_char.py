@@ -631,3 +631,16 @@ def test_arc_whose_output_has_not_settled_before_the_edge_is_refused(
     else:
         with pytest.raises(measure.MeasureError, match="before the edge"):
             jobs.run_arc(cell, CORNER, arc, tmp_path / "cell.spice", header, tmp_path)
+
+
+@pytest.mark.parametrize("edge, end, accepted", [
+    ("rise", 0.951 * VDD, True), ("rise", 0.949 * VDD, False),
+    ("fall", 0.049 * VDD, True), ("fall", 0.051 * VDD, False),
+])
+def test_output_just_inside_and_past_its_rail_share(edge, end, accepted):
+    wave = np.array([0.0, VDD / 2, end]) if edge == "rise" else np.array([VDD, VDD / 2, end])
+    if accepted:
+        measure.settled(wave, VDD, edge, "X")
+    else:
+        with pytest.raises(measure.MeasureError, match="not within 5%"):
+            measure.settled(wave, VDD, edge, "X")
