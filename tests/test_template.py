@@ -14,7 +14,7 @@ from layout import measure_template
 REPOSITORY = Path(__file__).resolve().parent.parent
 SCRIPT = REPOSITORY / "layout" / "measure_template.py"
 TEMPLATE = REPOSITORY / "layout" / "template.py"
-DOCS = REPOSITORY / "docs" / "template.md"
+DOCS = REPOSITORY / "doc" / "template.md"
 CASES = REPOSITORY / "tests" / "cases"
 GRID = 0.005
 

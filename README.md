@@ -45,7 +45,7 @@ Inputs of a domino cell must be monotonic. Each input may rise while CLK is high
 
 Every generator writes into `build/`. `make layout` writes `build/tcl`, `build/mag`, `build/gds` and `build/lef`, running one Magic process per cell in its own folder under `build/magic/`. `make views` copies the generated Tcl and LEF onto their committed paths, and the `[[rebuilt]]` entries of `signoff/dyn.toml` check that the committed copies equal a fresh build. `make extract` writes the extracted netlists into `build/extracted/` with `signoff extract`. `make char` characterises them into `build/lib/`, `make verilog` writes `build/verilog/` and `make datasheet` writes `build/datasheet/`.
 
-The row template (rails, taps, wells, pSD and the routing tracks) is measured from the kit's GDS and LEF by `layout/measure_template.py`, which writes `layout/template.py` and `docs/template.md`. `make template` measures again and rewrites both files.
+The row template (rails, taps, wells, pSD and the routing tracks) is measured from the kit's GDS and LEF by `layout/measure_template.py`, which writes `layout/template.py` and `doc/template.md`. `make template` measures again and rewrites both files.
 
 ## Characterisation
 
@@ -71,7 +71,7 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 
 | Document | Contents |
 | --- | --- |
-| `docs/template.md` | Row template measured from the kit |
+| `doc/template.md` | Row template measured from the kit |
 | `docs/design-review.md` | Findings of the design review and the test or step that covers each |
 | `cells/dyn_and4_1/sizing.md` | Device sizes of dyn_and4_1 and the reasons for them |
 | `cells/dyn_and4_1/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of dyn_and4_1 at tt and ss |
