@@ -1,7 +1,8 @@
 # Dynamic-logic cells for IHP SG13G2
 
 VENV := .venv
-PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+# Fixed when make reads this file, before setup has made the venv, so every target that runs it depends on setup
+PYTHON := $(VENV)/bin/python
 CELLS := $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
 
 .PHONY: all setup layout extract char verilog datasheet views signoff template test clean
@@ -17,21 +18,21 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # Generated layouts, written into build/
-layout:
+layout: setup
 	$(PYTHON) -m layout.build $(CELLS)
 
 extract: layout
 	signoff extract signoff/dyn.toml $(CELLS)
 
 # Liberty at every corner from the extracted netlists, written into build/lib
-char: extract
+char: setup extract
 	$(PYTHON) -m char.run $(CELLS)
 
 # Verilog models and datasheets from the declarations and the Liberty
-verilog: char
+verilog: setup char
 	$(PYTHON) -m char.verilog $(CELLS)
 
-datasheet: char
+datasheet: setup char
 	$(PYTHON) -m char.datasheet $(CELLS)
 
 # Copy the generated views onto their committed paths
