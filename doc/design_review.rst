@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan of the library was reviewed three times before and while it was built. The table below holds every finding: R1 to R14 from the review of the plan, cases 1 to 5 from the second review, and L1 to L5 from the review of the plan's latch-clocking change. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
+
+A check named in the table is part of ``signoff run signoff/dyn.toml``. On dyn_and4_1 the run ends SIGNOFF OPEN, with lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults passing, and routed open because no routed block exists yet.
+
+Severity
+--------
+
+The review of the latch-clocking change gave its own severities, which L1 to L5 keep. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Severity
+     - Meaning
+   * - high
+     - A sound cell or block would fail sign-off, a dangerous one would pass, a cell or block would compute a wrong value, or CI would run past its hour.
+   * - medium
+     - A check, view or figure would be wrong or missing for one part, or a budget would be overspent without running past the hour.
+   * - low
+     - Only the order or size of the work is affected.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 27 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - The keeper deck takes the clock inverter output of every flip-flop and the first node of the OR8 window chain for a precharged node, so ``qa run`` fails every flip-flop.
+     - high
+     - A precharged node also needs no NMOS with the same gate pulling it down, and a pull-down path through a data-gated NMOS or Mn.
+     - Not built yet (step 6). Keeper deck unit tests on the flip-flop clock inverters, the OR8 window chain and clkneg of sg13g2_dfrbp_1. Pending row ``project:deck:keeper_type``.
+   * - R2
+     - The keeper-shrunk and CLKD-mistimed case families are netlists, while the keeper deck reads only GDS and checks only presence, so no deck judges them.
+     - high
+     - The structural rules run on netlists too, and the keeper deck gains a strength rule at ss and a delayed-clock timing rule.
+     - Not built yet (steps 6, 9 and 13). Pending rows ``project:deck:keeper_strength``, ``project:deck:delayed_clock_keeper``, ``project:cases:keeper_shrunk`` and ``project:cases:delayed_clock_mistimed``.
+   * - R3
+     - Footing has two values, and dyn_or8_1, whose Mn sits above the PDN and is gated by the window net, fits neither.
+     - medium
+     - Footing is footed, unfooted or dynamic-node footed, each with its own rule.
+     - Not built yet (steps 6 and 10). Footing deck with three values and dyn_or8_1 as the dynamic-node footed cell. Pending rows ``project:deck:footing`` and ``project:cell:dyn_or8_1``.
+   * - R4
+     - A rebuilt view that overwrites its committed copy is compared with itself and cannot fail, and the datasheet waits on QA results that exist only after sign-off.
+     - high
+     - Every generator writes into ``build/``, ``make views`` updates the committed copies, and the datasheet is generated from ``cell.toml`` and the Liberty files only.
+     - The rebuilt check compares the committed Tcl, LEF, Verilog model and datasheet of dyn_and4_1 and both Liberty files with a fresh build in ``build/``.
+   * - R5
+     - The kit ships no declarations for its cells, so every deck run by ``qa kit`` either stops or skips.
+     - medium
+     - A committed script writes ``qa/kit.toml`` from the kit's Liberty, and a deck that needs a dynamic state reports "not applicable" with its reason.
+     - Not built yet (step 6). Pending row ``project:qa:runner``.
+   * - R6
+     - dyn_or8_1 is judged one vector after CLK rises, when its window has closed, so logic and arcs fail the sound cell while the dropped-inverter fault passes logic.
+     - high
+     - The OR8 samples its inputs in the window, with a negative setup constraint in its Liberty and vectors that raise inputs inside the window.
+     - Not built yet (step 10). Window bench, setup check and the dropped-inverter fault. Pending rows ``project:cell:dyn_or8_1`` and ``project:fault:window_inverter_dropped``.
+   * - R7
+     - The charge-sharing worst vector assumes a series stack, which is a real evaluation or an illegal vector on the parallel stack of the OR8 and on dual-rail cells.
+     - high
+     - The worst vector is searched over the legal vectors.
+     - Not built yet (step 7). Deck unit tests on a series stack, a parallel stack under Mn and a dual-rail pair. Pending row ``project:deck:charge_sharing``.
+   * - R8
+     - A case inside the guard band is called dangerous by the deck but labelled sound by its transient, and a case dangerous at ss only disagrees with tt.
+     - medium
+     - One rule judges at the worse of tt and ss, cases are classified against the critical ratio, and the guard band applies to the project's own cells only.
+     - Not built yet (steps 7 and 13). The rule goes into ``doc/specification.md``. Pending rows ``project:doc:specification`` and ``project:deck:charge_sharing``.
+   * - R9
+     - Leakage read by ``.op`` cannot set a stored state, so a latch or a floating dynamic node settles anywhere, and a deck using the same ``.op`` agrees with a wrong entry.
+     - medium
+     - Each state is driven by a transient and held before the current is read.
+     - The characteriser holds each declared state for 100 us before it reads the power of all sources, and the arcs check compares three states at each corner with its own simulation. The standby-leakage deck is not built yet (step 8, pending row ``project:deck:standby_leakage``).
+   * - R10
+     - Setup and hold bisection on the kit grids needs 12,544 transients, about two hours of characterisation on two cores.
+     - high
+     - One transient for every bit, bisection bracketed by the neighbouring point, and a printed transient count for each cell.
+     - The characteriser finds each window point with three transients of eight copies of the cell and prints its transient count. Stage 3 prints its wall time and count. One transient for all bits of dyn_dff2_1 is not built yet (step 5, pending row ``project:cell:dyn_dff2_1``).
+   * - R11
+     - Routing and sign-off wait for the characterisation, the longest stage.
+     - medium
+     - Every layout is built and extracted first, and the block is routed from the rebuilt LEF and GDS with the committed Liberty beside the characterisation.
+     - ``make test`` builds and extracts every layout in stage 2 and characterises in stage 3, before ``signoff run`` in stage 4, and prints the wall time of each stage. The block beside the characterisation is not built yet (step 3, pending row ``project:block:showcase``).
+   * - R12
+     - ``qa kit`` asks for 168 KLayout runs and 1,274 separate leakage runs, and each fault reruns the whole suite, 20 to 50 minutes of CI.
+     - high
+     - One deck run over the kit GDS, one ngspice process for each kit cell, one worker pool, and a deck and cell selection for faults.
+     - Not built yet (steps 6 and 8). Pending row ``project:qa:runner``.
+   * - R13
+     - The test cases commit extraction output and simulate every variant twice.
+     - medium
+     - The cases are committed recipes applied to the fresh extraction, and one transient for each variant and corner serves as both label and confirmation.
+     - Not built yet (step 13). Pending rows ``project:cases:keeper_shrunk``, ``project:cases:internal_node_loaded`` and ``project:cases:delayed_clock_mistimed``.
+   * - R14
+     - One step holds five cells, and dyn_dff4_1 alone needs about 78 minutes of characterisation on two cores, so a step does not fit three hours.
+     - low
+     - One cell for each step, dyn_dff4_1 last, and one clean-clone CI run in every step.
+     - No check. The order of work holds one cell for each step, and each step ends with a clean-clone run of ``.ci/run``.
+   * - Case 1
+     - dyn_or8_1 joins VDD to VSS in precharge when an input is high, because the window net stays high through most of precharge and the precharge PMOS, Mn and the input transistor conduct together.
+     - high
+     - A CLK-gated NMOS is placed in series with Mn and the PDN, the footing rule accepts it, and the sign-off vectors hold inputs high through precharge.
+     - Not built yet (step 10), held by reading the plan. Pending row ``project:cell:dyn_or8_1/precharge_path``.
+   * - Case 2
+     - An input of dyn_and4_1 that falls after CLK rises leaves X high until CLK falls, while a Liberty with delay arcs only reports no violation and a Verilog model of X = CLK & A & B & C & D lowers X at once.
+     - high
+     - Falling-edge setup and hold of each dynamic input to rising CLK in both Liberty files, a Verilog model that keeps an evaluated X high until CLK falls, and an input rule in ``cells/dyn_and4_1/cell.toml``.
+     - ``benches/late_fall.sp`` showed the case on the extracted cell (see below). ``tests/test_verilog.py`` simulates the model, and the window bench checks every point of the window tables (spec row ``window_failures``). ``signoff`` does not simulate these constraints, which is pending row ``project:tool:dyn_and4_1/window``.
+   * - Case 3
+     - Rising-edge kit flip-flops on the same clock around a domino gate capture the precharged 0, and input flip-flops change while CLK is high.
+     - high
+     - Domino inputs are launched by latches open while CLK is low, outputs are captured by latches open while CLK is high, and the block is simulated.
+     - Not built yet (step 3 showcase block, step 15 wallace4), held by reading the plan. Pending rows ``project:block:showcase/clocking`` and ``project:block:wallace4``.
+   * - Case 4
+     - Both nodes of dyn_xc_nand2_1 float while CLK is high and no input has arrived, because both cross-coupled PMOS are off.
+     - high
+     - Each XC node also carries a weak feedback keeper, and the keeper decks accept both keeper types on one node.
+     - Not built yet (steps 4 and 6), held by reading the plan. Pending rows ``project:cell:dyn_xc_nand2_1/keeper`` and ``project:deck:keeper_type``.
+   * - Case 5
+     - The discharged node of dyn_or8_1 floats low once its window closes, with X high, Mn off and the precharge and feedback PMOS off.
+     - high
+     - A weak pull-down from the node to VSS through NMOS gated by X and CLK holds it, and the keeper-strength test holds the discharged state over the longest evaluate phase.
+     - Not built yet (steps 10 and 6), held by reading the plan. Pending rows ``project:cell:dyn_or8_1/discharged`` and ``project:deck:keeper_strength``.
+   * - L1
+     - Falling setup and hold tables on about 28 dynamic inputs, 4 x 4 at two corners with 8-step bisection, add 5,000 to 14,000 transients, 30 minutes or more of CI on 2 cores.
+     - high
+     - Two window constraints for each input, both to the rising edge, in 2 x 2 tables, found by an eight-copy sweep in one transient.
+     - The characteriser runs 48 window transients for dyn_and4_1 at each corner, and stage 3 prints the transient count and wall time.
+   * - L2
+     - A falling-edge hold to the falling CLK edge has no failure to measure, because X falls with precharge either way.
+     - high
+     - The hold is to the rising CLK edge, and stability while CLK is high is the block's rule, met by its launch latches.
+     - The window bench checks at every table point that the cell works at each value and is disturbed 30% short of it, and it catches the fault ``window_hold_halved`` in the faults check.
+   * - L3
+     - Timing analysis carries the clock through every domino output into the capture latch, and CTS builds a second tree there that spends the capture latch's hold margin on skew.
+     - high
+     - The SDC stops clock propagation at domino outputs, CTS builds one tree without insertion delay, and the flow fails when its log shows another tree.
+     - Not built yet (step 3). The routed block's flow log check and its OpenSTA hold report at tt and ss. Pending row ``project:block:showcase/clocking``.
+   * - L4
+     - An unfooted cell fed by a footed stage on the same CLK sees its inputs high for one precharge delay after CLK falls, with 84 uA peak crowbar current at ss in the review's probe.
+     - medium
+     - Unfooted cells take a clock whose falling edge lags CLK, and their inputs get a falling-edge setup to that edge.
+     - Not built yet (step 11). Crowbar bench of dyn_dcvsu_nand2_1 behind dyn_dcvs_nand2_1. Pending row ``project:cell:dyn_dcvsu_nand2_1``.
+   * - L5
+     - The holder of dyn_or8_1 is no keeper type that the deck knows, so the sound cell is a finding, or the holder's removal goes unseen.
+     - medium
+     - A holder type (an NMOS pair from the node to VSS gated by the node's output and CLK) is declared and checked.
+     - Not built yet (steps 6 and 10). Keeper-type deck unit tests and the holder-removed case. Pending rows ``project:deck:keeper_type`` and ``project:cell:dyn_or8_1/discharged``.
+
+Late-fall run
+-------------
+
+Case 2 was run with ``benches/late_fall.sp`` and ngspice 45 at tt on the extracted netlist of dyn_and4_1 from ``signoff extract``, as the cell was drawn before its characterisation. A to D start high, CLK rises at 1.0 ns, A falls at 1.2 ns and X drives 8 fF. X read 1.20 V at 2.9 ns, while CLK was still high, and 0.00 V at 3.4 ns, after CLK had fallen. Cases 1, 3, 4 and 5 were judged by reading the plan only, because their parts do not exist yet.
+
+The floating XC nodes of case 4 are also described in section 2.4 of "Dynamic Circuit Techniques in Deep Submicron Technologies: Domino Logic reconsidered". The window scheme of dyn_or8_1 in cases 1 and 5 is the dynamic-node footed scheme of section II(C) of "High-Performance Noise-Tolerant Circuit Techniques for CMOS Dynamic Logic".

@@ -9,9 +9,9 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, and Magic 8.3, KLa
 | Command | What it does |
 | --- | --- |
 | `make` | Installs the Python packages into `.venv`, builds and extracts every layout, characterises every cell into `build/`, copies the generated views onto their committed paths and runs `signoff run signoff/dyn.toml`. |
-| `make test` | Runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets, and the whole sign-off run with its faults, then prints `signoff/pending`. |
+| `make test` | Installs the Python packages into `.venv` in the same way, and runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets, and the whole sign-off run with its faults, then prints `signoff/pending`. |
 
-`.ci/run` is the CI entry point. It installs the Debian and PyPI packages that the project uses, pinned, into the project's own folder, and then calls `make test`.
+`.ci/run` is the CI entry point. It installs the pinned Debian packages that the project uses, checks that the machine's tools are on the `PATH`, and calls `make test` alone, so CI runs the command that you run.
 
 ## Sign-off
 
@@ -72,6 +72,6 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 | Document | Contents |
 | --- | --- |
 | `doc/template.md` | Row template measured from the kit |
-| `docs/design-review.md` | Findings of the design review and the test or step that covers each |
+| `doc/design_review.rst` | Every finding of the design reviews, with its severity, its fix and the test or run that covers it |
 | `cells/dyn_and4_1/sizing.md` | Device sizes of dyn_and4_1 and the reasons for them |
 | `cells/dyn_and4_1/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of dyn_and4_1 at tt and ss |
