@@ -1,7 +1,7 @@
 # Dynamic-logic cells for IHP SG13G2
 
 VENV := .venv
-# Fixed when make reads this file, before setup has made the venv, so every target that runs it depends on setup
+# Set when make reads this file, before setup makes the venv, so its users depend on setup
 PYTHON := $(VENV)/bin/python
 CELLS := $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
 

@@ -45,7 +45,7 @@ Inputs of a domino cell must be monotonic. Each input may rise while CLK is high
 
 Every generator writes into `build/`. `make layout` writes `build/tcl`, `build/mag`, `build/gds` and `build/lef`, running one Magic process per cell in its own folder under `build/magic/`. `make views` copies the generated Tcl and LEF onto their committed paths, and the `[[rebuilt]]` entries of `signoff/dyn.toml` check that the committed copies equal a fresh build. `make extract` writes the extracted netlists into `build/extracted/` with `signoff extract`. `make char` characterises them into `build/lib/`, `make verilog` writes `build/verilog/` and `make datasheet` writes `build/datasheet/`.
 
-The row template (rails, taps, wells, pSD and the routing tracks) is measured from the kit's GDS and LEF by `layout/measure_template.py`, which writes `layout/template.py` and `doc/template.md`. `make template` measures again and rewrites both files.
+The row template (rails, taps, wells, pSD and the routing tracks) is measured from the kit's GDS and LEF by `layout/measure_template.py`, which writes `layout/template.py` and `doc/template.md`. It reads the cell outlines and pins with KLayout's LEF reader, and the site, the manufacturing grid and the routing tracks, which that reader passes over, from their own LEF statements. `make template` measures again and rewrites both files.
 
 ## Characterisation
 
@@ -65,7 +65,7 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators and the window bench. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators and the window bench. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 
