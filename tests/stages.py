@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
+SIGNOFF_RUNS = ROOT / "build" / "signoff"
+BENCH_COUNT = re.compile(r"\[window\] .*: (\d+) points, one transient each$")
 
 
 def run_pytest():
@@ -41,7 +43,23 @@ def run_characterisation(command=("make", "verilog", "datasheet")):
     return transients
 
 
-def run_signoff(command=("signoff", "run", "signoff/dyn.toml")):
+def bench_transients(since, folder=SIGNOFF_RUNS):
+    """Transients of the project's benches in the command logs that signoff wrote since a time."""
+    total = 0
+    for log in sorted(folder.rglob("command.log")):
+        if log.stat().st_mtime < since:
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            found = BENCH_COUNT.match(line)
+            if found:
+                total += int(found.group(1))
+    return total
+
+
+def run_signoff(command=("signoff", "run", "signoff/dyn.toml"), runs=SIGNOFF_RUNS):
+    """Run signoff and count the transients of the project's benches inside it."""
+    # Allow a second for coarse file times, as older logs are minutes old
+    since = time.time() - 1
     process = subprocess.Popen(list(command), cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     last = ""
@@ -57,7 +75,7 @@ def run_signoff(command=("signoff", "run", "signoff/dyn.toml")):
     if not (last.startswith("SIGNOFF PASS") or last.startswith("SIGNOFF OPEN")):
         print(f"stage 4: the last line of signoff was not PASS or OPEN: {last!r}")
         return False
-    return True
+    return bench_transients(since, runs)
 
 
 def print_pending():

@@ -1,6 +1,8 @@
 """Tests of the verdict that the test stages accept."""
 
+import os
 import stat
+import time
 
 import pytest
 
@@ -24,7 +26,27 @@ def fake_signoff(tmp_path, last_line, status):
     ("Traceback (most recent call last):", 0, False),
 ])
 def test_only_pass_or_open_is_accepted(tmp_path, last_line, status, accepted):
-    assert stages.run_signoff(fake_signoff(tmp_path, last_line, status)) is accepted
+    outcome = stages.run_signoff(fake_signoff(tmp_path, last_line, status), tmp_path / "runs")
+    assert (outcome is not False) is accepted
+
+
+def test_signoff_counts_only_the_bench_transients_of_its_own_run(tmp_path):
+    runs = tmp_path / "runs"
+    old = runs / "spec" / "window" / "ss" / "command.log"
+    old.parent.mkdir(parents=True)
+    old.write_text("[window] dyn_and4_1 at ss: 16 points, one transient each\n")
+    os.utime(old, (time.time() - 600, time.time() - 600))
+    script = tmp_path / "fake_signoff"
+    script.write_text(
+        "#!/bin/sh\n"
+        f"mkdir -p {runs}/spec/window/tt {runs}/faults/run/spec/window/tt\n"
+        f"echo '[window] dyn_and4_1 at tt: 16 points, one transient each' "
+        f"> {runs}/spec/window/tt/command.log\n"
+        f"printf '[window] dyn_and4_1 at tt: 4 points, one transient each\\nfailures = 0\\n' "
+        f"> {runs}/faults/run/spec/window/tt/command.log\n"
+        "echo 'SIGNOFF OPEN dyn (not signed off): 13 passed'\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    assert stages.run_signoff([str(script)], runs) == 20
 
 
 def test_missing_pending_list_fails(tmp_path, monkeypatch):
