@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed three times before and while it was built. The table below holds every finding: R1 to R14 from the review of the plan, cases 1 to 5 from the second review, and L1 to L5 from the review of the plan's latch-clocking change. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
+Three reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, and L1 to L5 in the review of the plan's latch-clocking change. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
 
 A check named in the table is part of ``signoff run signoff/dyn.toml``. On dyn_and4_1 the run ends SIGNOFF OPEN, with lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults passing, and routed open because no routed block exists yet.
 
