@@ -15,7 +15,10 @@ HOLD_STEP = 1e-6             # largest time step while it is held
 CONSTRAINT_LOAD = 1e-15      # the least load of the axis, which shows the largest glitch
 CONSTRAINT_TAIL = 2.5e-9     # evaluate time after the later edge of a constraint run
 INSTANCES = 8                # data edges of one constraint transient
-SWEEPS = 3                   # constraint transients, each narrowing the bracket
+SWEEPS = 7                   # constraint transients, each narrowing the bracket
+# Report a constraint this far past the passing end of its bracket, because a deck with
+# other offsets in it can find the boundary about a tenth of a ps away
+CONSTRAINT_GUARD = 0.25e-12
 GLITCH_SHARE = 0.1           # a setup holds while the output stays below this share of VDD
 EVALUATED_SHARE = 0.9        # a hold holds once the output ends above this share of VDD
 
@@ -306,7 +309,7 @@ def constraint_window(data_ramp, clock_ramp):
 
 
 def run_constraint(cell, corner, pin, data_slew, clock_slew, netlist, header, folder):
-    """Setup and hold of a falling data input to the rising clock, by three sweeps."""
+    """Setup and hold of a falling data input to the rising clock, by SWEEPS sweeps."""
     vdd = corner["vdd"]
     thresholds = header["thresholds"]
     state = cell.side_states(pin, cell.outputs[0])[0]
@@ -331,10 +334,24 @@ def run_constraint(cell, corner, pin, data_slew, clock_slew, netlist, header, fo
             offsets = next_offsets(setup_bracket, hold_bracket)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{where}: {error}") from error
-    # The setup is how long before the clock the data must fall, the hold how long after
-    return {"setup": -setup_bracket[0], "hold": hold_bracket[0],
-            "setup_bracket": setup_bracket, "hold_bracket": hold_bracket,
-            "transients": SWEEPS}
+    return dict(reported(setup_bracket, hold_bracket), setup_bracket=setup_bracket,
+                hold_bracket=hold_bracket, transients=SWEEPS)
+
+
+def reported(setup_bracket, hold_bracket):
+    """Setup and hold from their brackets of (passing offset, failing offset).
+
+    The setup is how long before the clock the data must fall, the hold how long after,
+    each taken CONSTRAINT_GUARD beyond the passing end, away from the failing one."""
+    for name, (passing, failing) in (("setup", setup_bracket), ("hold", hold_bracket)):
+        if passing == failing:
+            raise measure.MeasureError(f"the {name} bracket {passing * 1e12:.3f} ps is empty")
+    setup_passing, setup_failing = setup_bracket
+    hold_passing, hold_failing = hold_bracket
+    if setup_passing > setup_failing or hold_passing < hold_failing:
+        raise measure.MeasureError("a setup must pass at the earlier offset and a hold at the "
+                                   "later one")
+    return {"setup": -(setup_passing - CONSTRAINT_GUARD), "hold": hold_passing + CONSTRAINT_GUARD}
 
 
 # Input capacitance of data pins falling in precharge

@@ -376,6 +376,28 @@ def test_boundary_without_one_change_is_refused(passes, side, words):
         jobs.boundary(OFFSETS, passes, side)
 
 
+@pytest.mark.parametrize("setup_bracket, hold_bracket, setup, hold", [
+    ((-30e-12, -29e-12), (40e-12, 39e-12), 30.25e-12, 40.25e-12),
+    ((5e-12, 6e-12), (-3e-12, -4e-12), -4.75e-12, -2.75e-12),
+])
+def test_constraints_are_reported_past_the_passing_end(setup_bracket, hold_bracket, setup, hold):
+    print(f"setup bracket {setup_bracket}, hold bracket {hold_bracket}")
+    found = jobs.reported(setup_bracket, hold_bracket)
+    assert found["setup"] == pytest.approx(setup, abs=1e-18)
+    assert found["hold"] == pytest.approx(hold, abs=1e-18)
+
+
+@pytest.mark.parametrize("setup_bracket, hold_bracket, words", [
+    ((-29e-12, -30e-12), (40e-12, 39e-12), "earlier offset"),
+    ((-30e-12, -29e-12), (39e-12, 40e-12), "later one"),
+    ((1e-12, 1e-12), (40e-12, 39e-12), "setup bracket"),
+    ((-30e-12, -29e-12), (2e-12, 2e-12), "hold bracket"),
+])
+def test_reversed_or_empty_brackets_are_refused(setup_bracket, hold_bracket, words):
+    with pytest.raises(measure.MeasureError, match=words):
+        jobs.reported(setup_bracket, hold_bracket)
+
+
 HEADER = {"units": {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"],
                     "leakage_power_unit": "1pW"},
           "thresholds": THRESHOLDS,
