@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 GENERATOR = "char/datasheet.py"
 SUPPLIES = {"primary_power": "power supply", "primary_ground": "ground supply"}
+SHORTEST_EVALUATE_NS = 100
 
 
 class DatasheetError(RuntimeError):
@@ -117,6 +118,13 @@ def figure(value, digits):
     return text[1:] if re.fullmatch(r"-0\.?0*", text) else text
 
 
+def duration(nanoseconds):
+    """A time given in ns, written in us from a microsecond up."""
+    if nanoseconds >= 1000:
+        return f"{nanoseconds / 1000:g} us"
+    return f"{nanoseconds:g} ns"
+
+
 def cell_text(text):
     return str(text).replace("|", "\\|")
 
@@ -129,10 +137,17 @@ def markdown_table(heading, rows):
 
 def check_declaration(declaration):
     for key in ("name", "function", "input_rule", "precharge_input_rule", "style", "footing",
-                "sites", "ports", "inputs", "clock_pins", "outputs", "precharged", "leakage"):
+                "sites", "longest_evaluate_ns", "ports", "inputs", "clock_pins", "outputs",
+                "precharged", "leakage"):
         if key not in declaration or declaration[key] in ("", [], None):
             raise DatasheetError(f"the declaration of {declaration.get('name', 'the cell')} "
                                  f"gives no {key}")
+    evaluate = declaration["longest_evaluate_ns"]
+    if isinstance(evaluate, bool) or not isinstance(evaluate, (int, float)) \
+            or evaluate < SHORTEST_EVALUATE_NS:
+        raise DatasheetError(f"the declaration of {declaration['name']} gives a longest evaluate "
+                             f"phase of {evaluate!r}, where at least {SHORTEST_EVALUATE_NS} ns "
+                             "is specified")
     for entry in declaration["precharged"]:
         for key in ("node", "clock", "keeper", "keeper_gate", "footer"):
             if not entry.get(key):
@@ -185,7 +200,13 @@ def render(declaration, corners, libraries, figures):
         rows += [("Precharged node", f"{entry['node']}, clocked by {entry['clock']}"),
                  (f"Keeper{suffix}", f"{entry['keeper']}, gated by {entry['keeper_gate']}"),
                  (f"Footer{suffix}", f"gated by {entry['footer']}")]
+    evaluate = duration(float(declaration["longest_evaluate_ns"]))
+    rows.append(("Longest evaluate phase", evaluate))
     lines += markdown_table(["Item", "Declared"], rows)
+    lines += ["", f"The keeper must hold every precharged node through the longest evaluate "
+              f"phase of {evaluate}, with CLK held high and the inputs that leave the node "
+              "charged. The keeper rows of signoff/dyn.toml simulate that phase on the extracted "
+              "netlist at every corner."]
 
     # Tabulate delays and transitions
     slew, load = figure(point.SLEW * 1e12, 0), figure(point.LOAD * 1e15, 0)

@@ -31,6 +31,7 @@ DECLARATION = {
     "style": "single-rail domino",
     "footing": "footed",
     "sites": 6,
+    "longest_evaluate_ns": 250,
     "clock_pins": ["CLK"],
     "inputs": ["A", "B"],
     "outputs": ["X"],
@@ -205,6 +206,8 @@ def test_page_follows_the_declaration(tmp_path):
     assert figure(page, "A", "Use") == "data input"
     assert figure(page, "VSS", "Use") == "ground supply"
     assert figure(page, "Keeper", "Declared") == "feedback, gated by X"
+    assert figure(page, "Longest evaluate phase", "Declared") == "250 ns"
+    assert "through the longest evaluate phase of 250 ns" in page
     assert "6 sites (2.88 um) wide, and its area is 9.07 um2" in page
     assert f"The figures at every corner come from the run `{RUN}`." in page
     assert tmp_path.name not in page
@@ -292,6 +295,25 @@ def test_declaration_without_a_rule_fails(tmp_path):
     del declaration["precharge_input_rule"]
     with pytest.raises(datasheet.DatasheetError, match="gives no precharge_input_rule"):
         render(write_libraries(tmp_path), declaration)
+
+
+@pytest.mark.parametrize("value", [99.9, 0, -1000, "1000", True])
+def test_evaluate_phase_shorter_than_specified_or_not_a_number_fails(tmp_path, value):
+    print(f"declaring a longest evaluate phase of {value!r}")
+    declaration = dict(DECLARATION, longest_evaluate_ns=value)
+    with pytest.raises(datasheet.DatasheetError, match="longest evaluate phase"):
+        render(write_libraries(tmp_path), declaration)
+
+
+def test_evaluate_phase_of_exactly_the_shortest_passes(tmp_path):
+    page = render(write_libraries(tmp_path), dict(DECLARATION, longest_evaluate_ns=100))
+    assert figure(page, "Longest evaluate phase", "Declared") == "100 ns"
+
+
+@pytest.mark.parametrize("nanoseconds, text", [(100, "100 ns"), (999.5, "999.5 ns"),
+                                               (1000, "1 us"), (100000, "100 us")])
+def test_durations_are_written_in_ns_or_us(nanoseconds, text):
+    assert datasheet.duration(nanoseconds) == text
 
 
 def test_rounding_prints_no_negative_zero():
