@@ -46,8 +46,10 @@ views: layout verilog datasheet
 	done
 	@mkdir -p lib && cp build/lib/*.lib lib/ && echo "views: lib/*.lib updated"
 
-signoff: layout
+# Sign-off, then the speed bench's figures against the Liberty tables
+signoff: setup layout
 	signoff run signoff/dyn.toml
+	$(PYTHON) -m char.speed_check
 
 template: setup
 	$(PYTHON) layout/measure_template.py

@@ -78,6 +78,18 @@ def run_signoff(command=("signoff", "run", "signoff/dyn.toml"), runs=SIGNOFF_RUN
     return bench_transients(since, runs)
 
 
+def run_signoff_and_speed_check(signoff=run_signoff,
+                                 check=(sys.executable, "-m", "char.speed_check")):
+    """Run signoff, then compare its speed bench with the Liberty tables."""
+    transients = signoff()
+    if transients is False:
+        return False
+    if subprocess.run(list(check), cwd=ROOT).returncode != 0:
+        print("stage 4: the speed bench disagrees with the Liberty tables, or was not run")
+        return False
+    return transients
+
+
 def print_pending():
     if not PENDING.is_file():
         print("stage 6: signoff/pending is missing")
@@ -94,7 +106,8 @@ STAGES = [
     ("2", "every layout built and extracted", run_extract),
     ("3", "characterisation, Verilog and datasheets (the routed block is not built yet)",
      run_characterisation),
-    ("4", "signoff run signoff/dyn.toml with its faults", run_signoff),
+    ("4", "signoff run signoff/dyn.toml with its faults, and the speed bench against Liberty",
+     run_signoff_and_speed_check),
     ("5", "qa run, qa cases and qa kit", None),
     ("6", "signoff/pending", print_pending),
 ]

@@ -2,6 +2,7 @@
 
 import os
 import stat
+import sys
 import time
 
 import pytest
@@ -47,6 +48,16 @@ def test_signoff_counts_only_the_bench_transients_of_its_own_run(tmp_path):
         "echo 'SIGNOFF OPEN dyn (not signed off): 13 passed'\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     assert stages.run_signoff([str(script)], runs) == 20
+
+
+@pytest.mark.parametrize("signoff, status, outcome", [
+    (lambda: 12, 0, 12), (lambda: 12, 1, False), (lambda: 12, 2, False), (lambda: False, 0, False)])
+def test_speed_check_follows_signoff(tmp_path, signoff, status, outcome):
+    marker = tmp_path / "checked"
+    check = [sys.executable, "-c", f"open({str(marker)!r}, 'w'); raise SystemExit({status})"]
+    print(f"signoff gives {signoff()!r} and the speed check exits {status}")
+    assert stages.run_signoff_and_speed_check(signoff, check) == outcome
+    assert marker.exists() == (signoff() is not False)
 
 
 def test_missing_pending_list_fails(tmp_path, monkeypatch):

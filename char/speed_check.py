@@ -1,0 +1,195 @@
+"""Check of the speed bench against the Liberty tables."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from char import kit, point, tables
+from char.cell import Cell, DeclarationError
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff" / "dyn" / "spec" / "speed"
+LIBRARY = ROOT / "lib"
+CELL = "dyn_and4_1"
+KIT_CELL = "sg13g2_and4_1"
+KIT_DECLARATION = {"clock_pins": [], "inputs": ["A", "B", "C", "D"], "outputs": ["X"]}
+KIT_PROCESSES = {"tt": "typ", "ss": "slow"}
+CLOCK_ARC = "CLK rising to X rising"
+DATA_ARC = "A rising to X rising"
+FIGURES = ("dyn_clk_x", "dyn_a_x", "kit_a_x", "ratio")
+LINE = re.compile(r"\s*(" + "|".join(FIGURES) + r")\s*=\s*(\S*)")
+
+# Keep each limit well inside the error it must catch. At 174 ps and 39 fF a falling edge
+# in place of a rising one doubles the CLK arc of dyn_and4_1 and shortens the A arc of
+# sg13g2_and4_1 by 27%, and a factor of two moves a figure by -50% or +100%.
+CELL_LIMIT = 0.05       # dyn_and4_1 against tables characterised on the same netlist
+KIT_LIMIT = 0.12        # sg13g2_and4_1 against the kit's own characterisation
+RATIO_LIMIT = 0.15      # the ratio, which carries both errors
+LOG_LIMIT = 0.001       # the printed ratio against the three delays of its own log
+
+
+class SpeedError(RuntimeError):
+    pass
+
+
+def read_log(path):
+    """The four figures that the speed bench prints, in s and as a plain ratio."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpeedError(f"{path}: the bench log is missing")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SpeedError(f"{path}: the bench log cannot be read ({error})") from error
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, written = match.groups()
+        if name in found:
+            raise SpeedError(f"{path}: {name} is given twice")
+        try:
+            value = float(written)
+        except ValueError:
+            raise SpeedError(f"{path}: {name} is no number ({written!r})") from None
+        if not math.isfinite(value) or value <= 0:
+            raise SpeedError(f"{path}: {name} is {written}, not a positive number")
+        found[name] = value
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise SpeedError(f"{path}: the log has no {', '.join(missing)}")
+    return found
+
+
+def kit_folder(given):
+    if given:
+        return Path(given)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpeedError("PDK_ROOT is not set and --kit-lib is not given, "
+                         "so the kit's Liberty cannot be found")
+    return Path(root) / Path(kit.KIT_LIBERTY).parent
+
+
+def kit_liberty(folder, corner):
+    """The kit's Liberty file of a corner, such as sg13g2_stdcell_slow_1p08V_125C.lib."""
+    process = KIT_PROCESSES.get(corner["process"])
+    if process is None:
+        raise SpeedError(f"corner {corner['name']} has the process {corner['process']}, "
+                         f"and the kit's Liberty is named for {', '.join(KIT_PROCESSES)} only")
+    volts = f"{corner['vdd']:.2f}".replace(".", "p")
+    temperature = f"{corner['temp']:g}".replace("-", "m")
+    return Path(folder) / f"sg13g2_stdcell_{process}_{volts}V_{temperature}C.lib"
+
+
+def arc_delays(path, cell_name, declaration, labels):
+    """Delays in ps of the labelled arcs of one cell at the stated point."""
+    library = tables.read_library(path)
+    scales = point.library_scales(library, path)
+    cell = tables.find(library, "cell", cell_name, path)
+    found = point.arcs(library, cell, declaration, scales, f"{path}, cell {cell_name}")
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise SpeedError(f"{path}: {cell_name} has no arc {' and no arc '.join(missing)}")
+    return [found[label]["delay"] for label in labels]
+
+
+def compare(figures, clock, data, kit_delay):
+    """Rows of one corner: figure, source, bench, expected value, difference and limit."""
+    rows = [("dyn_clk_x", f"Liberty {CELL} {CLOCK_ARC}", figures["dyn_clk_x"] * 1e12, clock,
+             CELL_LIMIT),
+            ("dyn_a_x", f"Liberty {CELL} {DATA_ARC}", figures["dyn_a_x"] * 1e12, data,
+             CELL_LIMIT),
+            ("kit_a_x", f"Liberty {KIT_CELL} {DATA_ARC}", figures["kit_a_x"] * 1e12, kit_delay,
+             KIT_LIMIT),
+            ("ratio", "Liberty, greater CLK or A / kit A", figures["ratio"],
+             max(clock, data) / kit_delay, RATIO_LIMIT),
+            ("ratio", "log, greater CLK or A / kit A", figures["ratio"],
+             max(figures["dyn_clk_x"], figures["dyn_a_x"]) / figures["kit_a_x"], LOG_LIMIT)]
+    return [{"figure": figure, "source": source, "bench": bench, "expected": expected,
+             "difference": bench / expected - 1, "limit": limit,
+             "ok": abs(bench / expected - 1) <= limit}
+            for figure, source, bench, expected, limit in rows]
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
+
+
+def shown(row, value):
+    return f"{value:.5f}" if row["figure"] == "ratio" else f"{value:.1f} ps"
+
+
+def report(rows):
+    print(f"[speed-check]   {'figure':<11}{'expected from':<44}{'bench':>10}{'expected':>11}"
+          f"{'difference':>12}{'limit':>8}  verdict", flush=True)
+    for row in rows:
+        print(f"[speed-check]   {row['figure']:<11}{row['source']:<44}"
+              f"{shown(row, row['bench']):>10}{shown(row, row['expected']):>11}"
+              f"{row['difference']:>+12.2%}{row['limit']:>8.1%}  "
+              f"{'ok' if row['ok'] else 'FAIL'}", flush=True)
+
+
+def check(runs, library_folder, kit_lib):
+    """Failures of every corner, each a line naming the corner and the figure."""
+    declaration = Cell.load(CELL).data
+    folder = kit_folder(kit_lib)
+    failures = []
+    for corner in kit.corners():
+        name = corner["name"]
+        print(f"[speed-check] {name}: process {corner['process']}, {corner['vdd']:.2f} V, "
+              f"{corner['temp']:g} C", flush=True)
+
+        # Read the bench log and both tables
+        kit_path = kit_liberty(folder, corner)
+        log = Path(runs) / name / "run.log"
+        print(f"[speed-check] {name}: reading {relative(log)}", flush=True)
+        figures = read_log(log)
+        path = Path(library_folder) / f"{corner['library']}.lib"
+        print(f"[speed-check] {name}: reading {relative(path)}", flush=True)
+        clock, data = arc_delays(path, CELL, declaration, [CLOCK_ARC, DATA_ARC])
+        print(f"[speed-check] {name}: reading {relative(kit_path)}", flush=True)
+        kit_delay, = arc_delays(kit_path, KIT_CELL, KIT_DECLARATION, [DATA_ARC])
+
+        # Compare and report
+        rows = compare(figures, clock, data, kit_delay)
+        report(rows)
+        failures += [f"{name} {row['figure']} against the {row['source']}: "
+                     f"{shown(row, row['bench'])} and {shown(row, row['expected'])} differ by "
+                     f"{row['difference']:+.2%}, beyond {row['limit']:.1%}"
+                     for row in rows if not row["ok"]]
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=RUNS,
+                        help="folder of the speed bench's logs, one folder per corner")
+    parser.add_argument("--lib", default=LIBRARY, help="folder of the library's Liberty files")
+    parser.add_argument("--kit-lib", help="folder of the kit's Liberty files")
+    args = parser.parse_args(argv)
+    try:
+        failures = check(args.runs, args.lib, args.kit_lib)
+    except (SpeedError, tables.LibertyError, DeclarationError, kit.KitError,
+            tomllib.TOMLDecodeError) as error:
+        # Keep the message to one line
+        lines = str(error).strip().splitlines() or [type(error).__name__]
+        print(f"[speed-check] cannot run: {lines[0]}", file=sys.stderr, flush=True)
+        return 2
+    if failures:
+        for failure in failures:
+            print(f"[speed-check] FAILED {failure}", file=sys.stderr, flush=True)
+        return 1
+    print("[speed-check] every figure of the speed bench agrees with the Liberty tables",
+          flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

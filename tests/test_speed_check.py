@@ -1,0 +1,290 @@
+"""Tests of the speed bench check against the Liberty tables."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from char import speed_check
+
+# Keep real logs of the speed bench, written by `signoff sim signoff/dyn.toml speed` on the
+# extracted netlists as build/signoff/dyn/spec/speed/NAME/run.log. Store them as .txt files
+# because the project ignores *.log.
+CASES = Path(__file__).resolve().parent / "cases" / "speed_check"
+REAL_LOGS = {"tt": CASES / "tt_run_log.txt", "ss": CASES / "ss_run_log.txt"}
+
+CORNERS = [
+    {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25, "library": "dyn_tt_1p20V_25C"},
+    {"name": "ss", "process": "ss", "vdd": 1.08, "temp": 125, "library": "dyn_ss_1p08V_125C"},
+]
+KIT_FILES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+# Take these delays in ps at 174 ps and 39 fF from lib/*.lib and the kit's Liberty files
+REAL = {
+    "tt": {"clock": 180.83, "clock_fall": 374.94, "data": 171.09,
+           "kit": 298.685, "kit_fall": 217.401},
+    "ss": {"clock": 276.48, "clock_fall": 566.8, "data": 246.07,
+           "kit": 446.834, "kit_fall": 323.68},
+}
+
+SLEWS = [0.0966, 0.174, 0.3294]     # ns, the kit's slew axis around 174 ps
+LOADS = [0.0234, 0.039, 0.0648]     # pF, the kit's load axis around 39 fF
+FILLER = 9.0                        # every value off the point, so a wrong index shows as 9000 ps
+TRIGGER = 2.145e-9
+
+
+@pytest.fixture(autouse=True)
+def corners(monkeypatch):
+    monkeypatch.setattr(speed_check.kit, "corners", lambda: [dict(corner) for corner in CORNERS])
+
+
+def numbers(values):
+    return ", ".join(f"{value:.8g}" for value in values)
+
+
+def table(kind, value):
+    """A 3 x 3 table in ns that holds value at 174 ps and 39 fF only."""
+    rows = [[value / 1000 if (row, column) == (1, 1) else FILLER for column in range(3)]
+            for row in range(3)]
+    return [f"{kind} (delay_3x3) {{", f'index_1 ("{numbers(SLEWS)}");',
+            f'index_2 ("{numbers(LOADS)}");',
+            "values (" + ", ".join(f'"{numbers(row)}"' for row in rows) + ");", "}"]
+
+
+def liberty_text(library, cell, arcs):
+    """A Liberty file with one cell whose pin X has an arc from each pin, delays in ps."""
+    lines = [f"library ({library}) {{", 'time_unit : "1ns";', 'leakage_power_unit : "1pW";',
+             "capacitive_load_unit (1,pf);", "lu_table_template (delay_3x3) {",
+             "variable_1 : input_net_transition;", "variable_2 : total_output_net_capacitance;",
+             f'index_1 ("{numbers(SLEWS)}");', f'index_2 ("{numbers(LOADS)}");', "}",
+             f"cell ({cell}) {{", "pin (X) {", "direction : output;"]
+    for pin, delays in arcs:
+        lines += ["timing () {", f'related_pin : "{pin}";', "timing_sense : positive_unate;",
+                  "timing_type : combinational;"]
+        for edge, delay in delays.items():
+            lines += table(f"cell_{edge}", delay) + table(f"{edge}_transition", 100.0)
+        lines.append("}")
+    return "\n".join(lines + ["}", "}", "}"]) + "\n"
+
+
+def dyn_text(corner, figures):
+    return liberty_text(corner["library"], "dyn_and4_1",
+                        [("CLK", {"rise": figures["clock"], "fall": figures["clock_fall"]}),
+                         ("A", {"rise": figures["data"]})])
+
+
+def kit_text(corner, figures):
+    return liberty_text(KIT_FILES[corner["name"]][:-4], "sg13g2_and4_1",
+                        [("A", {"rise": figures["kit"], "fall": figures["kit_fall"]})])
+
+
+def bench_figures(figures, clock=1.0, data=1.0, kit=1.0, ratio=1.0):
+    """Bench figures in s, each delay the table's times a factor, and the ratio they give."""
+    found = {"dyn_clk_x": figures["clock"] * clock * 1e-12,
+             "dyn_a_x": figures["data"] * data * 1e-12,
+             "kit_a_x": figures["kit"] * kit * 1e-12}
+    found["ratio"] = max(found["dyn_clk_x"], found["dyn_a_x"]) / found["kit_a_x"] * ratio
+    return found
+
+
+def log_text(bench):
+    """The measurements as ngspice prints them at the end of a log."""
+    lines = ["Circuit: * speed bench", "", "  Measurements for Transient Analysis", ""]
+    for name in ("dyn_clk_x", "dyn_a_x", "kit_a_x"):
+        lines.append(f"{name:<20}=  {bench[name]:.6e} targ=  {TRIGGER + bench[name]:.6e} "
+                     f"trig=  {TRIGGER:.6e}")
+    lines += [f"{'ratio':<20}=  {bench['ratio']:.5e}", "", "Total analysis time (seconds) = 3.9"]
+    return "\n".join(lines) + "\n"
+
+
+def write_case(folder, liberty=REAL, bench=None, edits=None):
+    """Logs and Liberty files of both corners, with edits by kind applied to tt's files.
+
+    An edit takes the text and gives the new text, or None to leave the file out."""
+    bench = bench or {}
+    edits = edits or {}
+    for corner in CORNERS:
+        name = corner["name"]
+        texts = {"log": (folder / "runs" / name / "run.log",
+                         log_text(bench.get(name) or bench_figures(liberty[name]))),
+                 "lib": (folder / "lib" / f"{corner['library']}.lib",
+                         dyn_text(corner, liberty[name])),
+                 "kit": (folder / "kit" / KIT_FILES[name], kit_text(corner, liberty[name]))}
+        for kind, (path, text) in texts.items():
+            if name == "tt" and kind in edits:
+                text = edits[kind](text)
+            if text is None:
+                continue
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    print(f"wrote the logs and Liberty files under {folder}")
+    return ["--runs", folder / "runs", "--lib", folder / "lib", "--kit-lib", folder / "kit"]
+
+
+def run(arguments, capsys):
+    print("running speed_check")
+    code = speed_check.main([str(argument) for argument in arguments])
+    out, err = capsys.readouterr()
+    print(out + err)
+    return code, out, err
+
+
+def test_real_logs_agree_with_their_tables(tmp_path, capsys):
+    arguments = write_case(tmp_path)
+    for name, path in REAL_LOGS.items():
+        shutil.copy(path, tmp_path / "runs" / name / "run.log")
+    code, out, err = run(arguments, capsys)
+    assert code == 0 and err == ""
+    assert "180.7 ps   180.8 ps" in out and "431.5 ps   446.8 ps" in out
+    assert "every figure of the speed bench agrees" in out
+
+
+def test_kit_files_are_named_by_process_voltage_and_temperature(tmp_path):
+    for corner in CORNERS:
+        assert speed_check.kit_liberty(tmp_path, corner).name == KIT_FILES[corner["name"]]
+    cold = {"name": "cold", "process": "tt", "vdd": 1.5, "temp": -40}
+    assert speed_check.kit_liberty(tmp_path, cold).name == "sg13g2_stdcell_typ_1p50V_m40C.lib"
+
+
+# Move each comparison just inside and just outside its limit, above and below the table
+LIMITS = [
+    ("dyn_clk_x", {"clock": 1.049}, 0), ("dyn_clk_x", {"clock": 1.051}, 1),
+    ("dyn_clk_x", {"clock": 0.951}, 0), ("dyn_clk_x", {"clock": 0.949}, 1),
+    ("dyn_a_x", {"data": 1.049}, 0), ("dyn_a_x", {"data": 1.051}, 1),
+    ("dyn_a_x", {"data": 0.951}, 0), ("dyn_a_x", {"data": 0.949}, 1),
+    ("kit_a_x", {"kit": 1.119}, 0), ("kit_a_x", {"kit": 1.121}, 1),
+    ("kit_a_x", {"kit": 0.881}, 0), ("kit_a_x", {"kit": 0.879}, 1),
+    # Move both cells within their own limits so that only the ratio passes its limit
+    ("ratio against the Liberty", {"clock": 1.045, "data": 1.045, "kit": 1.045 / 1.149}, 0),
+    ("ratio against the Liberty", {"clock": 1.045, "data": 1.045, "kit": 1.045 / 1.151}, 1),
+    ("ratio against the Liberty", {"clock": 0.9505, "data": 0.9505, "kit": 0.9505 / 0.851}, 0),
+    ("ratio against the Liberty", {"clock": 0.9505, "data": 0.9505, "kit": 0.9505 / 0.849}, 1),
+    ("ratio against the log", {"ratio": 1.0009}, 0),
+    ("ratio against the log", {"ratio": 1.0011}, 1),
+    ("ratio against the log", {"ratio": 0.9991}, 0),
+    ("ratio against the log", {"ratio": 0.9989}, 1),
+]
+
+
+@pytest.mark.parametrize("figure, factors, expected", LIMITS)
+def test_each_comparison_holds_up_to_its_limit(tmp_path, capsys, figure, factors, expected):
+    bench = {"tt": bench_figures(REAL["tt"], **factors)}
+    code, out, err = run(write_case(tmp_path, bench=bench), capsys)
+    assert code == expected
+    if expected:
+        assert len(err.splitlines()) == 1
+        assert err.startswith(f"[speed-check] FAILED tt {figure}")
+        assert "FAIL" in out
+
+
+def test_a_failure_at_the_second_corner_is_reported(tmp_path, capsys):
+    bench = {"ss": bench_figures(REAL["ss"], clock=1.06)}
+    code, _, err = run(write_case(tmp_path, bench=bench), capsys)
+    assert code == 1 and err.startswith("[speed-check] FAILED ss dyn_clk_x")
+
+
+@pytest.mark.parametrize("figure", ["clock", "data", "kit"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_factor_of_two_fails(tmp_path, capsys, figure, factor):
+    bench = {"tt": bench_figures(REAL["tt"], **{figure: factor})}
+    code, _, err = run(write_case(tmp_path, bench=bench), capsys)
+    name = {"clock": "dyn_clk_x", "data": "dyn_a_x", "kit": "kit_a_x"}[figure]
+    assert code == 1 and f"FAILED tt {name} against" in err
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("figure, limit, name", [
+    ("clock", speed_check.CELL_LIMIT, "dyn_clk_x"), ("kit", speed_check.KIT_LIMIT, "kit_a_x")])
+def test_a_falling_edge_in_place_of_the_rising_one_fails(tmp_path, capsys, corner, figure, limit,
+                                                         name):
+    figures = REAL[corner]
+    distance = figures[f"{figure}_fall"] / figures[figure] - 1
+    print(f"{corner}: the falling {figure} edge is {distance:+.1%} from the rising one")
+    assert abs(distance) > limit
+    bench = {corner: bench_figures(figures, **{figure: figures[f"{figure}_fall"] / figures[figure]})}
+    code, _, err = run(write_case(tmp_path, bench=bench), capsys)
+    assert code == 1 and f"FAILED {corner} {name} against" in err
+
+
+@pytest.mark.parametrize("clock, data", [(200.0, 150.0), (150.0, 200.0)])
+def test_the_ratio_takes_the_greater_of_clock_and_data(tmp_path, capsys, clock, data):
+    liberty = {name: dict(figures, clock=clock, data=data, kit=300.0) for name, figures in
+               REAL.items()}
+    code, out, _ = run(write_case(tmp_path, liberty=liberty), capsys)
+    assert code == 0 and "0.66667    0.66667" in out
+
+    # Print the ratio of the lesser delay, which both ratio comparisons must refuse
+    bench = {"tt": bench_figures(liberty["tt"], ratio=min(clock, data) / max(clock, data))}
+    code, _, err = run(write_case(tmp_path, liberty=liberty, bench=bench), capsys)
+    assert code == 1
+    assert "FAILED tt ratio against the Liberty" in err
+    assert "FAILED tt ratio against the log" in err
+
+
+def without(name):
+    return lambda text: "".join(line + "\n" for line in text.splitlines()
+                                if not line.startswith(name))
+
+
+def replaced(old, new):
+    def edit(text):
+        assert old in text
+        return text.replace(old, new)
+    return edit
+
+
+BROKEN = [
+    ("log", lambda text: None, "the bench log is missing"),
+    ("log", without("dyn_clk_x"), "the log has no dyn_clk_x"),
+    ("log", without("dyn_a_x"), "the log has no dyn_a_x"),
+    ("log", without("kit_a_x"), "the log has no kit_a_x"),
+    ("log", without("ratio"), "the log has no ratio"),
+    ("log", lambda text: text + "dyn_clk_x           =  1.780569e-10\n",
+     "dyn_clk_x is given twice"),
+    ("log", replaced("dyn_a_x             =  1.", "dyn_a_x = garbage 1."),
+     "dyn_a_x is no number ('garbage')"),
+    ("log", replaced("kit_a_x             =  2", "kit_a_x             =  -2"),
+     "not a positive number"),
+    ("lib", lambda text: None, "dyn_tt_1p20V_25C.lib: the Liberty file is missing"),
+    ("kit", lambda text: None, "sg13g2_stdcell_typ_1p20V_25C.lib: the Liberty file is missing"),
+    ("lib", lambda text: text[:400], "cannot be parsed"),
+    ("kit", lambda text: text[:400], "cannot be parsed"),
+    ("lib", replaced("cell (dyn_and4_1)", "cell (dyn_and2_1)"), "no cell dyn_and4_1"),
+    ("kit", replaced("cell (sg13g2_and4_1)", "cell (sg13g2_and2_1)"), "no cell sg13g2_and4_1"),
+    ("lib", replaced('related_pin : "A"', 'related_pin : "B"'), "no arc A rising to X rising"),
+    ("lib", replaced('related_pin : "CLK"', 'related_pin : "B"'), "no arc CLK rising to X rising"),
+    ("kit", replaced('related_pin : "A"', 'related_pin : "B"'), "no arc A rising to X rising"),
+    ("kit", replaced("positive_unate", "negative_unate"), "no arc A rising to X rising"),
+    ("lib", replaced("0.0966, 0.174,", "0.0966, 0.2,"), "0.174 is no point of the axis"),
+]
+
+
+@pytest.mark.parametrize("kind, edit, message", BROKEN)
+def test_a_missing_or_broken_input_stops_the_check(tmp_path, capsys, kind, edit, message):
+    code, _, err = run(write_case(tmp_path, edits={kind: edit}), capsys)
+    assert code == 2
+    assert len(err.splitlines()) == 1 and err.startswith("[speed-check] cannot run:")
+    assert message in err
+
+
+def test_a_process_the_kit_does_not_name_stops_the_check(tmp_path, capsys, monkeypatch):
+    arguments = write_case(tmp_path)
+    fast = dict(CORNERS[0], process="ff")
+    monkeypatch.setattr(speed_check.kit, "corners", lambda: [fast])
+    code, _, err = run(arguments, capsys)
+    assert code == 2 and len(err.splitlines()) == 1
+    assert "corner tt has the process ff" in err
+
+
+def test_the_kit_folder_follows_pdk_root(tmp_path, capsys, monkeypatch):
+    arguments = write_case(tmp_path)[:4]
+    pdk = tmp_path / "pdk"
+    (pdk / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell").mkdir(parents=True)
+    shutil.move(tmp_path / "kit", pdk / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib")
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    code, out, _ = run(arguments, capsys)
+    assert code == 0 and KIT_FILES["ss"] in out
+
+    monkeypatch.delenv("PDK_ROOT")
+    code, _, err = run(arguments, capsys)
+    assert code == 2 and len(err.splitlines()) == 1 and "PDK_ROOT is not set" in err
