@@ -4,9 +4,16 @@ from layout import template
 from layout.drawing import CUT, Drawing, snap
 
 
-def new_cell(name, sites):
-    """A drawing with rails, taps, well, pSD band, outline and LEF properties."""
+def new_cell(name, sites, well_bottom=None):
+    """A drawing with rails, taps, well, pSD band, outline and LEF properties.
+
+    well_bottom raises the N-well and the pSD band together across the whole
+    cell, for a cell whose NMOS are taller than the kit's."""
     width = snap(sites * template.SITE_WIDTH)
+    nwell_bottom = well_bottom if well_bottom is not None else template.NWELL_Y[0]
+    psd_bottom = well_bottom if well_bottom is not None else template.PSD_Y[0]
+    if nwell_bottom < template.NWELL_Y[0]:
+        raise ValueError(f"{name}: the well cannot start below the kit's {template.NWELL_Y[0]}")
     height = template.ROW_HEIGHT
     drawing = Drawing(name, width, height)
 
@@ -15,7 +22,7 @@ def new_cell(name, sites):
     drawing.paint("metal1", 0, template.VDD_RAIL_Y[0], width, template.VDD_RAIL_Y[1])
 
     # N-well over the PMOS half, past both cell edges
-    drawing.paint("nwell", -template.NWELL_X_OVERHANG, template.NWELL_Y[0],
+    drawing.paint("nwell", -template.NWELL_X_OVERHANG, nwell_bottom,
                   width + template.NWELL_X_OVERHANG, template.NWELL_Y[1])
 
     # Substrate and well taps under the rails
@@ -31,7 +38,7 @@ def new_cell(name, sites):
 
     # Outline, pSD band across the cell edge and LEF class
     drawing.property("FIXED_BBOX", f"0 0 {width:g} {height:g}")
-    drawing.property("MASKHINTS_PSD", f"{-template.PSD_X_OVERHANG:g} {template.PSD_Y[0]:g} "
+    drawing.property("MASKHINTS_PSD", f"{-template.PSD_X_OVERHANG:g} {psd_bottom:g} "
                                       f"{width + template.PSD_X_OVERHANG:g} {template.PSD_Y[1]:g}")
     drawing.property("LEFclass", "CORE")
     drawing.property("LEFsite", template.SITE_NAME)

@@ -4,44 +4,62 @@ snap internal
 load dyn_and4_1 -silent
 select top cell
 erase *
-box -0.24um 1.75um 4.56um 4.17um; paint nwell
-box 0.17um 0.5um 0.98um 0.92um; paint ndiff
-box 1.34um 0.5um 4.07um 1.22um; paint ndiff
-box 0.17um 2.06um 0.98um 3.18um; paint pdiff
-box 0.98um 2.06um 1.64um 2.36um; paint pdiff
-box 1.37um 2.06um 2.15um 2.56um; paint pdiff
-box 0um -0.15um 4.32um 0.15um; paint psd
-box 0um 3.63um 4.32um 3.93um; paint nsd
-box 0.51um 0.32um 0.64um 3.36um; paint poly
-box 0.51um 1.69um 0.82um 1.99um; paint poly
-box 1.05um 1.29um 1.3um 2.54um; paint poly
-box 1um 1.29um 1.3um 1.59um; paint poly
-box 1.68um 0.32um 1.81um 1.59um; paint poly
-box 1.68um 1.29um 1.98um 1.59um; paint poly
-box 2.16um 0.32um 2.29um 1.59um; paint poly
-box 2.16um 1.29um 2.46um 1.59um; paint poly
-box 2.64um 0.32um 2.77um 1.59um; paint poly
-box 2.64um 1.29um 2.94um 1.59um; paint poly
-box 3.12um 0.32um 3.25um 1.59um; paint poly
-box 3.12um 1.29um 3.42um 1.59um; paint poly
-box 3.6um 0.32um 3.73um 2.87um; paint poly
-box 3.6um 1.29um 3.9um 1.59um; paint poly
-box 1.68um 1.88um 1.81um 2.87um; paint poly
-box 1.68um 2.74um 3.73um 2.87um; paint poly
-box 0.24um 0.63um 0.4um 0.79um; paint ndc
-box 0.75um 0.63um 0.91um 0.79um; paint ndc
-box 1.41um 0.57um 1.57um 0.73um; paint ndc
-box 1.41um 0.91um 1.57um 1.07um; paint ndc
-box 3.84um 0.57um 4um 0.73um; paint ndc
-box 3.84um 0.91um 4um 1.07um; paint ndc
-box 0.24um 2.13um 0.4um 2.29um; paint pdc
-box 0.24um 2.47um 0.4um 2.63um; paint pdc
-box 0.24um 2.81um 0.4um 2.97um; paint pdc
-box 0.75um 2.17um 0.91um 2.33um; paint pdc
-box 0.75um 2.51um 0.91um 2.67um; paint pdc
-box 0.75um 2.85um 0.91um 3.01um; paint pdc
-box 1.41um 2.13um 1.57um 2.29um; paint pdc
-box 1.92um 2.13um 2.08um 2.29um; paint pdc
+box -0.24um 2.15um 5.04um 4.17um; paint nwell
+box 0.55um 0.48um 3.82um 1.84um; paint ndiff
+box 4.09um 0.48um 4.51um 1.29um; paint ndiff
+box 0.55um 2.6um 1.36um 3.3um; paint pdiff
+box 1.36um 3.15um 2um 3.3um; paint pdiff
+box 2um 2.59um 4.34um 3.3um; paint pdiff
+box 0um -0.15um 4.8um 0.15um; paint psd
+box 0um 3.63um 4.8um 3.93um; paint nsd
+box 0.89um 0.3um 1.02um 2.04um; paint poly
+box 1.4um 0.3um 1.53um 2.04um; paint poly
+box 1.91um 0.3um 2.04um 2.21um; paint poly
+box 2.39um 0.3um 2.52um 2.21um; paint poly
+box 2.87um 0.3um 3um 2.21um; paint poly
+box 3.35um 0.3um 3.48um 2.21um; paint poly
+box 1.74um 1.91um 2.04um 2.21um; paint poly
+box 2.22um 1.91um 2.52um 2.21um; paint poly
+box 2.7um 1.91um 3um 2.21um; paint poly
+box 3.18um 1.91um 3.48um 2.21um; paint poly
+box 0.89um 1.91um 1.53um 2.04um; paint poly
+box 0.72um 1.91um 1.02um 2.21um; paint poly
+box 0.89um 1.91um 1.02um 3.48um; paint poly
+box 1.43um 2.7um 1.93um 3.48um; paint poly
+box 2.34um 2.39um 2.47um 3.48um; paint poly
+box 2.85um 2.39um 2.98um 3.48um; paint poly
+box 3.36um 2.39um 3.49um 3.48um; paint poly
+box 3.87um 2.39um 4um 3.48um; paint poly
+box 1.2um 2.39um 4um 2.52um; paint poly
+box 1.2um 2.22um 1.5um 2.52um; paint poly
+box 3.66um 2.22um 3.96um 2.52um; paint poly
+box 3.89um 0.82um 4.69um 0.95um; paint poly
+box 3.89um 0.82um 4.02um 2.52um; paint poly
+box 0.62um 0.55um 0.78um 0.71um; paint ndc
+box 0.62um 0.89um 0.78um 1.05um; paint ndc
+box 0.62um 1.23um 0.78um 1.39um; paint ndc
+box 1.64um 0.55um 1.8um 0.71um; paint ndc
+box 1.64um 0.89um 1.8um 1.05um; paint ndc
+box 1.64um 1.23um 1.8um 1.39um; paint ndc
+box 1.13um 0.55um 1.29um 0.71um; paint ndc
+box 1.13um 0.89um 1.29um 1.05um; paint ndc
+box 3.59um 0.55um 3.75um 0.71um; paint ndc
+box 3.59um 0.89um 3.75um 1.05um; paint ndc
+box 3.59um 1.23um 3.75um 1.39um; paint ndc
+box 3.59um 1.57um 3.75um 1.73um; paint ndc
+box 4.22um 0.55um 4.38um 0.71um; paint ndc
+box 4.22um 1.06um 4.38um 1.22um; paint ndc
+box 0.62um 2.67um 0.78um 2.83um; paint pdc
+box 0.62um 3.01um 0.78um 3.17um; paint pdc
+box 1.13um 2.67um 1.29um 2.83um; paint pdc
+box 1.13um 3.01um 1.29um 3.17um; paint pdc
+box 2.07um 3.07um 2.23um 3.23um; paint pdc
+box 2.58um 3.07um 2.74um 3.23um; paint pdc
+box 2.58um 2.66um 2.74um 2.82um; paint pdc
+box 3.09um 3.07um 3.25um 3.23um; paint pdc
+box 3.6um 3.07um 3.76um 3.23um; paint pdc
+box 3.6um 2.66um 3.76um 2.82um; paint pdc
+box 4.11um 3.07um 4.27um 3.23um; paint pdc
 box 0.16um -0.08um 0.32um 0.08um; paint psc
 box 0.64um -0.08um 0.8um 0.08um; paint psc
 box 1.12um -0.08um 1.28um 0.08um; paint psc
@@ -51,6 +69,7 @@ box 2.56um -0.08um 2.72um 0.08um; paint psc
 box 3.04um -0.08um 3.2um 0.08um; paint psc
 box 3.52um -0.08um 3.68um 0.08um; paint psc
 box 4um -0.08um 4.16um 0.08um; paint psc
+box 4.48um -0.08um 4.64um 0.08um; paint psc
 box 0.16um 3.7um 0.32um 3.86um; paint nsc
 box 0.64um 3.7um 0.8um 3.86um; paint nsc
 box 1.12um 3.7um 1.28um 3.86um; paint nsc
@@ -60,72 +79,83 @@ box 2.56um 3.7um 2.72um 3.86um; paint nsc
 box 3.04um 3.7um 3.2um 3.86um; paint nsc
 box 3.52um 3.7um 3.68um 3.86um; paint nsc
 box 4um 3.7um 4.16um 3.86um; paint nsc
-box 0.58um 1.76um 0.74um 1.92um; paint pc
-box 1.07um 1.36um 1.23um 1.52um; paint pc
-box 1.75um 1.36um 1.91um 1.52um; paint pc
-box 2.23um 1.36um 2.39um 1.52um; paint pc
-box 2.71um 1.36um 2.87um 1.52um; paint pc
-box 3.19um 1.36um 3.35um 1.52um; paint pc
-box 3.67um 1.36um 3.83um 1.52um; paint pc
-box 0um -0.22um 4.32um 0.22um; paint metal1
-box 0um 3.56um 4.32um 4um; paint metal1
-box 0.12um 0.58um 0.4um 3.02um; paint metal1
-box 0.12um 1.36um 1.23um 1.52um; paint metal1
-box 1.07um 1.31um 1.23um 1.57um; paint metal1
-box 1.41um 0.52um 1.57um 2.34um; paint metal1
-box 0.58um 1.76um 1.57um 1.92um; paint metal1
-box 0.58um 1.71um 0.74um 1.97um; paint metal1
-box 0.75um -0.22um 0.91um 0.84um; paint metal1
-box 3.84um -0.22um 4um 1.12um; paint metal1
-box 0.7um 2.17um 0.96um 4um; paint metal1
-box 1.92um 2.08um 2.08um 4um; paint metal1
-box 1.75um 1.3um 2um 1.9um; paint metal1
-box 2.23um 1.3um 2.48um 1.9um; paint metal1
-box 2.71um 1.3um 2.96um 1.9um; paint metal1
-box 3.19um 1.3um 3.44um 1.9um; paint metal1
-box 3.67um 1.3um 3.92um 1.9um; paint metal1
-box 0.12um 0.58um 0.4um 3.02um
+box 4.48um 3.7um 4.64um 3.86um; paint nsc
+box 1.81um 1.98um 1.97um 2.14um; paint pc
+box 2.29um 1.98um 2.45um 2.14um; paint pc
+box 2.77um 1.98um 2.93um 2.14um; paint pc
+box 3.25um 1.98um 3.41um 2.14um; paint pc
+box 0.79um 1.98um 0.95um 2.14um; paint pc
+box 1.62um 2.77um 1.78um 2.93um; paint pc
+box 1.27um 2.29um 1.43um 2.45um; paint pc
+box 3.73um 2.29um 3.89um 2.45um; paint pc
+box 0um -0.22um 4.8um 0.22um; paint metal1
+box 0um 3.56um 4.8um 4um; paint metal1
+box 1.13um -0.22um 1.29um 1.1um; paint metal1
+box 4.22um -0.22um 4.38um 0.76um; paint metal1
+box 0.62um 0.5um 0.78um 1.48um; paint metal1
+box 1.64um 0.5um 1.8um 1.48um; paint metal1
+box 0.62um 1.3um 1.8um 1.48um; paint metal1
+box 3.59um 0.5um 3.75um 2.45um; paint metal1
+box 3.59um 2.29um 3.94um 2.45um; paint metal1
+box 1.13um 2.29um 1.29um 3.28um; paint metal1
+box 1.13um 2.29um 1.48um 2.45um; paint metal1
+box 0.62um 2.62um 0.78um 4um; paint metal1
+box 2.07um 3.02um 2.23um 4um; paint metal1
+box 3.09um 3.02um 3.25um 4um; paint metal1
+box 4.11um 3.02um 4.27um 4um; paint metal1
+box 2.58um 2.66um 2.74um 3.28um; paint metal1
+box 3.6um 2.66um 3.76um 3.28um; paint metal1
+box 1.57um 2.66um 1.83um 2.98um; paint metal1
+box 1.57um 2.66um 4.62um 2.84um; paint metal1
+box 4.46um 1.01um 4.62um 2.84um; paint metal1
+box 4.22um 1.01um 4.62um 1.27um; paint metal1
+box 1.79um 1.93um 1.99um 2.48um; paint metal1
+box 2.29um 0.9um 2.45um 2.19um; paint metal1
+box 2.77um 0.9um 2.93um 2.19um; paint metal1
+box 3.25um 0.9um 3.41um 2.19um; paint metal1
+box 0.65um 1.93um 0.95um 2.4um; paint metal1
+box 4.46um 1.01um 4.62um 2.84um
 label X FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port class output
 port use signal
-box 1.75um 1.3um 2um 1.9um
+box 3.25um 0.9um 3.41um 2.19um
 label A FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port class input
 port use signal
-box 2.23um 1.3um 2.48um 1.9um
+box 2.77um 0.9um 2.93um 2.19um
 label B FreeSans 0.1um 0 0 0 c metal1
 port make 3
 port class input
 port use signal
-box 2.71um 1.3um 2.96um 1.9um
+box 2.29um 0.9um 2.45um 2.19um
 label C FreeSans 0.1um 0 0 0 c metal1
 port make 4
 port class input
 port use signal
-box 3.19um 1.3um 3.44um 1.9um
+box 1.79um 1.93um 1.99um 2.48um
 label D FreeSans 0.1um 0 0 0 c metal1
 port make 5
 port class input
 port use signal
-box 3.67um 1.3um 3.92um 1.9um
+box 0.65um 1.93um 0.95um 2.4um
 label CLK FreeSans 0.1um 0 0 0 c metal1
 port make 6
 port class input
 port use signal
-box 0um 3.56um 4.32um 4um
+box 0um 3.56um 4.8um 4um
 label VDD FreeSans 0.1um 0 0 0 c metal1
 port make 7
 port class inout
 port use power
-box 0um -0.22um 4.32um 0.22um
+box 0um -0.22um 4.8um 0.22um
 label VSS FreeSans 0.1um 0 0 0 c metal1
 port make 8
 port class inout
 port use ground
-property FIXED_BBOX {0 0 4.32 3.78}
-property MASKHINTS_PSD {-0.07 1.76 4.39 3.6}
+property FIXED_BBOX {0 0 4.8 3.78}
+property MASKHINTS_PSD {-0.07 2.15 4.87 3.6}
 property LEFclass {CORE}
 property LEFsite {CoreSite}
 property LEFsymmetry {X Y}

@@ -15,15 +15,15 @@ module dyn_and4_1 (X, A, B, C, D, CLK);
   buf (X, x_state);
 
   specify
-    (CLK => X) = (0.363, 0.332);
-    (A => X) = (0.347, 0.347);
-    (B => X) = (0.354, 0.354);
-    (C => X) = (0.359, 0.359);
-    (D => X) = (0.362, 0.362);
-    $setuphold(posedge CLK, negedge A, -0.204, 0.241);
-    $setuphold(posedge CLK, negedge B, -0.194, 0.231);
-    $setuphold(posedge CLK, negedge C, -0.181, 0.212);
-    $setuphold(posedge CLK, negedge D, -0.171, 0.199);
+    (CLK => X) = (0.181, 0.375);
+    (A => X) = (0.171, 0.171);
+    (B => X) = (0.181, 0.181);
+    (C => X) = (0.188, 0.188);
+    (D => X) = (0.190, 0.190);
+    $setuphold(posedge CLK, negedge A, -0.065, 0.086);
+    $setuphold(posedge CLK, negedge B, -0.062, 0.082);
+    $setuphold(posedge CLK, negedge C, -0.055, 0.073);
+    $setuphold(posedge CLK, negedge D, -0.048, 0.064);
   endspecify
 endmodule
 `endcelldefine

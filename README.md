@@ -8,8 +8,8 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, and Magic 8.3, KLa
 
 | Command | What it does |
 | --- | --- |
-| `make` | Installs the Python packages into `.venv`, builds and extracts every layout, characterises every cell into `build/`, copies the generated views onto their committed paths and runs `signoff run signoff/dyn.toml`. |
-| `make test` | Installs the Python packages into `.venv` in the same way, and runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets, and the whole sign-off run with its faults, then prints `signoff/pending`. |
+| `make` | Installs the Python packages into `.venv`, builds and extracts every layout, characterises every cell into `build/`, copies the generated views onto their committed paths, runs `signoff run signoff/dyn.toml` and compares its speed bench with the Liberty tables. |
+| `make test` | Installs the Python packages into `.venv` in the same way, and runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets, and the whole sign-off run with its faults followed by the check of the speed bench against the Liberty tables, then prints `signoff/pending`. |
 
 `.ci/run` is the CI entry point. It installs the pinned Debian packages that the project uses, checks that the machine's tools are on the `PATH`, and calls `make test` alone, so CI runs the command that you run.
 
@@ -19,11 +19,13 @@ The project needs the `signoff` command, which judges the library and builds not
 
 The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value and is disturbed with the value cut short by 30% of its size. The spec row `window_failures` must be zero, and the row `project:tool:dyn_and4_1/window` of `signoff/pending` records why the stand-in is needed.
 
+A domino cell is worth placing only where it beats the kit's static gate beside it. The speed bench (`benches/and4_speed.sp`) runs dyn_and4_1 and sg13g2_and4_1 side by side on their extracted netlists at an input slew of 174 ps and a load of 39 fF, and the spec row `speed_ratio` holds the worse of CLK to X and A to X of dyn_and4_1 to at most 0.75 of A to X of sg13g2_and4_1 at tt and ss. `signoff` takes that ratio as the deck prints it, so test stage 4 compares the bench's figures with the Liberty tables at the same point (`python -m char.speed_check`). The keeper bench (`benches/and4_keeper.sp`) holds CLK high with A low for the longest evaluate phase that `cell.toml` declares, and the rows `keeper_node` and `keeper_output` keep the dynamic node above 90% and X below 10% of VDD. The charge-sharing bench (`benches/and4_sharing.sp`) is a stretch row, printed until the charge-sharing deck judges the cell. `cells/dyn_and4_1/sizing.md` gives the figures of these benches and the runs that set the sizes.
+
 ## Cells
 
 | Cell | Function | Style | Width |
 | --- | --- | --- | --- |
-| dyn_and4_1 | X = A & B & C & D while CLK is high, X low while CLK is low | footed single-rail domino with a feedback keeper | 4.32 um (9 sites) |
+| dyn_and4_1 | X = A & B & C & D while CLK is high, X low while CLK is low | footed single-rail domino with a feedback keeper | 4.80 um (10 sites) |
 
 Each cell has a folder under `cells/` with the following files:
 
@@ -59,13 +61,13 @@ The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units 
 | Internal energy | Supply energy from the input edge to the end of the run, less the final leakage over that time and less the load's C V squared where the supply charges the load |
 | Pin capacitance | Charge delivered by the input's source over the swing, at 174 ps and 1 fF, rising in the state of its arc and falling (data inputs) while CLK is low. The `capacitance` is the larger of the two. |
 | Leakage | Power of all sources after each declared state has been driven by a transient and held for 100 us, so that floating internal nodes settle. `cell_leakage_power` is the mean of the states. |
-| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge, and two more transients narrow the bracket. The setup holds while X stays below 10% of VDD, the hold once X ends above 90% of VDD, each with 1 fF on X, and each is reported at the passing end of its bracket. |
+| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge, and six more transients narrow the bracket, to well under a picosecond. The setup holds while X stays below 10% of VDD, the hold once X ends above 90% of VDD, each with 1 fF on X, and each is reported 0.25 ps beyond the passing end of its bracket, because a deck with other offsets in it can find the boundary about a tenth of a picosecond away. |
 
 The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 fF, and its window limits at 174 ps on both pins.
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators and the window bench. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators, the window bench, the speed check and the parameters of the benches. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper out of the schematic and the layout, which the keeper rows must catch. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the bench's figures, which it must refuse. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 
@@ -73,5 +75,5 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 | --- | --- |
 | `doc/template.md` | Row template measured from the kit |
 | `doc/design_review.rst` | Every finding of the design reviews, with its severity, its fix and the test or run that covers it |
-| `cells/dyn_and4_1/sizing.md` | Device sizes of dyn_and4_1 and the reasons for them |
+| `cells/dyn_and4_1/sizing.md` | Device sizes of dyn_and4_1, the reasons for them and the bench runs that set them |
 | `cells/dyn_and4_1/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of dyn_and4_1 at tt and ss |

@@ -21,7 +21,7 @@ The data inputs must be monotonic rising while CLK is high, stable from the risi
 
 ## Declaration
 
-The table repeats what cells/dyn_and4_1/cell.toml declares. The cell is 9 sites (4.32 um) wide, and its area is 16.33 um2.
+The table repeats what cells/dyn_and4_1/cell.toml declares. The cell is 10 sites (4.80 um) wide, and its area is 18.14 um2.
 
 | Item | Declared |
 | --- | --- |
@@ -30,6 +30,9 @@ The table repeats what cells/dyn_and4_1/cell.toml declares. The cell is 9 sites 
 | Precharged node | dyn, clocked by CLK |
 | Keeper | feedback, gated by X |
 | Footer | gated by CLK |
+| Longest evaluate phase | 100 us |
+
+The keeper must hold every precharged node through the longest evaluate phase of 100 us, with CLK held high and the inputs that leave the node charged. The keeper rows of signoff/dyn.toml simulate that phase on the extracted netlist at every corner.
 
 ## Delay
 
@@ -37,21 +40,21 @@ Delays and output transitions are read from the Liberty tables at an input slew 
 
 | Arc | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Delay from CLK rising to X rising | 363 | 571 |
-| Delay from CLK falling to X falling | 332 | 502 |
-| Delay from A rising to X rising | 347 | 522 |
-| Delay from B rising to X rising | 354 | 541 |
-| Delay from C rising to X rising | 359 | 556 |
-| Delay from D rising to X rising | 362 | 566 |
+| Delay from CLK rising to X rising | 181 | 276 |
+| Delay from CLK falling to X falling | 375 | 567 |
+| Delay from A rising to X rising | 171 | 246 |
+| Delay from B rising to X rising | 181 | 261 |
+| Delay from C rising to X rising | 188 | 274 |
+| Delay from D rising to X rising | 190 | 282 |
 
 | Arc | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Output transition from CLK rising to X rising | 194 | 302 |
-| Output transition from CLK falling to X falling | 236 | 396 |
-| Output transition from A rising to X rising | 194 | 302 |
-| Output transition from B rising to X rising | 194 | 302 |
-| Output transition from C rising to X rising | 194 | 302 |
-| Output transition from D rising to X rising | 194 | 302 |
+| Output transition from CLK rising to X rising | 79 | 121 |
+| Output transition from CLK falling to X falling | 245 | 410 |
+| Output transition from A rising to X rising | 80 | 121 |
+| Output transition from B rising to X rising | 79 | 121 |
+| Output transition from C rising to X rising | 79 | 121 |
+| Output transition from D rising to X rising | 79 | 121 |
 
 ## Input window
 
@@ -59,14 +62,14 @@ A data input that falls later than the setup time before the rising CLK edge, an
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of A falling to CLK rising | -204 | -292 |
-| Hold of A falling to CLK rising | 241 | 347 |
-| Setup of B falling to CLK rising | -194 | -281 |
-| Hold of B falling to CLK rising | 231 | 337 |
-| Setup of C falling to CLK rising | -181 | -267 |
-| Hold of C falling to CLK rising | 212 | 313 |
-| Setup of D falling to CLK rising | -171 | -253 |
-| Hold of D falling to CLK rising | 199 | 293 |
+| Setup of A falling to CLK rising | -65 | -108 |
+| Hold of A falling to CLK rising | 86 | 137 |
+| Setup of B falling to CLK rising | -62 | -106 |
+| Hold of B falling to CLK rising | 82 | 132 |
+| Setup of C falling to CLK rising | -55 | -96 |
+| Hold of C falling to CLK rising | 73 | 119 |
+| Setup of D falling to CLK rising | -48 | -86 |
+| Hold of D falling to CLK rising | 64 | 104 |
 
 ## Capacitance and leakage
 
@@ -74,18 +77,18 @@ Pin capacitances are given in fF, and leakage power in pW. The mean is the cell_
 
 | Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| CLK | 2.47 | 2.38 |
-| A | 1.77 | 1.72 |
-| B | 1.58 | 1.51 |
-| C | 1.57 | 1.50 |
-| D | 1.55 | 1.49 |
+| CLK | 5.90 | 5.62 |
+| A | 3.27 | 3.17 |
+| B | 2.80 | 2.66 |
+| C | 2.74 | 2.60 |
+| D | 2.56 | 2.44 |
 
 | State | Condition | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- | --- |
-| precharge | `!CLK&!A&!B&!C&!D` | 80.7 | 486.7 |
-| evaluate_held | `CLK&!A&B&C&D` | 182.0 | 612.1 |
-| evaluate_discharged | `CLK&A&B&C&D` | 174.4 | 376.9 |
-| clock_stopped | `!CLK&A&B&C&D` | 94.7 | 583.8 |
-| mean | over the states above | 133.0 | 514.9 |
+| precharge | `!CLK&!A&!B&!C&!D` | 182.0 | 1222.7 |
+| evaluate_held | `CLK&!A&B&C&D` | 457.2 | 1525.1 |
+| evaluate_discharged | `CLK&A&B&C&D` | 388.8 | 440.4 |
+| clock_stopped | `!CLK&A&B&C&D` | 248.3 | 1684.6 |
+| mean | over the states above | 319.1 | 1218.2 |
 
 The figures at every corner come from the run `make char: char/run.py with ngspice-45 on the netlists of signoff extract, at tt, ss`.
