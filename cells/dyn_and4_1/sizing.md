@@ -4,9 +4,9 @@ dyn_and4_1 is sized to beat sg13g2_and4_1 on the evaluate edge. The speed row of
 
 | Device | Net | W / L (um) | Reason |
 | --- | --- | --- | --- |
-| MPOUT | X pull-up | 2.84 / 0.13, four fingers of 0.71 | Drives the evaluate edge into 39 fF. It is 2.5 times the 1.12 um output PMOS of sg13g2_and4_1. A fifth finger gained 2%, and slowed the precharge edge and widened the cell. |
+| MPOUT | X pull-up | 2.84 / 0.13, four fingers of 0.71 | Drives the evaluate edge into 39 fF. It is 2.5 times the 1.12 um output PMOS of sg13g2_and4_1. A fifth finger gained 2% in the sizing run, slowed the precharge edge and would not fit in 10 sites. |
 | MNOUT | X pull-down | 0.42 / 0.13 | Drives only the precharge edge, so it is kept small to lower the load on the dynamic node and to raise the inverter's switching threshold. |
-| MNA to MND | stack | 1.36 / 0.13 | The stack's width sets A to X. 1.36 um is the tallest NMOS that fits under the raised well (see Layout). |
+| MNA to MND | stack | 1.36 / 0.13 | The stack's width sets A to X. 1.36 um fills the NMOS row under the raised well and leaves room above it for one row of gate pads and the 0.71 um output PMOS (see Layout). |
 | MNFOOT | foot | 2.72 / 0.13, two fingers of 1.36 | With A to D high through precharge, every stack node charges to about VDD less a threshold, and all of that charge leaves through the foot while CLK is still ramping. A foot as wide as the stack left CLK to X 81 ps behind A to X at ss, and twice the width 52 ps. |
 | MPPRE | precharge | 0.70 / 0.13 | Sets the precharge edge (CLK falling to X falling), which the skewed output inverter makes slow. At 0.30 um it took 550 ps at tt and 844 ps at ss, and at 0.70 um 387 ps and 582 ps, for 3 ps to 6 ps more on the evaluate edge. |
 | MPKEEP | keeper | 0.15 / 0.50 | Minimum width and a long channel, so that it hardly fights the stack. It holds the node against leakage through the longest evaluate phase, and its strength against noise and charge sharing is for the keeper and charge-sharing decks to judge. |
@@ -17,7 +17,7 @@ The cell is 10 sites (4.80 um) wide, and its area is 18.14 um2, 1.25 times the 8
 
 In the kit's row an NMOS can be at most 0.96 um wide. Its gate must lie 0.30 um from the pSD of the substrate tap (rule pSD.j) and its diffusion 0.31 um from the N-well, which starts at 1.75 um (rule NW.d). The stack of dyn_and4_1 is 1.36 um wide, from 0.48 um to 1.84 um, so the N-well and the pSD band start at 2.15 um across the whole cell, and every PMOS lies above 2.46 um. The output PMOS therefore has four fingers of 0.71 um, joined by a poly strap under the row that also carries the dynamic node across the cell. The output NMOS lies across the row at the right edge, with a horizontal gate, so that it fits beside the stack.
 
-A kit neighbour draws its N-well 0.24 um into the cell from 1.75 um up. The stack keeps 0.31 um from that well at both ends (0.55 um and 4.25 um from the left edge), so the cell abuts the kit's cells as well as itself. The gate pads of A to D lie in one row between the stack and the PMOS, at a pitch of 0.48 um.
+A kit neighbour draws its N-well 0.24 um into the cell from 1.75 um up. The stack starts 0.55 um from the left edge, 0.31 um from that well, and the output NMOS at the right edge ends below 1.44 um, so the cell abuts the kit's cells as well as itself. The gate pads of A to D lie in one row between the stack and the PMOS, at a pitch of 0.48 um.
 
 ## The runs that set the sizes
 
