@@ -1,14 +1,15 @@
 """The kit's Liberty header, corners and axes that the library follows."""
 
-import os
 import tomllib
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from layout import pdk
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dyn.limits.toml"
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 
@@ -26,13 +27,12 @@ class KitError(RuntimeError):
 
 
 def kit_liberty_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set, so the kit's Liberty cannot be found")
-    path = Path(root) / KIT_LIBERTY
-    if not path.is_file():
-        raise KitError(f"the kit's Liberty is missing: {path}")
-    return path
+    return pdk.kit_path(KIT_LIBERTY, "the kit's Liberty", KitError)
+
+
+def kit_liberty_folder():
+    return pdk.kit_path(Path(KIT_LIBERTY).parent, "the kit's Liberty folder", KitError,
+                        folder=True)
 
 
 def header_text(text):

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 import tomllib
@@ -67,13 +66,7 @@ def read_log(path):
 
 
 def kit_folder(given):
-    if given:
-        return Path(given)
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpeedError("PDK_ROOT is not set and --kit-lib is not given, "
-                         "so the kit's Liberty cannot be found")
-    return Path(root) / Path(kit.KIT_LIBERTY).parent
+    return Path(given) if given else kit.kit_liberty_folder()
 
 
 def kit_liberty(folder, corner):

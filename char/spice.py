@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-KIT = "ihp-sg13g2"
+from layout import pdk
+
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # Accuracy of every transient, close to what signoff simulates with
@@ -18,13 +19,8 @@ class SimulationError(RuntimeError):
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set, so the kit's device models cannot be found")
-    path = Path(root) / KIT / "libs.tech" / "ngspice"
-    if not path.is_dir():
-        raise SimulationError(f"the kit's ngspice folder is missing: {path}")
-    return path
+    return pdk.kit_path("libs.tech/ngspice", "the kit's ngspice folder", SimulationError,
+                        folder=True)
 
 
 def model_lines(corner):

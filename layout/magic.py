@@ -1,9 +1,10 @@
 """Magic batch runner."""
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
+
+from layout import pdk
 
 VIEWS = {"mag": ".mag", "gds": ".gds", "lef": ".lef"}
 
@@ -13,13 +14,7 @@ class MagicError(RuntimeError):
 
 
 def kit_magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set, so the kit's magicrc cannot be found")
-    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
-    if not path.is_file():
-        raise MagicError(f"the kit's magicrc is missing: {path}")
-    return path
+    return pdk.kit_path("libs.tech/magic/ihp-sg13g2.magicrc", "the kit's magicrc", MagicError)
 
 
 def run(script, cell, run_dir, magic="magic", rcfile=None, timeout=600):

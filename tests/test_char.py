@@ -10,6 +10,7 @@ import pytest
 from char import jobs, measure, run, spice
 from char.cell import Cell, DeclarationError, Expression, parse_state
 from char.tables import LibertyError, unit_scale
+from layout import pdk
 
 
 VDD = 1.2
@@ -35,7 +36,7 @@ def write_script(folder, name, body, executable=True):
 def fake_kit(tmp_path, monkeypatch):
     """A PDK_ROOT holding empty model files under the kit's own paths."""
     root = tmp_path / "pdk"
-    ngspice = root / spice.KIT / "libs.tech" / "ngspice"
+    ngspice = root / pdk.KIT / "libs.tech" / "ngspice"
     (ngspice / "osdi").mkdir(parents=True)
     (ngspice / "models").mkdir()
     for name in spice.OSDI_MODELS:
@@ -245,7 +246,7 @@ def test_missing_kit_is_refused(tmp_path, fake_kit, monkeypatch):
     (fake_kit / "models" / "cornerCAP.lib").unlink()
     with pytest.raises(spice.SimulationError, match="cornerCAP.lib"):
         spice.model_lines(corner)
-    monkeypatch.setattr(spice, "KIT", "nokit")
+    monkeypatch.setattr(pdk, "KIT", "nokit")
     with pytest.raises(spice.SimulationError, match="nokit"):
         spice.spiceinit()
     monkeypatch.delenv("PDK_ROOT")
