@@ -290,10 +290,11 @@ def test_unreadable_liberty_fails(tmp_path):
         render(tmp_path)
 
 
-def test_declaration_without_a_rule_fails(tmp_path):
+@pytest.mark.parametrize("key", ["precharge_input_rule", "longest_evaluate_ns"])
+def test_declaration_without_a_key_fails(tmp_path, key):
     declaration = dict(DECLARATION)
-    del declaration["precharge_input_rule"]
-    with pytest.raises(datasheet.DatasheetError, match="gives no precharge_input_rule"):
+    del declaration[key]
+    with pytest.raises(datasheet.DatasheetError, match=f"gives no {key}"):
         render(write_libraries(tmp_path), declaration)
 
 
