@@ -1,14 +1,14 @@
 Design review
 =============
 
-Three reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, and L1 to L5 in the review of the plan's latch-clocking change. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
+Four reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, and M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
 
-A check named in the table is part of ``signoff run signoff/dyn.toml``. On dyn_and4_1 the run ends SIGNOFF OPEN, with lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults passing, and routed open because no routed block exists yet.
+A check named in the table is part of ``signoff run signoff/dyn.toml``. On dyn_and4_1 and dyn_dcvs_nand2_1 the run ends SIGNOFF OPEN, with lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults passing, and routed open because no routed block exists yet.
 
 Severity
 --------
 
-The review of the latch-clocking change gave its own severities, which L1 to L5 keep. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
+The reviews of the latch-clocking change and of the changes after the resize gave their own severities, which L1 to L5 and M1 to M5 keep. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +155,31 @@ Findings
      - medium
      - A holder type (an NMOS pair from the node to VSS gated by the node's output and CLK) is declared and checked.
      - Not built yet (steps 6 and 10). Keeper-type deck unit tests and the holder-removed case. Pending rows ``project:deck:keeper_type`` and ``project:cell:dyn_or8_1/discharged``.
+   * - M1
+     - A CLK-gated PMOS on the node under A of dyn_and4_1 makes that node a precharged node without a keeper for the structural rule, and the charge-sharing deck still counts it as discharged, so the remedy fails the cell in the project's own decks and never lowers the ratio.
+     - high
+     - The stack is tapered first. An internal precharge PMOS is used only after that, on a node that ``cell.toml`` declares as internal, which the keeper rule exempts and the charge-sharing deck counts as charged at the start of evaluation.
+     - Not built yet (steps 6 and 7). Keeper-type unit test with an internal precharged node and a charge-sharing test case with the internal precharge. Pending rows ``project:deck:keeper_type``, ``project:deck:charge_sharing`` and ``project:cell:dyn_and4_1/charge_sharing``.
+   * - M2
+     - A window point whose starting bracket comes from other jobs of the pool gets a result that depends on which jobs finished first, so a Liberty rebuilt on 2 cores differs from one committed from 8 cores.
+     - high
+     - Each pin and corner is one job with its points in a fixed order, and predictions come only from earlier points of that job.
+     - The characteriser has no prediction yet: every window point is its own job, which starts from the same bracket and runs a fixed count of sweeps, so no point depends on another job. The rebuilt check compares both Liberty files in every clean-clone CI run on 2 cores with the files committed from a run on 8 cores.
+   * - M3
+     - A flip-flop limit under about 0.8 ps, reported 0.25 ps past its bracket, is not upset when the value is cut 30% short, so a sound cell fails the arcs check.
+     - high
+     - Each bracket narrows to below 0.25 ps and a tenth of its limit, or a fixed sweep count runs out. A limit that is not resolved is an unmet figure in ``signoff/pending``.
+     - Not built yet (step 5). Unit tests of the stop rule just inside and past both bounds, and the arcs check of dyn_dff_1. Pending row ``project:cell:dyn_dff_1``.
+   * - M4
+     - At the measured seven transients a point, the window constraints of 28 dynamic inputs alone take about 19 minutes of stage 3 on 2 cores, and dyn_or8_1 with eight inputs passes a per-cell bound even at four a point.
+     - high
+     - A budget for each dynamic input (20 s at both corners on 2 cores), for the delay arcs of each cell (40 s) and for each flip-flop (120 s), printed by the characteriser.
+     - The characteriser prints the time of every job and the transients of each cell and corner. The search still runs seven sweeps from the same start at every point, and the per-input budget is not met, which is pending row ``project:budget:window``.
+   * - M5
+     - The row names ``and4_speed_ratio`` and ``dcvs_keeper_node`` each fit two planned cells (dyn_hs_and4_1 and dyn_dcvsu_nand2_1).
+     - medium
+     - Every spec row's name begins with the full cell name, and names its node where there is one.
+     - ``signoff run`` with every spec row of dyn_and4_1 and dyn_dcvs_nand2_1 named in that form (``dyn_and4_1_keeper_dyn``, ``dyn_dcvs_nand2_1_keeper_dx``). dyn_xc_nand2_1 comes in step 4.
 
 Late-fall run
 -------------
