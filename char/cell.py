@@ -91,6 +91,10 @@ class Cell:
             raise DeclarationError(f"the declaration lacks {error.args[0]!r}") from error
         if isinstance(functions, str):
             functions = {self.outputs[0]: functions}
+        if sorted(functions) != sorted(self.outputs):
+            raise DeclarationError(f"{self.name}: liberty_function gives "
+                                   f"{', '.join(sorted(functions)) or 'no output'}, not the "
+                                   f"outputs {', '.join(self.outputs)}")
         self.functions = {output: Expression(text) for output, text in functions.items()}
         self.legal = Expression(data["legal"]) if data.get("legal") else None
         self.pins = self.clocks + self.inputs
@@ -134,3 +138,10 @@ class Cell:
             if not function.value(low) and function.value(high):
                 states.append(levels)
         return states
+
+    def output_of(self, pin):
+        """The first output in declaration order that pin rising can raise."""
+        for output in self.outputs:
+            if self.side_states(pin, output):
+                return output
+        raise DeclarationError(f"{self.name}: {pin} rising raises no output")

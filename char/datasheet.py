@@ -155,6 +155,15 @@ def check_declaration(declaration):
                                      f"for the precharged node {entry.get('node', '')}".rstrip())
 
 
+def driven_outputs(declaration):
+    """Each output with the data inputs that drive it, such as X for A and B."""
+    cell = Cell(declaration)
+    found = {}
+    for pin in cell.inputs:
+        found.setdefault(cell.output_of(pin), []).append(pin)
+    return ", ".join(f"{output} for {' and '.join(pins)}" for output, pins in found.items())
+
+
 def render(declaration, corners, libraries, figures):
     """The datasheet page from the declaration and the figures of every corner."""
     name = declaration["name"]
@@ -197,7 +206,8 @@ def render(declaration, corners, libraries, figures):
     several = len(declaration["precharged"]) > 1
     for entry in declaration["precharged"]:
         suffix = f" of {entry['node']}" if several else ""
-        rows += [("Precharged node", f"{entry['node']}, clocked by {entry['clock']}"),
+        drives = f", drives {entry['output']}" if several and entry.get("output") else ""
+        rows += [("Precharged node", f"{entry['node']}, clocked by {entry['clock']}{drives}"),
                  (f"Keeper{suffix}", f"{entry['keeper']}, gated by {entry['keeper_gate']}"),
                  (f"Footer{suffix}", f"gated by {entry['footer']}")]
     evaluate = duration(float(declaration["longest_evaluate_ns"]))
@@ -223,7 +233,9 @@ def render(declaration, corners, libraries, figures):
     # Tabulate the falling-input windows
     clocks = sorted({first["windows"][pin]["clock"] for pin in first["windows"]})
     edge = f"the rising {clocks[0]} edge" if len(clocks) == 1 else "the rising edge of its clock"
-    outputs = " or ".join(declaration["outputs"])
+    outputs = declaration["outputs"][0]
+    if len(declaration["outputs"]) > 1:
+        outputs = f"the output that it drives ({driven_outputs(declaration)})"
     lines += ["## Input window", "",
               f"A data input that falls later than the setup time before {edge}, and earlier "
               f"than the hold time after it, can leave {outputs} wrong or glitching. A negative "

@@ -256,12 +256,11 @@ def constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp, clock
     return "\n".join(lines) + "\n" + control(body)
 
 
-def outcomes(data, cell, count, vdd):
-    """Whether each copy kept its output low (setup) and whether it evaluated (hold)."""
-    output = node(cell.outputs[0])
+def outcomes(data, output, count, vdd):
+    """Whether each copy kept output low (setup) and whether it evaluated (hold)."""
     quiet, evaluated = [], []
     for index in range(count):
-        wave = data[f"v({output}_{index})"]
+        wave = data[f"v({node(output)}_{index})"]
         quiet.append(bool(np.max(wave) <= GLITCH_SHARE * vdd))
         evaluated.append(bool(wave[-1] >= EVALUATED_SHARE * vdd))
     return quiet, evaluated
@@ -312,7 +311,8 @@ def run_constraint(cell, corner, pin, data_slew, clock_slew, netlist, header, fo
     """Setup and hold of a falling data input to the rising clock, by SWEEPS sweeps."""
     vdd = corner["vdd"]
     thresholds = header["thresholds"]
-    state = cell.side_states(pin, cell.outputs[0])[0]
+    output = cell.output_of(pin)
+    state = cell.side_states(pin, output)[0]
     data_ramp = ramp_time(data_slew, thresholds, "fall")
     clock_ramp = ramp_time(clock_slew, thresholds, "rise")
     low, high = constraint_window(data_ramp, clock_ramp)
@@ -325,7 +325,8 @@ def run_constraint(cell, corner, pin, data_slew, clock_slew, netlist, header, fo
             run_folder = Path(folder) / f"sweep{sweep + 1}"
             spice.run(constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp,
                                       clock_ramp), run_folder, "sweep")
-            flags = outcomes(spice.read_wrdata(run_folder / "sweep.txt"), cell, len(offsets), vdd)
+            flags = outcomes(spice.read_wrdata(run_folder / "sweep.txt"), output, len(offsets),
+                             vdd)
             quiet.update(zip(offsets, flags[0]))
             evaluated.update(zip(offsets, flags[1]))
             every = sorted(quiet)
@@ -364,7 +365,7 @@ def fall_capacitance_deck(cell, corner, netlist, pins, ramp):
     vectors = []
     for index, pin in enumerate(pins):
         suffix = f"_{index}"
-        state = cell.side_states(pin, cell.outputs[0])[0]
+        state = cell.side_states(pin, cell.output_of(pin))[0]
         for name in cell.pins:
             if name == pin:
                 wave = Waveform(vdd)

@@ -1,5 +1,6 @@
 """Liberty text of the characterised cells."""
 
+from char.tables import LibertyError
 from layout import template
 
 DELAY_TEMPLATE = "delay_7x7"
@@ -116,7 +117,9 @@ def cell_lines(cell, result, kit):
                   f'      function : "({function})";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      max_capacitance : {loads[-1]:g};"]
-        arcs = result["arcs"][output]
+        arcs = result["arcs"].get(output)
+        if not arcs:
+            raise LibertyError(f"{cell.name}: output {output} has no characterised arc")
         for pin in cell.pins:
             if pin not in arcs:
                 continue

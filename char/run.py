@@ -110,10 +110,13 @@ def assemble(cell, header, outcomes):
             "slew": picked["slew"] / time_scale,
             "energy": picked["energy"] / energy_scale,
             "capacitance": picked["capacitance"] / capacitance_scale}
+    # Take a data pin's rise from the output that it drives, and the clock's from the first
     falling = outcomes[("fall_capacitance",)]["capacitance"]
-    output = cell.outputs[0]
     for pin in cell.pins:
-        arcs = result["arcs"][output][pin]
+        output = cell.outputs[0] if pin in cell.clocks else cell.output_of(pin)
+        arcs = result["arcs"].get(output, {}).get(pin)
+        if not arcs:
+            raise CharacterisationError(f"{cell.name}: no arc from {pin} to {output}")
         rise = arcs["rise"]["capacitance"][CAPACITANCE_POINT]
         if pin in cell.clocks:
             fall = arcs["fall"]["capacitance"][CAPACITANCE_POINT]
@@ -206,7 +209,7 @@ def main(argv=None):
                                          GENERATOR, run))
             print(f"[char] wrote {path.relative_to(ROOT)}", flush=True)
     except (CharacterisationError, DeclarationError, kit.KitError, spice.SimulationError,
-            measure.MeasureError) as error:
+            measure.MeasureError, LibertyError) as error:
         print(f"[char] FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     for (cell_name, corner_name), count in sorted(counts.items()):

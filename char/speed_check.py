@@ -11,11 +11,8 @@ from char import kit, point, tables
 from char.cell import Cell, DeclarationError
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff" / "dyn" / "spec" / "speed"
+RUNS = ROOT / "build" / "signoff" / "dyn" / "spec"
 LIBRARY = ROOT / "lib"
-CELL = "dyn_and4_1"
-KIT_CELL = "sg13g2_and4_1"
-KIT_DECLARATION = {"clock_pins": [], "inputs": ["A", "B", "C", "D"], "outputs": ["X"]}
 KIT_PROCESSES = {"tt": "typ", "ss": "slow"}
 CLOCK_ARC = "CLK rising to X rising"
 DATA_ARC = "A rising to X rising"
@@ -25,10 +22,29 @@ LINE = re.compile(r"\s*(" + "|".join(FIGURES) + r")\s*=\s*(\S*)")
 # Keep each limit well inside the error it must catch. At 174 ps and 39 fF a falling edge
 # in place of a rising one doubles the CLK arc of dyn_and4_1 and shortens the A arc of
 # sg13g2_and4_1 by 27%, and a factor of two moves a figure by -50% or +100%.
-CELL_LIMIT = 0.05       # dyn_and4_1 against tables characterised on the same netlist
+CELL_LIMIT = 0.05       # the domino cell against tables characterised on the same netlist
 KIT_LIMIT = 0.12        # sg13g2_and4_1 against the kit's own characterisation
 RATIO_LIMIT = 0.15      # the ratio, which carries both errors
 LOG_LIMIT = 0.001       # the printed ratio against the three delays of its own log
+
+# Give the AND2 comparison its own kit limit. A falling edge in place of the rising one
+# shortens the A arc of sg13g2_and2_1 in the kit's tables by only 12.4% at tt and 11.5% at
+# ss, which KIT_LIMIT lets through at ss, and on the extracted netlist the bench's AND2 came
+# 4.4% (tt) and 5.2% (ss) below the kit's rising table, so the limit lies between the two.
+# The other limits still hold there: a swapped CLK edge makes the CLK arc of
+# dyn_dcvs_nand2_1 2.6 times as long, and a factor of two moves a figure by -50% or +100%.
+AND2_KIT_LIMIT = 0.085  # sg13g2_and2_1 against the kit's own characterisation
+
+# Name each speed bench's cell and the kit's gate that it runs beside
+BENCHES = {
+    "speed": {"cell": "dyn_and4_1", "kit_cell": "sg13g2_and4_1",
+              "kit_declaration": {"clock_pins": [], "inputs": ["A", "B", "C", "D"],
+                                  "outputs": ["X"]},
+              "limits": {"cell": CELL_LIMIT, "kit": KIT_LIMIT, "ratio": RATIO_LIMIT}},
+    "dcvs_speed": {"cell": "dyn_dcvs_nand2_1", "kit_cell": "sg13g2_and2_1",
+                   "kit_declaration": {"clock_pins": [], "inputs": ["A", "B"], "outputs": ["X"]},
+                   "limits": {"cell": CELL_LIMIT, "kit": AND2_KIT_LIMIT, "ratio": RATIO_LIMIT}},
+}
 
 
 class SpeedError(RuntimeError):
@@ -92,22 +108,23 @@ def arc_delays(path, cell_name, declaration, labels):
     return [found[label]["delay"] for label in labels]
 
 
-def compare(figures, clock, data, kit_delay):
+def compare(bench, figures, clock, data, kit_delay):
     """Rows of one corner: figure, source, bench, expected value, difference and limit."""
-    rows = [("dyn_clk_x", f"Liberty {CELL} {CLOCK_ARC}", figures["dyn_clk_x"] * 1e12, clock,
-             CELL_LIMIT),
-            ("dyn_a_x", f"Liberty {CELL} {DATA_ARC}", figures["dyn_a_x"] * 1e12, data,
-             CELL_LIMIT),
-            ("kit_a_x", f"Liberty {KIT_CELL} {DATA_ARC}", figures["kit_a_x"] * 1e12, kit_delay,
-             KIT_LIMIT),
+    cell, kit_cell, limits = bench["cell"], bench["kit_cell"], bench["limits"]
+    rows = [("dyn_clk_x", f"Liberty {cell} {CLOCK_ARC}", figures["dyn_clk_x"] * 1e12, clock,
+             limits["cell"]),
+            ("dyn_a_x", f"Liberty {cell} {DATA_ARC}", figures["dyn_a_x"] * 1e12, data,
+             limits["cell"]),
+            ("kit_a_x", f"Liberty {kit_cell} {DATA_ARC}", figures["kit_a_x"] * 1e12, kit_delay,
+             limits["kit"]),
             ("ratio", "Liberty, greater CLK or A / kit A", figures["ratio"],
-             max(clock, data) / kit_delay, RATIO_LIMIT),
+             max(clock, data) / kit_delay, limits["ratio"]),
             ("ratio", "log, greater CLK or A / kit A", figures["ratio"],
              max(figures["dyn_clk_x"], figures["dyn_a_x"]) / figures["kit_a_x"], LOG_LIMIT)]
-    return [{"figure": figure, "source": source, "bench": bench, "expected": expected,
-             "difference": bench / expected - 1, "limit": limit,
-             "ok": abs(bench / expected - 1) <= limit}
-            for figure, source, bench, expected, limit in rows]
+    return [{"figure": figure, "source": source, "bench": value, "expected": expected,
+             "difference": value / expected - 1, "limit": limit,
+             "ok": abs(value / expected - 1) <= limit}
+            for figure, source, value, expected, limit in rows]
 
 
 def relative(path):
@@ -120,55 +137,66 @@ def shown(row, value):
 
 
 def report(rows):
-    print(f"[speed-check]   {'figure':<11}{'expected from':<44}{'bench':>10}{'expected':>11}"
+    print(f"[speed-check]   {'figure':<11}{'expected from':<50}{'bench':>10}{'expected':>11}"
           f"{'difference':>12}{'limit':>8}  verdict", flush=True)
     for row in rows:
-        print(f"[speed-check]   {row['figure']:<11}{row['source']:<44}"
+        print(f"[speed-check]   {row['figure']:<11}{row['source']:<50}"
               f"{shown(row, row['bench']):>10}{shown(row, row['expected']):>11}"
               f"{row['difference']:>+12.2%}{row['limit']:>8.1%}  "
               f"{'ok' if row['ok'] else 'FAIL'}", flush=True)
 
 
-def check(runs, library_folder, kit_lib):
-    """Failures of every corner, each a line naming the corner and the figure."""
-    declaration = Cell.load(CELL).data
+def check(runs, library_folder, kit_lib, names=None):
+    """Failures of every named bench at every corner, each a line naming corner and figure."""
     folder = kit_folder(kit_lib)
     failures = []
-    for corner in kit.corners():
-        name = corner["name"]
-        print(f"[speed-check] {name}: process {corner['process']}, {corner['vdd']:.2f} V, "
-              f"{corner['temp']:g} C", flush=True)
+    for bench_name in names or list(BENCHES):
+        if bench_name not in BENCHES:
+            raise SpeedError(f"{bench_name} is no speed bench; the benches are "
+                             f"{', '.join(BENCHES)}")
+        bench = BENCHES[bench_name]
+        declaration = Cell.load(bench["cell"]).data
+        for corner in kit.corners():
+            name = corner["name"]
+            where = f"{bench_name} {name}"
+            print(f"[speed-check] {where}: {bench['cell']} against {bench['kit_cell']}, process "
+                  f"{corner['process']}, {corner['vdd']:.2f} V, {corner['temp']:g} C", flush=True)
 
-        # Read the bench log and both tables
-        kit_path = kit_liberty(folder, corner)
-        log = Path(runs) / name / "run.log"
-        print(f"[speed-check] {name}: reading {relative(log)}", flush=True)
-        figures = read_log(log)
-        path = Path(library_folder) / f"{corner['library']}.lib"
-        print(f"[speed-check] {name}: reading {relative(path)}", flush=True)
-        clock, data = arc_delays(path, CELL, declaration, [CLOCK_ARC, DATA_ARC])
-        print(f"[speed-check] {name}: reading {relative(kit_path)}", flush=True)
-        kit_delay, = arc_delays(kit_path, KIT_CELL, KIT_DECLARATION, [DATA_ARC])
+            # Read the bench log and both tables
+            kit_path = kit_liberty(folder, corner)
+            log = Path(runs) / bench_name / name / "run.log"
+            print(f"[speed-check] {where}: reading {relative(log)}", flush=True)
+            figures = read_log(log)
+            path = Path(library_folder) / f"{corner['library']}.lib"
+            print(f"[speed-check] {where}: reading {relative(path)}", flush=True)
+            clock, data = arc_delays(path, bench["cell"], declaration, [CLOCK_ARC, DATA_ARC])
+            print(f"[speed-check] {where}: reading {relative(kit_path)}", flush=True)
+            kit_delay, = arc_delays(kit_path, bench["kit_cell"], bench["kit_declaration"],
+                                    [DATA_ARC])
 
-        # Compare and report
-        rows = compare(figures, clock, data, kit_delay)
-        report(rows)
-        failures += [f"{name} {row['figure']} against the {row['source']}: "
-                     f"{shown(row, row['bench'])} and {shown(row, row['expected'])} differ by "
-                     f"{row['difference']:+.2%}, beyond {row['limit']:.1%}"
-                     for row in rows if not row["ok"]]
+            # Compare and report
+            rows = compare(bench, figures, clock, data, kit_delay)
+            report(rows)
+            failures += [f"{name} {row['figure']} against the {row['source']}: "
+                         f"{shown(row, row['bench'])} and {shown(row, row['expected'])} differ "
+                         f"by {row['difference']:+.2%}, beyond {row['limit']:.1%} "
+                         f"(bench {bench_name})"
+                         for row in rows if not row["ok"]]
     return failures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=RUNS,
-                        help="folder of the speed bench's logs, one folder per corner")
+                        help="folder of signoff's bench runs, BENCH/CORNER/run.log in it")
+    parser.add_argument("--bench", action="append",
+                        help="speed bench to check, again for more (default: every bench, "
+                        f"{', '.join(BENCHES)})")
     parser.add_argument("--lib", default=LIBRARY, help="folder of the library's Liberty files")
     parser.add_argument("--kit-lib", help="folder of the kit's Liberty files")
     args = parser.parse_args(argv)
     try:
-        failures = check(args.runs, args.lib, args.kit_lib)
+        failures = check(args.runs, args.lib, args.kit_lib, args.bench)
     except (SpeedError, tables.LibertyError, DeclarationError, kit.KitError,
             tomllib.TOMLDecodeError) as error:
         # Keep the message to one line
@@ -179,8 +207,8 @@ def main(argv=None):
         for failure in failures:
             print(f"[speed-check] FAILED {failure}", file=sys.stderr, flush=True)
         return 1
-    print("[speed-check] every figure of the speed bench agrees with the Liberty tables",
-          flush=True)
+    print(f"[speed-check] every figure of the speed bench agrees with the Liberty tables "
+          f"({', '.join(args.bench or BENCHES)})", flush=True)
     return 0
 
 

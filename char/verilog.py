@@ -18,6 +18,12 @@ def verilog_expression(cell, output):
     return cell.functions[output].verilog()
 
 
+def path_pins(cell, output):
+    """The clock and input pins that the function of output names, in declaration order."""
+    names = cell.functions[output].names()
+    return [pin for pin in cell.pins if pin in names]
+
+
 def timing_values(library, liberty_cell, cell, where):
     """Specify delays and window constraints of a cell, in ns, at the stated point."""
     scales = point.library_scales(library, where)
@@ -29,9 +35,13 @@ def timing_values(library, liberty_cell, cell, where):
         delays.setdefault((arc["output"], arc["related"]), {})[arc["out_edge"]] = \
             arc["delay"] / 1000
     for output in cell.outputs:
-        for pin in cell.pins:
+        for pin in path_pins(cell, output):
             if (output, pin) not in delays:
                 raise VerilogError(f"the Liberty has no arc from {pin} to {output}")
+    for output, pin in delays:
+        if pin not in path_pins(cell, output):
+            raise VerilogError(f"the Liberty has an arc from {pin} to {output}, which is not in "
+                               f"the function of {output}")
     windows = {pin: {kind: found[kind] / 1000 for kind in ("setup", "hold")}
                for pin, found in point.windows(library, liberty_cell, cell.data, scales,
                                                where).items()}
@@ -49,10 +59,11 @@ def model(cell, delays, windows, source):
     for output in cell.outputs:
         state = f"{output.lower()}_state"
         function = verilog_expression(cell, output)
+        sensitive = [pin for pin in cell.pins if pin == clock or pin in path_pins(cell, output)]
         lines += ["", f"  // {output} falls in precharge, and once evaluated holds until "
                   f"{clock} falls",
                   f"  reg {state};",
-                  f"  always @({' or '.join(cell.pins)})",
+                  f"  always @({' or '.join(sensitive)})",
                   f"    if ({clock} === 1'b0) {state} = 1'b0;",
                   f"    else if ({clock} !== 1'b1) {state} = 1'bx;",
                   f"    else if ({state} === 1'b0) {state} = {function};",
@@ -60,30 +71,35 @@ def model(cell, delays, windows, source):
                   f"  buf ({output}, {state});"]
     lines += ["", "  specify"]
     for output in cell.outputs:
-        for pin in cell.pins:
+        for pin in path_pins(cell, output):
             delay = delays[(output, pin)]
             rise = delay["rise"]
             fall = delay.get("fall", rise)
             lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
     for pin in cell.inputs:
-        if pin in windows:
-            window = windows[pin]
-            lines.append(f"    $setuphold(posedge {clock}, negedge {pin}, "
-                         f"{window['setup']:.3f}, {window['hold']:.3f});")
+        if pin not in windows:
+            raise VerilogError(f"{cell.name}: {pin} has no window constraints")
+        window = windows[pin]
+        lines.append(f"    $setuphold(posedge {clock}, negedge {pin}, "
+                     f"{window['setup']:.3f}, {window['hold']:.3f});")
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 
-def build(name, typical):
+def module_text(name, path):
+    """The model of one cell from its declaration and the typical Liberty at path."""
     cell = Cell.load(name)
-    path = ROOT / "build" / "lib" / f"{typical['library']}.lib"
     library = tables.read_library(path)
     liberty_cell = tables.find(library, "cell", name, path)
     delays, windows = timing_values(library, liberty_cell, cell, str(path))
-    source = f"cells/{name}/cell.toml and lib/{path.name}"
+    return model(cell, delays, windows, f"cells/{name}/cell.toml and lib/{Path(path).name}")
+
+
+def build(name, typical):
+    path = ROOT / "build" / "lib" / f"{typical['library']}.lib"
     target = ROOT / "build" / "verilog" / f"{name}.v"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(model(cell, delays, windows, source))
+    target.write_text(module_text(name, path))
     print(f"[verilog] wrote {target.relative_to(ROOT)}", flush=True)
 
 

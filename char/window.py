@@ -74,7 +74,8 @@ def judge(quiet, evaluated):
 
 def check_point(cell, corner, thresholds, preamble, point):
     """Failures of the four data edges of one table point, from one transient."""
-    state = cell.side_states(point["pin"], cell.outputs[0])[0]
+    output = cell.output_of(point["pin"])
+    state = cell.side_states(point["pin"], output)[0]
     edges = offsets(point["setup"], point["hold"])
     names = list(edges)
     deck = jobs.constraint_deck(cell, corner, point["pin"], state, None,
@@ -85,7 +86,7 @@ def check_point(cell, corner, thresholds, preamble, point):
     folder = point["folder"]
     spice.run(deck, folder, "window")
     quiet, evaluated = jobs.outcomes(spice.read_wrdata(Path(folder) / "sweep.txt"),
-                                     cell, len(names), corner["vdd"])
+                                     output, len(names), corner["vdd"])
     return judge(dict(zip(names, quiet)), dict(zip(names, evaluated)))
 
 

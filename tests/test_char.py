@@ -12,6 +12,8 @@ from char.cell import Cell, DeclarationError, Expression, parse_state
 from char.tables import LibertyError, unit_scale
 from layout import pdk
 
+from probes import DCVS
+
 
 VDD = 1.2
 THRESHOLDS = {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
@@ -620,9 +622,8 @@ def test_vector_that_the_file_lacks_is_refused(tmp_path):
     (VDD, 0.899 * VDD, False, False),
 ])
 def test_window_outcomes_just_inside_and_past_each_limit(peak, final, quiet, evaluated):
-    cell = Cell(declaration("CLK & A", ["A"]))
     wave = np.concatenate([np.zeros(10), [peak], np.full(10, final)])
-    assert jobs.outcomes({"v(x_0)": wave}, cell, 1, VDD) == ([quiet], [evaluated])
+    assert jobs.outcomes({"v(x_0)": wave}, "X", 1, VDD) == ([quiet], [evaluated])
 
 
 @pytest.mark.parametrize("before, accepted", [(0.09, True), (0.11, False)])
@@ -667,3 +668,144 @@ def test_output_just_inside_and_past_its_rail_share(edge, end, accepted):
     else:
         with pytest.raises(measure.MeasureError, match="not within 5%"):
             measure.settled(wave, VDD, edge, "X")
+
+
+# Take each data pin's window and capacitance from the output that it drives
+
+
+def test_each_data_pin_drives_the_output_whose_function_it_is_in():
+    cell = Cell(DCVS)
+    assert {pin: cell.output_of(pin) for pin in cell.pins} == \
+        {"CLK": "X", "A": "X", "A_N": "Y", "B": "X", "B_N": "Y"}
+    assert cell.side_states("A_N", "X") == []
+    assert cell.side_states("A", "X") == [{"CLK": True, "A_N": False, "B": True, "B_N": False}]
+
+
+@pytest.mark.parametrize("outputs, expected", [(["X", "Y"], "X"), (["Y", "X"], "Y")])
+def test_a_pin_in_two_functions_drives_the_first_declared_output(outputs, expected):
+    cell = Cell(declaration({"X": "CLK & A", "Y": "CLK & (A | B)"}, ["A", "B"],
+                            outputs=outputs, ports=[*outputs, "A", "B", "CLK", "VDD", "VSS"]))
+    print(f"outputs {outputs}: A drives {cell.output_of('A')}")
+    assert cell.output_of("A") == expected
+    assert cell.output_of("B") == "Y"
+
+
+def test_a_pin_that_raises_no_output_is_refused():
+    cell = Cell(declaration("CLK & A", ["A", "B"]))
+    with pytest.raises(DeclarationError, match="B rising raises no output"):
+        cell.output_of("B")
+
+
+@pytest.mark.parametrize("functions, words", [
+    ({"X": "CLK & A & B"}, "gives X, not the outputs X, Y"),
+    ({"X": "CLK & A & B", "Y": "CLK & A_N", "Z": "CLK & B_N"}, "gives X, Y, Z"),
+    ({}, "gives no output"),
+])
+def test_functions_that_miss_or_add_an_output_are_refused(functions, words):
+    with pytest.raises(DeclarationError, match=words):
+        Cell(dict(DCVS, liberty_function=functions))
+
+
+def test_committed_dcvs_declaration_is_read():
+    cell = Cell.load("dyn_dcvs_nand2_1")
+    assert cell.pins == ["CLK", "A", "A_N", "B", "B_N"]
+    assert cell.outputs == ["X", "Y"]
+    assert [cell.output_of(pin) for pin in cell.inputs] == ["X", "Y", "X", "Y"]
+    assert len(cell.side_states("CLK", "Y")) == 5
+
+
+def dcvs_outcomes():
+    """Outcomes of every job of the DCVS probe, each arc with its own input capacitance."""
+    arcs = {("X", "CLK", "rise"): 2e-15, ("X", "CLK", "fall"): 3e-15,
+            ("Y", "CLK", "rise"): 8e-15, ("Y", "CLK", "fall"): 9e-15,
+            ("X", "A", "rise"): 5e-15, ("X", "B", "rise"): 1e-15,
+            ("Y", "A_N", "rise"): 7e-15, ("Y", "B_N", "rise"): 2e-15}
+    outcomes = {("arc", *key): arc_outcome(0.04, index, capacitance)
+                for index, (key, capacitance) in enumerate(arcs.items())}
+    outcomes[("leakage",)] = {"powers": {"!CLK&!A&!A_N&!B&!B_N": 7e-12}}
+    outcomes[("fall_capacitance",)] = {"capacitance": {"A": 4e-15, "A_N": 3e-15, "B": 6e-15,
+                                                       "B_N": 4e-15}}
+    for pin in DCVS["inputs"]:
+        for row in range(2):
+            for column in range(2):
+                outcomes[("window", pin, row, column)] = {"setup": 20e-12, "hold": 30e-12}
+    return outcomes
+
+
+def test_assemble_takes_each_pin_capacitance_from_its_own_output():
+    result = run.assemble(Cell(DCVS), HEADER, dcvs_outcomes())
+    assert sorted(result["arcs"]["X"]) == ["A", "B", "CLK"]
+    assert sorted(result["arcs"]["Y"]) == ["A_N", "B_N", "CLK"]
+    # The clock's comes from X, the first output, though its arcs to Y draw more
+    assert result["capacitance"]["CLK"] == pytest.approx(
+        {"rise": 0.002, "fall": 0.003, "capacitance": 0.003})
+    assert result["capacitance"]["A_N"] == pytest.approx(
+        {"rise": 0.007, "fall": 0.003, "capacitance": 0.007})
+    assert result["capacitance"]["B_N"] == pytest.approx(
+        {"rise": 0.002, "fall": 0.004, "capacitance": 0.004})
+    assert result["capacitance"]["A"] == pytest.approx(
+        {"rise": 0.005, "fall": 0.004, "capacitance": 0.005})
+
+
+def test_assemble_without_the_arc_of_a_pin_fails():
+    outcomes = dcvs_outcomes()
+    del outcomes[("arc", "Y", "A_N", "rise")]
+    with pytest.raises(run.CharacterisationError, match="no arc from A_N to Y"):
+        run.assemble(Cell(DCVS), HEADER, outcomes)
+
+
+def test_falling_capacitance_holds_the_side_state_of_each_pin_output(fake_kit):
+    cell = Cell(DCVS)
+    deck = jobs.fall_capacitance_deck(cell, CORNER, fake_kit / "cell.spice", cell.inputs, 1e-10)
+    # A needs B high to raise X, and A_N raises Y with every other data pin low
+    assert f"vb_0 b_0 0 {VDD}" in deck
+    assert "va_n_0 a_n_0 0 0.0" in deck
+    assert "vb_1 b_1 0 0.0" in deck and "va_1 a_1 0 0.0" in deck
+    assert f"vb_n_2 b_n_2 0 0.0" in deck and f"va_2 a_2 0 {VDD}" in deck
+    assert "vclk_3 clk_3 0 0.0" in deck
+
+
+def sweep_waves(boundaries, offsets):
+    """Copies of both outputs that glitch past their setup and evaluate past their hold."""
+    time = np.linspace(0.0, 3e-9, 5)
+    columns = {}
+    for output, (setup, hold) in boundaries.items():
+        for index, offset in enumerate(offsets):
+            if offset >= hold:
+                wave = [0.0, VDD, VDD, VDD, VDD]
+            elif offset >= setup:
+                wave = [0.0, VDD / 2, 0.0, 0.0, 0.0]
+            else:
+                wave = [0.0] * 5
+            columns[f"v({output.lower()}_{index})"] = wave
+    rows = [" time " + " ".join(columns)]
+    rows += [f" {moment:.6e} " + " ".join(f"{wave[step]:.6e}" for wave in columns.values())
+             for step, moment in enumerate(time)]
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("pin, setup, hold", [("A", 30e-12, 40e-12), ("A_N", 10e-12, 20e-12),
+                                              ("B_N", 10e-12, 20e-12)])
+def test_constraint_is_measured_on_the_output_of_the_pin(tmp_path, monkeypatch, pin, setup,
+                                                         hold):
+    cell = Cell(DCVS)
+    boundaries = {"X": (-30e-12, 40e-12), "Y": (-10e-12, 20e-12)}
+    swept = []
+    real_deck = jobs.constraint_deck
+
+    def record(cell, corner, pin, state, netlist, offsets, *rest):
+        swept.append(list(offsets))
+        return real_deck(cell, corner, pin, state, netlist, offsets, *rest,
+                         preamble="* probe\n")
+
+    def fake_run(deck, folder, name):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "sweep.txt").write_text(sweep_waves(boundaries, swept[-1]))
+
+    monkeypatch.setattr(jobs, "constraint_deck", record)
+    monkeypatch.setattr(spice, "run", fake_run)
+    print(f"sweeping {pin} with X and Y at their own boundaries")
+    found = jobs.run_constraint(cell, CORNER, pin, 0.1e-9, 0.1e-9, None, HEADER, tmp_path)
+    assert len(swept) == jobs.SWEEPS
+    assert found["setup"] == pytest.approx(setup + jobs.CONSTRAINT_GUARD, abs=0.2e-12)
+    assert found["hold"] == pytest.approx(hold + jobs.CONSTRAINT_GUARD, abs=0.2e-12)

@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 
 from char import datasheet, kit, point
 from char.tables import LibertyError, bilinear
-from char.cell import Cell
+from char.cell import Cell, DeclarationError
 
 SLEWS = [0.0186, 0.174, 2.5074]
 LOADS = [0.001, 0.0234, 0.039]
@@ -112,19 +112,26 @@ def liberty_text(declaration, corner, figures, run=RUN):
                                figures[kind][pin])
                 lines.append("}")
         lines.append("}")
-    lines += ["pin (X) {", "direction : output;"]
-    # Write the arcs in reverse, so that the page must order them by the declaration
-    for pin in reversed(declaration["clock_pins"] + declaration["inputs"]):
-        lines += ["timing () {", f'related_pin : "{pin}";', "timing_sense : positive_unate;",
-                  "timing_type : combinational;"]
-        for edge in ("rise", "fall"):
-            if (pin, edge) in figures["delay"]:
-                lines += table(f"cell_{edge}", "delay_3x3", [SLEWS, LOADS],
-                               delay_rows(figures["delay"][(pin, edge)]))
-                lines += table(f"{edge}_transition", "delay_3x3", [SLEWS, LOADS],
-                               delay_rows(figures["transition"][(pin, edge)]))
+    cell = Cell(declaration)
+    for output in declaration["outputs"]:
+        lines += [f"pin ({output}) {{", "direction : output;"]
+        # Write the arcs in reverse, so that the page must order them by the declaration
+        names = cell.functions[output].names()
+        for pin in reversed([pin for pin in cell.pins if pin in names]):
+            lines += ["timing () {", f'related_pin : "{pin}";', "timing_sense : positive_unate;",
+                      "timing_type : combinational;"]
+            for edge in ("rise", "fall"):
+                # Take a figure of this output where one is given, else the pin's
+                key = (output, pin, edge) if (output, pin, edge) in figures["delay"] \
+                    else (pin, edge)
+                if key in figures["delay"]:
+                    lines += table(f"cell_{edge}", "delay_3x3", [SLEWS, LOADS],
+                                   delay_rows(figures["delay"][key]))
+                    lines += table(f"{edge}_transition", "delay_3x3", [SLEWS, LOADS],
+                                   delay_rows(figures["transition"][key]))
+            lines.append("}")
         lines.append("}")
-    lines += ["}", "}", "}"]
+    lines += ["}", "}"]
     return "\n".join(lines) + "\n"
 
 
@@ -384,3 +391,78 @@ def test_a_dont_use_cell_says_so_and_the_corners_must_agree(tmp_path):
     only_tt = lambda corner, text: marked(corner, text) if corner == "tt" else text
     with pytest.raises(datasheet.DatasheetError, match="dont_use attributes"):
         render(write_libraries(tmp_path / "one", edit=only_tt))
+
+
+# Render the dual-rail cell, with two outputs and two precharged nodes
+
+def dcvs_figures(offset):
+    """Figures of the committed dual-rail declaration, each arc and pin with its own value."""
+    declaration = Cell.load("dyn_dcvs_nand2_1").data
+    delay = {("X", "CLK", "rise"): 0.111, ("X", "CLK", "fall"): 0.112, ("X", "A", "rise"): 0.113,
+             ("X", "B", "rise"): 0.114, ("Y", "CLK", "rise"): 0.121, ("Y", "CLK", "fall"): 0.122,
+             ("Y", "A_N", "rise"): 0.123, ("Y", "B_N", "rise"): 0.124}
+    inputs = declaration["inputs"]
+    return {"delay": {key: value + offset for key, value in delay.items()},
+            "transition": {key: value / 2 for key, value in delay.items()},
+            "setup": {pin: [[-0.01 * (index + 1)] * 2] * 2 for index, pin in enumerate(inputs)},
+            "hold": {pin: [[0.02 * (index + 1)] * 2] * 2 for index, pin in enumerate(inputs)},
+            "capacitance": {pin: 0.001 * (index + 1) + offset / 100 for index, pin in
+                            enumerate(declaration["clock_pins"] + inputs)},
+            "leakage": {state["when"].replace(" ", ""): 10.0 * (index + 1) + 100 * offset
+                        for index, state in enumerate(declaration["leakage"])}}
+
+
+def write_dcvs_libraries(folder, declaration):
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner, offset in zip(CORNERS, (0.0, 1.0)):
+        path = folder / f"{corner['library']}.lib"
+        print(f"writing {path.name} of {declaration['name']}")
+        path.write_text(liberty_text(declaration, corner, dcvs_figures(offset)))
+    return folder
+
+
+def test_dual_rail_page_covers_both_outputs_and_nodes(tmp_path):
+    declaration = Cell.load("dyn_dcvs_nand2_1").data
+    page = render(write_dcvs_libraries(tmp_path, declaration), declaration)
+    assert figure(page, "Y", "Use") == "output"
+    assert figure(page, "A_N", "Use") == "data input"
+    assert figure(page, "Delay from CLK rising to Y rising", TT) == "121"
+    assert figure(page, "Delay from CLK falling to Y falling", SS) == "1122"
+    assert figure(page, "Delay from B_N rising to Y rising", TT) == "124"
+    assert figure(page, "Delay from A rising to X rising", SS) == "1113"
+    assert figure(page, "Output transition from A_N rising to Y rising", TT) == "62"
+    arcs = [row[0] for heading, rows in tables(page) if heading[0] == "Arc" for row in rows][:8]
+    assert arcs == [f"Delay from {label}" for label in (
+        "CLK rising to X rising", "CLK falling to X falling", "A rising to X rising",
+        "B rising to X rising", "CLK rising to Y rising", "CLK falling to Y falling",
+        "A_N rising to Y rising", "B_N rising to Y rising")]
+    declared = [row for heading, rows in tables(page) if heading[0] == "Item" for row in rows]
+    assert declared[2:8] == [["Precharged node", "dx, clocked by CLK, drives X"],
+                             ["Keeper of dx", "feedback, gated by X"],
+                             ["Footer of dx", "gated by CLK"],
+                             ["Precharged node", "dy, clocked by CLK, drives Y"],
+                             ["Keeper of dy", "feedback, gated by Y"],
+                             ["Footer of dy", "gated by CLK"]]
+    windows = [row[0] for heading, rows in tables(page) if heading[0] == "Constraint"
+               for row in rows]
+    assert windows == [f"{kind} of {pin} falling to CLK rising" for pin in
+                       ("A", "A_N", "B", "B_N") for kind in ("Setup", "Hold")]
+    assert figure(page, "Hold of B_N falling to CLK rising", TT) == "80"
+    assert figure(page, "B_N", SS) == "15.00"
+    assert "can leave the output that it drives (X for A and B, Y for A_N and B_N) wrong" in page
+    assert figure(page, "evaluate_y", SS) == "140.0"
+    assert "\\|" not in page
+
+
+def test_dual_rail_input_that_drives_no_output_fails(tmp_path):
+    declaration = Cell.load("dyn_dcvs_nand2_1").data
+    folder = write_dcvs_libraries(tmp_path, declaration)
+    broken = dict(declaration, liberty_function={"X": "CLK & A & B", "Y": "CLK & A_N"})
+    with pytest.raises(DeclarationError, match="B_N rising raises no output"):
+        render(folder, broken)
+
+
+def test_committed_page_is_rebuilt_from_the_committed_liberty():
+    print("rebuilding the datasheet of dyn_and4_1 from lib/")
+    page = datasheet.datasheet(Cell.load("dyn_and4_1").data, kit.corners(), datasheet.ROOT / "lib")
+    assert page == (datasheet.ROOT / "cells" / "dyn_and4_1" / "datasheet.md").read_text()

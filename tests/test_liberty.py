@@ -4,18 +4,13 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from char import liberty, tables
-from char.cell import Cell
+from char import liberty, point, tables
+from char.cell import Cell, Expression
+from char.tables import LibertyError
 
-KIT = {"units": {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA",
-                 "leakage_power_unit": "1pW", "pulling_resistance_unit": "1kohm",
-                 "capacitive_load_unit": ["1", "pf"]},
-       "thresholds": {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
-                      "slew_lower_rise": 20, "slew_lower_fall": 20, "slew_upper_rise": 80,
-                      "slew_upper_fall": 80, "slew_derate_from_library": 1},
-       "delay_axes": [[0.0186, 0.174], [0.001, 0.039]],
-       "constraint_axis": [0.0186, 2.5074]}
-CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
+import probes
+from probes import CORNER, KIT
+
 CELL = Cell({"name": "dyn_and2_1", "inputs": ["A", "B"], "clock_pins": ["CLK"],
              "outputs": ["X"], "ports": ["X", "A", "B", "CLK", "VDD", "VSS"], "sites": 6,
              "liberty_function": "CLK & A & B",
@@ -99,3 +94,69 @@ def test_cell_attributes(cell_group):
     assert tables.number(clock, "rise_capacitance", "test") == pytest.approx(0.001)
     output = tables.find(cell_group, "pin", "X", "test")
     assert tables.text(output, "function", "test") == "(CLK&A&B)"
+
+
+DCVS = Cell(probes.DCVS)
+KIT_POINT = dict(KIT, delay_axes=[[0.0186, 0.174], [0.001, 0.039]])
+
+
+def dcvs_result():
+    """Figures of both outputs, each arc with its own delay."""
+    def arc(delay, edges=("rise",)):
+        return {edge: {"delay": filled(delay + (0.5 if edge == "fall" else 0.0)),
+                       "slew": filled(0.05), "energy": filled(0.01)} for edge in edges}
+    arcs = {"X": {"CLK": arc(0.11, ("rise", "fall")), "A": arc(0.12), "B": arc(0.13)},
+            "Y": {"CLK": arc(0.21, ("rise", "fall")), "A_N": arc(0.22), "B_N": arc(0.23)}}
+    return {"arcs": arcs,
+            "capacitance": {pin: {"rise": 0.001, "fall": 0.002, "capacitance": 0.002}
+                            for pin in DCVS.pins},
+            "constraints": {pin: {"setup": filled(-0.01 * (index + 1)),
+                                  "hold": filled(0.02 * (index + 1))}
+                            for index, pin in enumerate(DCVS.inputs)},
+            "leakage": {"!CLK&!A&!A_N&!B&!B_N": 10.0}}
+
+
+@pytest.fixture(scope="module")
+def dcvs_library():
+    text = liberty.write("dyn_tt_1p20V_25C", CORNER, KIT_POINT, [(DCVS, dcvs_result())],
+                         "a test", "a test run")
+    print("parsing the written Liberty of both outputs")
+    return parse_liberty(text)
+
+
+def test_each_output_has_its_own_function_and_arcs(dcvs_library):
+    cell = tables.find(dcvs_library, "cell", "dyn_dcvs_probe", "test")
+    for output, function, related in (("X", "(CLK&A&B)", ["CLK", "A", "B"]),
+                                      ("Y", "(CLK&(A_N|B_N))", ["CLK", "A_N", "B_N"])):
+        group = tables.find(cell, "pin", output, "test")
+        assert tables.text(group, "function", "test") == function
+        assert [tables.text(timing, "related_pin", "test")
+                for timing in group.get_groups("timing")] == related
+        assert [tables.text(power, "related_pin", "test")
+                for power in group.get_groups("internal_power")] == related
+        # Read the function back as the declaration reads its own
+        levels = {pin: True for pin in DCVS.pins}
+        assert Expression(function).value(levels) == DCVS.functions[output].value(levels)
+        assert Expression(function).names() == set(related)
+
+
+def test_point_reads_both_outputs_back(dcvs_library):
+    cell = tables.find(dcvs_library, "cell", "dyn_dcvs_probe", "test")
+    scales = point.library_scales(dcvs_library, "test")
+    arcs = point.arcs(dcvs_library, cell, DCVS.data, scales, "test")
+    assert list(arcs) == ["CLK rising to X rising", "CLK falling to X falling",
+                          "A rising to X rising", "B rising to X rising",
+                          "CLK rising to Y rising", "CLK falling to Y falling",
+                          "A_N rising to Y rising", "B_N rising to Y rising"]
+    assert arcs["A_N rising to Y rising"]["delay"] == pytest.approx(220.0)
+    assert arcs["CLK falling to Y falling"]["delay"] == pytest.approx(710.0)
+    windows = point.windows(dcvs_library, cell, DCVS.data, scales, "test")
+    assert list(windows) == ["A", "A_N", "B", "B_N"]
+    assert windows["B_N"] == pytest.approx({"setup": -40.0, "hold": 80.0, "clock": "CLK"})
+
+
+def test_an_output_without_arcs_fails():
+    figures = dcvs_result()
+    del figures["arcs"]["Y"]
+    with pytest.raises(LibertyError, match="output Y has no characterised arc"):
+        liberty.write("dyn_tt_1p20V_25C", CORNER, KIT_POINT, [(DCVS, figures)], "a", "b")

@@ -27,6 +27,20 @@ REAL = {
            "kit": 446.834, "kit_fall": 323.68},
 }
 
+# Keep the logs of benches/dcvs_nand2_speed.sp from a signoff run on the extracted netlists.
+# Take the delays of dyn_dcvs_nand2_1 from the Liberty characterised on the same netlist,
+# and those of sg13g2_and2_1 from the kit's Liberty files.
+DCVS_LOGS = {"tt": CASES / "dcvs_tt_run_log.txt", "ss": CASES / "dcvs_ss_run_log.txt"}
+REAL_DCVS = {
+    "tt": {"clock": 147.75, "clock_fall": 380.43, "data": 161.13,
+           "kit": 234.048, "kit_fall": 205.039},
+    "ss": {"clock": 225.06, "clock_fall": 576.41, "data": 228.79,
+           "kit": 345.857, "kit_fall": 306.016},
+}
+BENCHES = {"speed": {"cell": "dyn_and4_1", "kit_cell": "sg13g2_and4_1", "real": REAL},
+           "dcvs_speed": {"cell": "dyn_dcvs_nand2_1", "kit_cell": "sg13g2_and2_1",
+                          "real": REAL_DCVS}}
+
 SLEWS = [0.0966, 0.174, 0.3294]     # ns, the kit's slew axis around 174 ps
 LOADS = [0.0234, 0.039, 0.0648]     # pF, the kit's load axis around 39 fF
 FILLER = 9.0                        # every value off the point, so a wrong index shows as 9000 ps
@@ -51,31 +65,49 @@ def table(kind, value):
             "values (" + ", ".join(f'"{numbers(row)}"' for row in rows) + ");", "}"]
 
 
-def liberty_text(library, cell, arcs):
-    """A Liberty file with one cell whose pin X has an arc from each pin, delays in ps."""
+def liberty_text(library, cells):
+    """A Liberty file of cells, each given as (cell, outputs) with outputs a list of
+    (output, arcs) and arcs a list of (related pin, delays by edge)."""
     lines = [f"library ({library}) {{", 'time_unit : "1ns";', 'leakage_power_unit : "1pW";',
              "capacitive_load_unit (1,pf);", "lu_table_template (delay_3x3) {",
              "variable_1 : input_net_transition;", "variable_2 : total_output_net_capacitance;",
-             f'index_1 ("{numbers(SLEWS)}");', f'index_2 ("{numbers(LOADS)}");', "}",
-             f"cell ({cell}) {{", "pin (X) {", "direction : output;"]
-    for pin, delays in arcs:
-        lines += ["timing () {", f'related_pin : "{pin}";', "timing_sense : positive_unate;",
-                  "timing_type : combinational;"]
-        for edge, delay in delays.items():
-            lines += table(f"cell_{edge}", delay) + table(f"{edge}_transition", 100.0)
+             f'index_1 ("{numbers(SLEWS)}");', f'index_2 ("{numbers(LOADS)}");', "}"]
+    for cell, outputs in cells:
+        lines.append(f"cell ({cell}) {{")
+        for output, arcs in outputs:
+            lines += [f"pin ({output}) {{", "direction : output;"]
+            for pin, delays in arcs:
+                lines += ["timing () {", f'related_pin : "{pin}";',
+                          "timing_sense : positive_unate;", "timing_type : combinational;"]
+                for edge, delay in delays.items():
+                    lines += table(f"cell_{edge}", delay) + table(f"{edge}_transition", 100.0)
+                lines.append("}")
+            lines.append("}")
         lines.append("}")
-    return "\n".join(lines + ["}", "}", "}"]) + "\n"
+    return "\n".join(lines + ["}"]) + "\n"
 
 
-def dyn_text(corner, figures):
-    return liberty_text(corner["library"], "dyn_and4_1",
-                        [("CLK", {"rise": figures["clock"], "fall": figures["clock_fall"]}),
-                         ("A", {"rise": figures["data"]})])
+def dyn_outputs(name, figures):
+    """Pin X of a bench's cell, and a pin Y with delays half as long again for the DCVS cell."""
+    outputs = [("X", [("CLK", {"rise": figures["clock"], "fall": figures["clock_fall"]}),
+                      ("A", {"rise": figures["data"]})])]
+    if name == "dcvs_speed":
+        outputs.append(("Y", [("CLK", {"rise": figures["clock"] * 1.5,
+                                       "fall": figures["clock_fall"] * 1.5}),
+                              ("A_N", {"rise": figures["data"] * 1.5})]))
+    return outputs
 
 
-def kit_text(corner, figures):
-    return liberty_text(KIT_FILES[corner["name"]][:-4], "sg13g2_and4_1",
-                        [("A", {"rise": figures["kit"], "fall": figures["kit_fall"]})])
+def dyn_text(corner, figures_by_bench):
+    return liberty_text(corner["library"], [(BENCHES[name]["cell"], dyn_outputs(name, figures))
+                                            for name, figures in figures_by_bench.items()])
+
+
+def kit_text(corner, figures_by_bench):
+    return liberty_text(KIT_FILES[corner["name"]][:-4], [
+        (BENCHES[name]["kit_cell"],
+         [("X", [("A", {"rise": figures["kit"], "fall": figures["kit_fall"]})])])
+        for name, figures in figures_by_bench.items()])
 
 
 def bench_figures(figures, clock=1.0, data=1.0, kit=1.0, ratio=1.0):
@@ -97,28 +129,39 @@ def log_text(bench):
     return "\n".join(lines) + "\n"
 
 
-def write_case(folder, liberty=REAL, bench=None, edits=None):
-    """Logs and Liberty files of both corners, with edits by kind applied to tt's files.
+def write_case(folder, liberty=None, bench=None, edits=None, names=("speed",)):
+    """Logs and Liberty files of the named benches at both corners, with edits by kind applied
+    to tt's files.
 
-    An edit takes the text and gives the new text, or None to leave the file out."""
+    liberty and bench replace the tables and the bench figures of the first bench. An edit
+    takes the text and gives the new text, or None to leave the file out."""
     bench = bench or {}
     edits = edits or {}
+    first = names[0]
     for corner in CORNERS:
         name = corner["name"]
-        texts = {"log": (folder / "runs" / name / "run.log",
-                         log_text(bench.get(name) or bench_figures(liberty[name]))),
-                 "lib": (folder / "lib" / f"{corner['library']}.lib",
-                         dyn_text(corner, liberty[name])),
-                 "kit": (folder / "kit" / KIT_FILES[name], kit_text(corner, liberty[name]))}
+        figures = {other: BENCHES[other]["real"][name] for other in names}
+        if liberty:
+            figures[first] = liberty[name]
+        texts = {"lib": (folder / "lib" / f"{corner['library']}.lib", dyn_text(corner, figures)),
+                 "kit": (folder / "kit" / KIT_FILES[name], kit_text(corner, figures))}
+        for other in names:
+            found = bench.get(name) if other == first else None
+            texts[other] = (folder / "runs" / other / name / "run.log",
+                            log_text(found or bench_figures(figures[other])))
         for kind, (path, text) in texts.items():
-            if name == "tt" and kind in edits:
-                text = edits[kind](text)
+            key = "log" if kind == first else kind
+            if name == "tt" and key in edits:
+                text = edits[key](text)
             if text is None:
                 continue
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(text)
-    print(f"wrote the logs and Liberty files under {folder}")
-    return ["--runs", folder / "runs", "--lib", folder / "lib", "--kit-lib", folder / "kit"]
+    print(f"wrote the logs of {', '.join(names)} and the Liberty files under {folder}")
+    arguments = ["--runs", folder / "runs", "--lib", folder / "lib", "--kit-lib", folder / "kit"]
+    for other in names:
+        arguments += ["--bench", other]
+    return arguments
 
 
 def run(arguments, capsys):
@@ -132,7 +175,7 @@ def run(arguments, capsys):
 def test_real_logs_agree_with_their_tables(tmp_path, capsys):
     arguments = write_case(tmp_path)
     for name, path in REAL_LOGS.items():
-        shutil.copy(path, tmp_path / "runs" / name / "run.log")
+        shutil.copy(path, tmp_path / "runs" / "speed" / name / "run.log")
     code, out, err = run(arguments, capsys)
     assert code == 0 and err == ""
     assert "180.7 ps   180.8 ps" in out and "431.5 ps   446.8 ps" in out
@@ -277,7 +320,9 @@ def test_a_process_the_kit_does_not_name_stops_the_check(tmp_path, capsys, monke
 
 
 def test_the_kit_folder_follows_pdk_root(tmp_path, capsys, monkeypatch):
-    arguments = write_case(tmp_path)[:4]
+    # Leave out --kit-lib and its folder
+    arguments = write_case(tmp_path)
+    arguments = arguments[:4] + arguments[6:]
     pdk = tmp_path / "pdk"
     (pdk / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell").mkdir(parents=True)
     shutil.move(tmp_path / "kit", pdk / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib")
@@ -288,3 +333,123 @@ def test_the_kit_folder_follows_pdk_root(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     code, _, err = run(arguments, capsys)
     assert code == 2 and len(err.splitlines()) == 1 and "PDK_ROOT is not set" in err
+
+
+# Check the bench of dyn_dcvs_nand2_1 against sg13g2_and2_1 with the same figures
+
+DCVS = ("dcvs_speed",)
+
+
+def test_real_dcvs_logs_agree_with_their_tables(tmp_path, capsys):
+    arguments = write_case(tmp_path, names=DCVS)
+    for name, path in DCVS_LOGS.items():
+        shutil.copy(path, tmp_path / "runs" / "dcvs_speed" / name / "run.log")
+    code, out, err = run(arguments, capsys)
+    assert code == 0 and err == ""
+    assert "147.6 ps   147.8 ps" in out and "327.8 ps   345.9 ps" in out
+    assert "dcvs_speed ss: dyn_dcvs_nand2_1 against sg13g2_and2_1" in out
+    assert "every figure of the speed bench agrees with the Liberty tables (dcvs_speed)" in out
+
+
+@pytest.mark.parametrize("figure, factors, expected", [
+    ("dyn_clk_x", {"clock": 1.049}, 0), ("dyn_clk_x", {"clock": 1.051}, 1),
+    ("dyn_a_x", {"data": 0.951}, 0), ("dyn_a_x", {"data": 0.949}, 1),
+    ("kit_a_x", {"kit": 1.084}, 0), ("kit_a_x", {"kit": 1.086}, 1),
+    ("kit_a_x", {"kit": 0.916}, 0), ("kit_a_x", {"kit": 0.914}, 1),
+    ("ratio against the log", {"ratio": 1.0009}, 0),
+    ("ratio against the log", {"ratio": 0.9989}, 1),
+])
+def test_each_dcvs_comparison_holds_up_to_its_limit(tmp_path, capsys, figure, factors, expected):
+    bench = {"tt": bench_figures(REAL_DCVS["tt"], **factors)}
+    code, out, err = run(write_case(tmp_path, bench=bench, names=DCVS), capsys)
+    assert code == expected
+    if expected:
+        assert len(err.splitlines()) == 1
+        assert err.startswith(f"[speed-check] FAILED tt {figure}")
+        assert err.rstrip().endswith("(bench dcvs_speed)")
+
+
+@pytest.mark.parametrize("figure", ["clock", "data", "kit"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_factor_of_two_in_the_dcvs_bench_fails(tmp_path, capsys, figure, factor):
+    bench = {"ss": bench_figures(REAL_DCVS["ss"], **{figure: factor})}
+    code, _, err = run(write_case(tmp_path, bench=bench, names=DCVS), capsys)
+    name = {"clock": "dyn_clk_x", "data": "dyn_a_x", "kit": "kit_a_x"}[figure]
+    assert code == 1 and f"FAILED ss {name} against" in err
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("figure, limit, name", [
+    ("clock", speed_check.CELL_LIMIT, "dyn_clk_x"),
+    ("kit", speed_check.AND2_KIT_LIMIT, "kit_a_x")])
+def test_a_falling_edge_in_the_dcvs_bench_fails(tmp_path, capsys, corner, figure, limit, name):
+    figures = REAL_DCVS[corner]
+    distance = figures[f"{figure}_fall"] / figures[figure] - 1
+    print(f"{corner}: the falling {figure} edge is {distance:+.1%} from the rising one")
+    assert abs(distance) > limit + 0.02
+    swapped = figures[f"{figure}_fall"] / figures[figure]
+    bench = {corner: bench_figures(figures, **{figure: swapped})}
+    code, _, err = run(write_case(tmp_path, bench=bench, names=DCVS), capsys)
+    assert code == 1 and f"FAILED {corner} {name} against" in err
+
+
+def test_the_and4_kit_limit_would_pass_a_swapped_and2_edge():
+    distances = {corner: 1 - figures["kit_fall"] / figures["kit"]
+                 for corner, figures in REAL_DCVS.items()}
+    print(f"a falling A edge shortens sg13g2_and2_1 by {distances}")
+    assert distances["ss"] < speed_check.KIT_LIMIT
+    assert speed_check.BENCHES["dcvs_speed"]["limits"]["kit"] == speed_check.AND2_KIT_LIMIT
+    assert speed_check.BENCHES["speed"]["limits"]["kit"] == speed_check.KIT_LIMIT
+
+
+def test_every_bench_is_checked_by_default(tmp_path, capsys):
+    # Keep --runs, --lib and --kit-lib and leave out every --bench
+    arguments = write_case(tmp_path, names=("speed", "dcvs_speed"))[:6]
+    assert "--bench" not in arguments
+    code, out, err = run(arguments, capsys)
+    assert code == 0 and err == ""
+    for bench in ("speed", "dcvs_speed"):
+        for corner in ("tt", "ss"):
+            assert f"[speed-check] {bench} {corner}: reading" in out
+    assert "agrees with the Liberty tables (speed, dcvs_speed)" in out
+
+    # Refuse a run in which the second bench has left no log
+    (tmp_path / "runs" / "dcvs_speed" / "ss" / "run.log").unlink()
+    code, _, err = run(arguments, capsys)
+    assert code == 2 and len(err.splitlines()) == 1
+    assert "dcvs_speed/ss/run.log: the bench log is missing" in err
+
+
+@pytest.mark.parametrize("failing", ["speed", "dcvs_speed"])
+def test_a_failure_in_either_bench_is_reported_with_its_name(tmp_path, capsys, failing):
+    names = ("speed", "dcvs_speed") if failing == "speed" else ("dcvs_speed", "speed")
+    bench = {"tt": bench_figures(BENCHES[failing]["real"]["tt"], clock=1.1)}
+    arguments = write_case(tmp_path, bench=bench, names=names)
+    code, _, err = run(arguments, capsys)
+    assert code == 1 and len(err.splitlines()) == 1
+    assert err.startswith("[speed-check] FAILED tt dyn_clk_x against the Liberty "
+                          f"{BENCHES[failing]['cell']} CLK rising to X rising")
+    assert err.rstrip().endswith(f"(bench {failing})")
+
+
+def test_an_unknown_bench_stops_the_check(tmp_path, capsys):
+    arguments = write_case(tmp_path) + ["--bench", "nand2_speed"]
+    code, _, err = run(arguments, capsys)
+    assert code == 2 and len(err.splitlines()) == 1
+    assert "nand2_speed is no speed bench; the benches are speed, dcvs_speed" in err
+
+
+@pytest.mark.parametrize("kind, edit, message", [
+    ("log", lambda text: None, "dcvs_speed/tt/run.log: the bench log is missing"),
+    ("log", without("ratio"), "the log has no ratio"),
+    ("lib", replaced("cell (dyn_dcvs_nand2_1)", "cell (dyn_dcvs_nor2_1)"),
+     "no cell dyn_dcvs_nand2_1"),
+    ("kit", replaced("cell (sg13g2_and2_1)", "cell (sg13g2_and4_1)"), "no cell sg13g2_and2_1"),
+    ("lib", replaced('related_pin : "A"', 'related_pin : "A_N"'), "no arc A rising to X rising"),
+    ("kit", replaced("positive_unate", "negative_unate"), "no arc A rising to X rising"),
+])
+def test_a_missing_or_broken_dcvs_input_stops_the_check(tmp_path, capsys, kind, edit, message):
+    code, _, err = run(write_case(tmp_path, edits={kind: edit}, names=DCVS), capsys)
+    assert code == 2
+    assert len(err.splitlines()) == 1 and err.startswith("[speed-check] cannot run:")
+    assert message in err

@@ -3,11 +3,15 @@
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from char import tables, verilog
+from char.liberty import write as write_liberty
 from char.cell import Cell
+
+from probes import CORNER, DCVS, KIT
 
 AND2 = {"name": "dyn_and2_test", "inputs": ["A", "B"], "clock_pins": ["CLK"], "outputs": ["X"],
         "ports": ["X", "A", "B", "CLK", "VDD", "VSS"], "sites": 4,
@@ -122,3 +126,115 @@ def test_model_holds_an_evaluated_output_until_the_clock_falls(tmp_path):
     # falls 500 ps after CLK falls, and rises 150 ps after A in the next evaluate phase
     assert lines[0] == "0 x" and lines[1].endswith(" 0")
     assert lines[2:] == ["2300 1", "4500 0", "6150 1"]
+
+
+# Model a dual-rail cell, whose outputs each have their own pins
+
+DCVS_DELAYS = {("X", "CLK"): (0.3, 0.5), ("X", "A"): (0.15,), ("X", "B"): (0.16,),
+               ("Y", "CLK"): (0.35, 0.55), ("Y", "A_N"): (0.25,), ("Y", "B_N"): (0.26,)}
+
+
+def dcvs_library(delays=DCVS_DELAYS, cell=None):
+    """The Liberty of the dual-rail cell, written by char/liberty.py and read back."""
+    cell = cell or Cell(DCVS)
+    arcs = {}
+    for (output, pin), values in delays.items():
+        arcs.setdefault(output, {})[pin] = {
+            edge: {"delay": np.full((2, 2), value), "slew": np.full((2, 2), 0.05),
+                   "energy": np.full((2, 2), 0.01)}
+            for edge, value in zip(("rise", "fall"), values)}
+    result = {"arcs": arcs,
+              "capacitance": {pin: {"rise": 0.001, "fall": 0.001, "capacitance": 0.001}
+                              for pin in cell.pins},
+              "constraints": {pin: {"setup": np.full((2, 2), -0.01 * (index + 1)),
+                                    "hold": np.full((2, 2), 0.02 * (index + 1))}
+                              for index, pin in enumerate(cell.inputs)},
+              "leakage": {"!CLK&!A&!A_N&!B&!B_N": 10.0}}
+    library = parse_liberty(write_liberty("dyn_tt_1p20V_25C", CORNER, KIT, [(cell, result)],
+                                          "a test", "a test run"))
+    return library, tables.find(library, "cell", cell.name, "test")
+
+
+def test_each_output_has_paths_from_its_own_pins_and_every_input_a_window():
+    library, liberty_cell = dcvs_library()
+    cell = Cell(DCVS)
+    delays, windows = verilog.timing_values(library, liberty_cell, cell, "test")
+    assert sorted(delays) == sorted(DCVS_DELAYS)
+    model = verilog.model(cell, delays, windows, "a test")
+    paths = [line.strip() for line in model.splitlines() if "=>" in line]
+    assert paths == ["(CLK => X) = (0.300, 0.500);", "(A => X) = (0.150, 0.150);",
+                     "(B => X) = (0.160, 0.160);", "(CLK => Y) = (0.350, 0.550);",
+                     "(A_N => Y) = (0.250, 0.250);", "(B_N => Y) = (0.260, 0.260);"]
+    checks = [line.strip() for line in model.splitlines() if "$setuphold" in line]
+    assert checks == ["$setuphold(posedge CLK, negedge A, -0.010, 0.020);",
+                      "$setuphold(posedge CLK, negedge A_N, -0.020, 0.040);",
+                      "$setuphold(posedge CLK, negedge B, -0.030, 0.060);",
+                      "$setuphold(posedge CLK, negedge B_N, -0.040, 0.080);"]
+    assert "  always @(CLK or A or B)" in model
+    assert "  always @(CLK or A_N or B_N)" in model
+    assert "y_state = CLK & (A_N | B_N);" in model
+
+
+@pytest.mark.parametrize("delays, message", [
+    ({key: value for key, value in DCVS_DELAYS.items() if key != ("Y", "B_N")},
+     "no arc from B_N to Y"),
+    ({key: value for key, value in DCVS_DELAYS.items() if key != ("X", "CLK")},
+     "no arc from CLK to X"),
+    ({**DCVS_DELAYS, ("Y", "A"): (0.2,)}, "arc from A to Y, which is not in the function"),
+    ({**DCVS_DELAYS, ("X", "B_N"): (0.2,)}, "arc from B_N to X, which is not in"),
+])
+def test_a_missing_or_foreign_arc_is_refused(delays, message):
+    library, liberty_cell = dcvs_library(delays)
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.timing_values(library, liberty_cell, Cell(DCVS), "test")
+
+
+def test_an_input_without_a_window_is_refused():
+    library, liberty_cell = dcvs_library()
+    cell = Cell(DCVS)
+    delays, windows = verilog.timing_values(library, liberty_cell, cell, "test")
+    del windows["B"]
+    with pytest.raises(verilog.VerilogError, match="B has no window constraints"):
+        verilog.model(cell, delays, windows, "a test")
+
+
+def test_dual_rail_model_holds_each_evaluated_output_until_the_clock_falls(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not on the PATH"
+    library, liberty_cell = dcvs_library()
+    cell = Cell(DCVS)
+    model = verilog.model(cell, *verilog.timing_values(library, liberty_cell, cell, "test"),
+                          "a test")
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "`timescale 1ps/1ps\nmodule bench;\n  reg A = 0, A_N = 0, B = 0, B_N = 0, CLK = 0;\n"
+        "  wire X, Y;\n  dyn_dcvs_probe dut (.X(X), .Y(Y), .A(A), .A_N(A_N), .B(B), .B_N(B_N), "
+        ".CLK(CLK));\n  initial begin\n    $monitor(\"%0t %b%b\", $time, X, Y);\n"
+        "    #1000 A = 1; B = 1;\n    #1000 CLK = 1;\n    #1000 A = 0;\n    #1000 CLK = 0;\n"
+        "    #1000 A_N = 1;\n    #1000 CLK = 1;\n    #1000 A_N = 0; B = 0;\n"
+        "    #1000 B_N = 1;\n    #1000 CLK = 0;\n    #1000 B_N = 0; A = 1;\n"
+        "    #1000 CLK = 1;\n    #1000 B = 1;\n    #1000 $finish;\n  end\nendmodule\n")
+    (tmp_path / "model.v").write_text(model)
+    program = tmp_path / "bench.vvp"
+    print("running the dual-rail model under Icarus")
+    subprocess.run(["iverilog", "-gspecify", "-o", str(program), str(bench),
+                    str(tmp_path / "model.v")], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True,
+                            text=True)
+    lines = [line for line in result.stdout.splitlines() if line and line[0].isdigit()]
+    print("\n".join(lines))
+    # X rises 300 ps after CLK and holds when A falls, falls 500 ps after CLK falls;
+    # Y rises 350 ps after CLK with A_N high and holds while A_N falls and B_N rises,
+    # falls 550 ps after CLK falls; X rises 160 ps after B in the last evaluate phase
+    assert lines[0] == "0 xx" and lines[-6].endswith(" 00")
+    assert lines[-5:] == ["2300 10", "4500 00", "6350 01", "9550 00", "12160 10"]
+
+
+def test_committed_model_is_rebuilt_from_the_committed_liberty():
+    print("rebuilding dyn_and4_1.v from lib/dyn_tt_1p20V_25C.lib")
+    text = verilog.module_text("dyn_and4_1", verilog.ROOT / "lib" / "dyn_tt_1p20V_25C.lib")
+    assert text == (verilog.ROOT / "cells" / "dyn_and4_1" / "dyn_and4_1.v").read_text()
+
+
+def test_model_without_its_liberty_fails(tmp_path):
+    with pytest.raises(tables.LibertyError, match="the Liberty file is missing"):
+        verilog.module_text("dyn_and4_1", tmp_path / "dyn_tt_1p20V_25C.lib")

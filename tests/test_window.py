@@ -3,6 +3,9 @@
 import pytest
 
 from char import window
+from char.cell import Cell
+
+from probes import CORNER, DCVS
 
 QUIET = {"setup": True, "setup_short": False}
 EVALUATED = {"hold": True, "hold_short": False}
@@ -100,3 +103,49 @@ def test_unknown_corner_fails(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
     assert window.main(["dyn_and4_1"]) == 1
     assert "no corner of the library" in capsys.readouterr().err
+
+
+THRESHOLDS = {"slew_lower_rise": 20, "slew_upper_rise": 80,
+              "slew_lower_fall": 20, "slew_upper_fall": 80}
+
+# Outputs at the four data edges of setup, setup_short, hold and hold_short
+SOUND = [[0.0, 0.0, 0.0], [0.0, 0.6, 0.0], [0.0, 1.2, 1.2], [0.0, 0.6, 0.0]]
+SILENT = [[0.0, 0.0, 0.0]] * 4
+
+
+def fake_sweep(waves):
+    def run(deck, folder, name):
+        columns = {f"v({output}_{index})": wave for output, four in waves.items()
+                   for index, wave in enumerate(four)}
+        rows = [" time " + " ".join(columns)]
+        rows += [f" {step * 1e-9:.3e} " + " ".join(f"{wave[step]:.3e}"
+                                                   for wave in columns.values())
+                 for step in range(3)]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sweep.txt").write_text("\n".join(rows) + "\n")
+    return run
+
+
+@pytest.mark.parametrize("pin, waves, failures", [
+    ("A", {"x": SOUND, "y": SILENT}, 0), ("A", {"x": SILENT, "y": SOUND}, 2),
+    ("A_N", {"x": SILENT, "y": SOUND}, 0), ("A_N", {"x": SOUND, "y": SILENT}, 2),
+    ("B_N", {"x": SILENT, "y": SOUND}, 0),
+])
+def test_each_point_is_judged_on_the_output_of_its_pin(tmp_path, monkeypatch, pin, waves,
+                                                       failures):
+    monkeypatch.setattr(window.spice, "run", fake_sweep(waves))
+    point = {"pin": pin, "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
+             "hold": 80e-12, "folder": tmp_path / pin}
+    print(f"judging {pin} with X {'sound' if waves['x'] is SOUND else 'silent'}")
+    found = window.check_point(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", point)
+    assert len(found) == failures
+    if failures:
+        assert "stays quiet with the setup cut short" in found[0]
+
+
+def test_a_sweep_without_the_output_of_the_pin_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(window.spice, "run", fake_sweep({"x": SOUND}))
+    point = {"pin": "A_N", "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
+             "hold": 80e-12, "folder": tmp_path}
+    with pytest.raises(window.spice.SimulationError, match=r"no vector v\(y_0\)"):
+        window.check_point(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", point)

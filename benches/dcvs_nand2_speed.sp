@@ -1,0 +1,31 @@
+* dyn_dcvs_nand2_1 against sg13g2_and2_1 at 174 ps input slew and 39 fF load
+* A 20% to 80% slew of 174 ps is a linear ramp of 290 ps from rail to rail
+.param ramp=290p load=39f
+
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* CLK edge with A and B high through precharge, A_N and B_N low
+vclk clk 0 pwl(0 0 2n 0 {2n+ramp} {vdd})
+xclk x_clk y_clk high low high low clk vdd 0 dyn_dcvs_nand2_1
+cclk_x x_clk 0 {load}
+cclk_y y_clk 0 {load}
+
+* A edge with CLK high from 0.5 ns, B high, A_N and B_N low
+vclk_early clk_early 0 pwl(0 0 0.5n 0 {0.5n+ramp} {vdd})
+va a 0 pwl(0 0 2n 0 {2n+ramp} {vdd})
+xa x_a y_a a low high low clk_early vdd 0 dyn_dcvs_nand2_1
+ca_x x_a 0 {load}
+ca_y y_a 0 {load}
+
+* The kit's AND2 on the same A edge
+xkit x_kit a high vdd 0 sg13g2_and2_1
+ckit x_kit 0 {load}
+
+.tran 1p 4n
+.meas tran dyn_clk_x trig v(clk) val={vdd/2} rise=1 targ v(x_clk) val={vdd/2} rise=1
+.meas tran dyn_a_x trig v(a) val={vdd/2} rise=1 targ v(x_a) val={vdd/2} rise=1
+.meas tran kit_a_x trig v(a) val={vdd/2} rise=1 targ v(x_kit) val={vdd/2} rise=1
+.meas tran ratio param='max(dyn_clk_x, dyn_a_x)/kit_a_x'
+.end

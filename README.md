@@ -17,15 +17,26 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, and Magic 8.3, KLa
 
 The project needs the `signoff` command, which judges the library and builds nothing. Its configuration is `signoff/dyn.toml`, which includes the locked specification `signoff/dyn.limits.toml` with the kit and the corners (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The last line of a run is the verdict, and only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, which is where the library stands until the routed block exists. No release is cut while `signoff/pending` holds a row.
 
-The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value and is disturbed with the value cut short by 30% of its size. The spec row `window_failures` must be zero, and the row `project:tool:dyn_and4_1/window` of `signoff/pending` records why the stand-in is needed.
+The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1 and dcvs_window for dyn_dcvs_nand2_1). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value and is disturbed with the value cut short by 30% of its size. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `dyn_and4_1_window_failures` and `dyn_dcvs_nand2_1_window_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
 
-A domino cell is worth placing only where it beats the kit's static gate beside it. The speed bench (`benches/and4_speed.sp`) runs dyn_and4_1 and sg13g2_and4_1 side by side on their extracted netlists at an input slew of 174 ps and a load of 39 fF, and the spec row `speed_ratio` holds the worse of CLK to X and A to X of dyn_and4_1 to at most 0.75 of A to X of sg13g2_and4_1 at tt and ss. `signoff` takes that ratio as the deck prints it, so test stage 4 compares the bench's figures with the Liberty tables at the same point (`python -m char.speed_check`). The keeper bench (`benches/and4_keeper.sp`) holds CLK high with A low for the longest evaluate phase that `cell.toml` declares, and the rows `keeper_node` and `keeper_output` keep the dynamic node above 90% and X below 10% of VDD. The charge-sharing bench (`benches/and4_sharing.sp`) is a stretch row, printed until the charge-sharing deck judges the cell. `cells/dyn_and4_1/sizing.md` gives the figures of these benches and the runs that set the sizes.
+A domino cell is worth placing only where it beats the kit's static gate beside it. Every spec row's name begins with the name of its cell, and a keeper row names its node or output. The benches run on the extracted netlists at tt and ss, with an input slew of 174 ps and a load of 39 fF on every output.
+
+| Bench | Spec rows | What it holds |
+| --- | --- | --- |
+| `benches/and4_speed.sp` | `dyn_and4_1_speed_ratio` | The worse of CLK to X and A to X of dyn_and4_1, at most 0.75 of A to X of sg13g2_and4_1 in the same deck |
+| `benches/dcvs_nand2_speed.sp` | `dyn_dcvs_nand2_1_speed_ratio` | The worse of CLK to X and A to X of dyn_dcvs_nand2_1, at most 0.75 of A to X of sg13g2_and2_1 in the same deck |
+| `benches/and4_keeper.sp` | `dyn_and4_1_keeper_dyn`, `dyn_and4_1_keeper_x` | With CLK high and A low for the longest evaluate phase that `cell.toml` declares, the dynamic node above 90% and X below 10% of VDD |
+| `benches/dcvs_nand2_keeper.sp` | `dyn_dcvs_nand2_1_keeper_dx`, `_keeper_x`, `_keeper_dy`, `_keeper_y` | The same limits on each node and output, over the longest evaluate phase with every rail low and with the other node discharged |
+| `benches/and4_sharing.sp`, `benches/dcvs_nand2_sharing.sp` | `dyn_and4_1_sharing_x`, `dyn_dcvs_nand2_1_sharing_x` | Stretch rows, printed until the charge-sharing deck judges the cells |
+
+`signoff` takes each speed ratio as the deck prints it, so test stage 4 compares both speed benches' figures with the Liberty tables at the same point (`python -m char.speed_check`). The sizing note of each cell (`cells/CELL/sizing.md`) gives the figures of these benches and the runs that set the sizes.
 
 ## Cells
 
 | Cell | Function | Style | Width |
 | --- | --- | --- | --- |
 | dyn_and4_1 | X = A & B & C & D while CLK is high, X low while CLK is low | footed single-rail domino with a feedback keeper | 4.80 um (10 sites) |
+| dyn_dcvs_nand2_1 | X = A & B and Y = A_N \| B_N while CLK is high, X and Y low while CLK is low | footed dual-rail DCVS domino with a feedback keeper on each node | 5.76 um (12 sites) |
 
 Each cell has a folder under `cells/` with the following files:
 
@@ -41,7 +52,7 @@ Each cell has a folder under `cells/` with the following files:
 
 The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`. Every domino cell is marked `dont_use` there, so that synthesis never maps static logic onto a clocked cell, and you instantiate it by name.
 
-Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated X high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave X wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
+Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The inputs of dyn_dcvs_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), of which both rails are low in precharge and at most one rises in an evaluate phase. Both rails of a pair must never be high together, which the cell's `legal` rule in `signoff/dyn.toml` states. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
 
 ## Building the views
 
@@ -61,13 +72,13 @@ The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units 
 | Internal energy | Supply energy from the input edge to the end of the run, less the final leakage over that time and less the load's C V squared where the supply charges the load |
 | Pin capacitance | Charge delivered by the input's source over the swing, at 174 ps and 1 fF, rising in the state of its arc and falling (data inputs) while CLK is low. The `capacitance` is the larger of the two. |
 | Leakage | Power of all sources after each declared state has been driven by a transient and held for 100 us, so that floating internal nodes settle. `cell_leakage_power` is the mean of the states. |
-| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge, and six more transients narrow the bracket, to well under a picosecond. The setup holds while X stays below 10% of VDD, the hold once X ends above 90% of VDD, each with 1 fF on X, and each is reported 0.25 ps beyond the passing end of its bracket, because a deck with other offsets in it can find the boundary about a tenth of a picosecond away. |
+| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge, and six more transients narrow the bracket, to well under a picosecond. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input, and each is reported 0.25 ps beyond the passing end of its bracket, because a deck with other offsets in it can find the boundary about a tenth of a picosecond away. |
 
 The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 fF, and its window limits at 174 ps on both pins.
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators, the window bench, the speed check and the parameters of the benches. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper out of the schematic and the layout, which the keeper rows must catch. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the bench's figures, which it must refuse. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators, the window bench, the speed check and the parameters of the benches. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of both speed benches, which it must refuse. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 
@@ -75,5 +86,5 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 | --- | --- |
 | `doc/template.md` | Row template measured from the kit |
 | `doc/design_review.rst` | Every finding of the design reviews, with its severity, its fix and the test or run that covers it |
-| `cells/dyn_and4_1/sizing.md` | Device sizes of dyn_and4_1, the reasons for them and the bench runs that set them |
-| `cells/dyn_and4_1/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of dyn_and4_1 at tt and ss |
+| `cells/CELL/sizing.md` | Device sizes of the cell, the reasons for them and the bench runs that set them |
+| `cells/CELL/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of the cell at tt and ss |
