@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from char import measure, spice
+from char.cell import state_text
 
 STEP = 10e-12                # largest time step of every transient
 START = 0.2e-9               # first edge of a run
@@ -308,17 +309,41 @@ def constraint_window(data_ramp, clock_ramp):
 
 
 def run_constraint(cell, corner, pin, data_slew, clock_slew, netlist, header, folder):
-    """Setup and hold of a falling data input to the rising clock, by SWEEPS sweeps."""
+    """Setup and hold of a falling data input to the rising clock, the largest of its side states.
+
+    A side state can move the window: with B high, n1 loads the foot that the Y node of a
+    dual-rail cell discharges through, so A_N needs a longer hold than with B low."""
+    output = cell.output_of(pin)
+    found = []
+    for index, state in enumerate(cell.side_states(pin, output)):
+        found.append(search_constraint(cell, corner, pin, output, state, data_slew, clock_slew,
+                                       netlist, header, Path(folder) / f"state{index}"))
+    return widest(found)
+
+
+def widest(found):
+    """The largest setup and the largest hold of the searches of several side states."""
+    if not found:
+        raise measure.MeasureError("no side state to search")
+    setup = max(found, key=lambda result: result["setup"])
+    hold = max(found, key=lambda result: result["hold"])
+    return {"setup": setup["setup"], "hold": hold["hold"], "setup_bracket": setup["setup_bracket"],
+            "hold_bracket": hold["hold_bracket"],
+            "transients": sum(result["transients"] for result in found)}
+
+
+def search_constraint(cell, corner, pin, output, state, data_slew, clock_slew, netlist, header,
+                      folder):
+    """Setup and hold of one side state, by SWEEPS sweeps."""
     vdd = corner["vdd"]
     thresholds = header["thresholds"]
-    output = cell.output_of(pin)
-    state = cell.side_states(pin, output)[0]
     data_ramp = ramp_time(data_slew, thresholds, "fall")
     clock_ramp = ramp_time(clock_slew, thresholds, "rise")
     low, high = constraint_window(data_ramp, clock_ramp)
     offsets = [low + (high - low) * index / (INSTANCES - 1) for index in range(INSTANCES)]
     where = (f"{cell.name} {corner['name']} {pin} falling, slew {data_slew * 1e9:g} ns, "
-             f"{cell.clocks[0]} slew {clock_slew * 1e9:g} ns")
+             f"{cell.clocks[0]} slew {clock_slew * 1e9:g} ns, side state "
+             f"{state_text(state, state)}")
     quiet, evaluated = {}, {}
     try:
         for sweep in range(SWEEPS):

@@ -73,21 +73,33 @@ def judge(quiet, evaluated):
 
 
 def check_point(cell, corner, thresholds, preamble, point):
-    """Failures of the four data edges of one table point, from one transient."""
+    """Failures of the four data edges of one table point, from one transient a side state.
+
+    The point must work in every side state, and the value cut short must disturb the
+    cell in at least one, the state that set it."""
     output = cell.output_of(point["pin"])
-    state = cell.side_states(point["pin"], output)[0]
     edges = offsets(point["setup"], point["hold"])
     names = list(edges)
-    deck = jobs.constraint_deck(cell, corner, point["pin"], state, None,
-                                [edges[name] for name in names],
-                                jobs.ramp_time(point["data_slew"], thresholds, "fall"),
-                                jobs.ramp_time(point["clock_slew"], thresholds, "rise"),
-                                preamble)
-    folder = point["folder"]
-    spice.run(deck, folder, "window")
-    quiet, evaluated = jobs.outcomes(spice.read_wrdata(Path(folder) / "sweep.txt"),
-                                     output, len(names), corner["vdd"])
-    return judge(dict(zip(names, quiet)), dict(zip(names, evaluated)))
+    quiet, evaluated = [], []
+    for index, state in enumerate(cell.side_states(point["pin"], output)):
+        deck = jobs.constraint_deck(cell, corner, point["pin"], state, None,
+                                    [edges[name] for name in names],
+                                    jobs.ramp_time(point["data_slew"], thresholds, "fall"),
+                                    jobs.ramp_time(point["clock_slew"], thresholds, "rise"),
+                                    preamble)
+        folder = Path(point["folder"]) / f"state{index}"
+        spice.run(deck, folder, "window")
+        flags = jobs.outcomes(spice.read_wrdata(folder / "sweep.txt"), output, len(names),
+                              corner["vdd"])
+        quiet.append(dict(zip(names, flags[0])))
+        evaluated.append(dict(zip(names, flags[1])))
+    return judge({name: all(state[name] for state in quiet) for name in names},
+                 {name: all(state[name] for state in evaluated) for name in names})
+
+
+def point_transients(cell, pin):
+    """Transients of one point of pin: one for each side state."""
+    return len(cell.side_states(pin, cell.output_of(pin)))
 
 
 def signoff_preamble(title):
@@ -131,7 +143,8 @@ def main(argv=None):
                                    "setup": float(setup["values"][row][column]),
                                    "hold": float(hold["values"][row][column]),
                                    "folder": folder / f"{pin}_{row}{column}"})
-        print(f"[window] {cell.name} at {name}: {len(points)} points, one transient each",
+        transients = sum(point_transients(cell, point["pin"]) for point in points)
+        print(f"[window] {cell.name} at {name}: {len(points)} points, {transients} transients",
               flush=True)
         with ThreadPoolExecutor(max_workers=spice.cores()) as pool:
             found = list(pool.map(lambda point: check_point(cell, corner, thresholds, preamble,

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 SIGNOFF_RUNS = ROOT / "build" / "signoff"
-BENCH_COUNT = re.compile(r"\[window\] .*: (\d+) points, one transient each$")
+BENCH_COUNT = re.compile(r"\[window\] .*: \d+ points, (\d+) transients$")
 
 
 def run_pytest():

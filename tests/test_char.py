@@ -806,6 +806,55 @@ def test_constraint_is_measured_on_the_output_of_the_pin(tmp_path, monkeypatch, 
     monkeypatch.setattr(spice, "run", fake_run)
     print(f"sweeping {pin} with X and Y at their own boundaries")
     found = jobs.run_constraint(cell, CORNER, pin, 0.1e-9, 0.1e-9, None, HEADER, tmp_path)
-    assert len(swept) == jobs.SWEEPS
+    assert len(swept) == jobs.SWEEPS * len(cell.side_states(pin, cell.output_of(pin)))
     assert found["setup"] == pytest.approx(setup + jobs.CONSTRAINT_GUARD, abs=0.2e-12)
     assert found["hold"] == pytest.approx(hold + jobs.CONSTRAINT_GUARD, abs=0.2e-12)
+
+
+# Take the widest window over the side states of a pin
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_largest_setup_and_hold_come_from_their_own_states(order):
+    found = [{"setup": 20e-12, "hold": 20e-12, "setup_bracket": (-21e-12, -19e-12),
+              "hold_bracket": (21e-12, 19e-12), "transients": 7},
+             {"setup": 10e-12, "hold": 30e-12, "setup_bracket": (-11e-12, -9e-12),
+              "hold_bracket": (31e-12, 29e-12), "transients": 7}]
+    widest = jobs.widest([found[index] for index in order])
+    assert widest["setup"] == 20e-12 and widest["setup_bracket"] == (-21e-12, -19e-12)
+    assert widest["hold"] == 30e-12 and widest["hold_bracket"] == (31e-12, 29e-12)
+    assert widest["transients"] == 14
+
+
+def test_a_pin_without_a_side_state_has_no_window():
+    with pytest.raises(measure.MeasureError, match="no side state"):
+        jobs.widest([])
+
+
+@pytest.mark.parametrize("pin", ["A_N", "B_N"])
+def test_every_side_state_of_a_pin_is_searched(tmp_path, monkeypatch, pin):
+    cell = Cell(DCVS)
+    other = {"A_N": "B", "B_N": "A"}[pin]
+    # With the other pair's true rail high, the Y node sees a later setup and a later hold
+    boundaries = {False: {"X": (-30e-12, 40e-12), "Y": (-20e-12, 20e-12)},
+                  True: {"X": (-30e-12, 40e-12), "Y": (-10e-12, 30e-12)}}
+    swept = []
+    real_deck = jobs.constraint_deck
+
+    def record(cell, corner, pin, state, netlist, offsets, *rest):
+        swept.append((state[other], list(offsets)))
+        return real_deck(cell, corner, pin, state, netlist, offsets, *rest,
+                         preamble="* probe\n")
+
+    def fake_run(deck, folder, name):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        high, offsets = swept[-1]
+        (Path(folder) / "sweep.txt").write_text(sweep_waves(boundaries[high], offsets))
+
+    monkeypatch.setattr(jobs, "constraint_deck", record)
+    monkeypatch.setattr(spice, "run", fake_run)
+    found = jobs.run_constraint(cell, CORNER, pin, 0.1e-9, 0.1e-9, None, HEADER, tmp_path)
+    print(f"{pin}: setup {found['setup'] * 1e12:.2f} ps, hold {found['hold'] * 1e12:.2f} ps")
+    assert sorted({high for high, _ in swept}) == [False, True]
+    assert found["transients"] == 2 * jobs.SWEEPS
+    assert found["setup"] == pytest.approx(20e-12 + jobs.CONSTRAINT_GUARD, abs=0.2e-12)
+    assert found["hold"] == pytest.approx(30e-12 + jobs.CONSTRAINT_GUARD, abs=0.2e-12)

@@ -35,19 +35,19 @@ def test_signoff_counts_only_the_bench_transients_of_its_own_run(tmp_path):
     runs = tmp_path / "runs"
     old = runs / "spec" / "window" / "ss" / "command.log"
     old.parent.mkdir(parents=True)
-    old.write_text("[window] dyn_and4_1 at ss: 16 points, one transient each\n")
+    old.write_text("[window] dyn_and4_1 at ss: 16 points, 16 transients\n")
     os.utime(old, (time.time() - 600, time.time() - 600))
     script = tmp_path / "fake_signoff"
     script.write_text(
         "#!/bin/sh\n"
         f"mkdir -p {runs}/spec/window/tt {runs}/faults/run/spec/window/tt\n"
-        f"echo '[window] dyn_and4_1 at tt: 16 points, one transient each' "
+        f"echo '[window] dyn_dcvs_nand2_1 at tt: 16 points, 24 transients' "
         f"> {runs}/spec/window/tt/command.log\n"
-        f"printf '[window] dyn_and4_1 at tt: 4 points, one transient each\\nfailures = 0\\n' "
+        f"printf '[window] dyn_and4_1 at tt: 4 points, 4 transients\\nfailures = 0\\n' "
         f"> {runs}/faults/run/spec/window/tt/command.log\n"
         "echo 'SIGNOFF OPEN dyn (not signed off): 13 passed'\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    assert stages.run_signoff([str(script)], runs) == 20
+    assert stages.run_signoff([str(script)], runs) == 28
 
 
 @pytest.mark.parametrize("signoff, status, outcome", [

@@ -149,3 +149,33 @@ def test_a_sweep_without_the_output_of_the_pin_fails(tmp_path, monkeypatch):
              "hold": 80e-12, "folder": tmp_path}
     with pytest.raises(window.spice.SimulationError, match=r"no vector v\(y_0\)"):
         window.check_point(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", point)
+
+
+# Outputs where the setup cut short leaves the cell quiet, and where it glitches at the setup
+UNDISTURBED = [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, 1.2, 1.2], [0.0, 0.6, 0.0]]
+GLITCHING = [[0.0, 0.6, 0.0], [0.0, 0.6, 0.0], [0.0, 1.2, 1.2], [0.0, 0.6, 0.0]]
+
+
+def fake_states(waves_by_state):
+    """A sweep whose Y outputs depend on the side state, told apart by the run folder."""
+    def run(deck, folder, name):
+        fake_sweep({"y": waves_by_state[folder.name]})(deck, folder, name)
+    return run
+
+
+@pytest.mark.parametrize("first, second, failures", [
+    (SOUND, UNDISTURBED, []), (UNDISTURBED, SOUND, []),
+    (UNDISTURBED, UNDISTURBED, ["stays quiet with the setup cut short"]),
+    (SOUND, GLITCHING, ["glitches with the data falling at the setup"]),
+    (GLITCHING, SOUND, ["glitches with the data falling at the setup"]),
+])
+def test_a_point_works_in_every_side_state_and_is_disturbed_in_one(tmp_path, monkeypatch,
+                                                                    first, second, failures):
+    monkeypatch.setattr(window.spice, "run", fake_states({"state0": first, "state1": second}))
+    point = {"pin": "A_N", "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
+             "hold": 80e-12, "folder": tmp_path}
+    found = window.check_point(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", point)
+    assert [failure for failure in failures if not any(failure in text for text in found)] == []
+    assert len(found) == len(failures)
+    assert window.point_transients(Cell(DCVS), "A_N") == 2
+    assert window.point_transients(Cell(DCVS), "A") == 1

@@ -31,7 +31,7 @@ module dyn_dcvs_nand2_1 (X, Y, A, A_N, B, B_N, CLK);
     (A_N => Y) = (0.163, 0.163);
     (B_N => Y) = (0.163, 0.163);
     $setuphold(posedge CLK, negedge A, -0.044, 0.063);
-    $setuphold(posedge CLK, negedge A_N, -0.046, 0.062);
+    $setuphold(posedge CLK, negedge A_N, -0.046, 0.064);
     $setuphold(posedge CLK, negedge B, -0.041, 0.059);
     $setuphold(posedge CLK, negedge B_N, -0.046, 0.063);
   endspecify

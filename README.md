@@ -17,7 +17,7 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, and Magic 8.3, KLa
 
 The project needs the `signoff` command, which judges the library and builds nothing. Its configuration is `signoff/dyn.toml`, which includes the locked specification `signoff/dyn.limits.toml` with the kit and the corners (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The last line of a run is the verdict, and only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, which is where the library stands until the routed block exists. No release is cut while `signoff/pending` holds a row.
 
-The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1 and dcvs_window for dyn_dcvs_nand2_1). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value and is disturbed with the value cut short by 30% of its size. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `dyn_and4_1_window_failures` and `dyn_dcvs_nand2_1_window_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
+The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1 and dcvs_window for dyn_dcvs_nand2_1). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value in every side state of the input, and is disturbed in at least one of them with the value cut short by 30% of its size. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `dyn_and4_1_window_failures` and `dyn_dcvs_nand2_1_window_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
 
 A domino cell is worth placing only where it beats the kit's static gate beside it. Every spec row's name begins with the name of its cell, and a keeper row names its node or output. The benches run on the extracted netlists at tt and ss, with an input slew of 174 ps and a load of 39 fF on every output.
 
@@ -72,7 +72,7 @@ The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units 
 | Internal energy | Supply energy from the input edge to the end of the run, less the final leakage over that time and less the load's C V squared where the supply charges the load |
 | Pin capacitance | Charge delivered by the input's source over the swing, at 174 ps and 1 fF, rising in the state of its arc and falling (data inputs) while CLK is low. The `capacitance` is the larger of the two. |
 | Leakage | Power of all sources after each declared state has been driven by a transient and held for 100 us, so that floating internal nodes settle. `cell_leakage_power` is the mean of the states. |
-| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge, and six more transients narrow the bracket, to well under a picosecond. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input, and each is reported 0.25 ps beyond the passing end of its bracket, because a deck with other offsets in it can find the boundary about a tenth of a picosecond away. |
+| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge, and six more transients narrow the bracket, to well under a picosecond. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input, and each is reported 0.25 ps beyond the passing end of its bracket, because a deck with other offsets in it can find the boundary about a tenth of a picosecond away. An input with several side states is searched in each, and the larger setup and the larger hold are reported, because the states move the window. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
 
 The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 fF, and its window limits at 174 ps on both pins.
 

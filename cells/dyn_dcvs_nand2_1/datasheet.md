@@ -73,7 +73,7 @@ A data input that falls later than the setup time before the rising CLK edge, an
 | Setup of A falling to CLK rising | -44 | -74 |
 | Hold of A falling to CLK rising | 63 | 101 |
 | Setup of A_N falling to CLK rising | -46 | -75 |
-| Hold of A_N falling to CLK rising | 62 | 97 |
+| Hold of A_N falling to CLK rising | 64 | 100 |
 | Setup of B falling to CLK rising | -41 | -72 |
 | Hold of B falling to CLK rising | 59 | 96 |
 | Setup of B_N falling to CLK rising | -46 | -75 |
