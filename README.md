@@ -52,7 +52,9 @@ Each cell has a folder under `cells/` with the following files:
 
 The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`. Every domino cell is marked `dont_use` there, so that synthesis never maps static logic onto a clocked cell, and you instantiate it by name.
 
-Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The inputs of dyn_dcvs_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), of which both rails are low in precharge and at most one rises in an evaluate phase. Both rails of a pair must never be high together, which the cell's `legal` rule in `signoff/dyn.toml` states. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
+Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
+
+The inputs of dyn_dcvs_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), and both rails of a pair must never be high together, which the cell's `legal` rule in `signoff/dyn.toml` states. A pair that a footed domino stage drives has both rails low in precharge and one rail rising in evaluate. A pair from a latch and a kit inverter has one rail high from precharge on, which the foot allows.
 
 ## Building the views
 

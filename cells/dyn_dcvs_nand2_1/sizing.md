@@ -14,7 +14,7 @@ dyn_dcvs_nand2_1 is sized to beat sg13g2_and2_1 on the evaluate edge of its X ra
 
 ## Layout
 
-The cell is 12 sites (5.76 um) wide, and its area is 21.77 um2. It replaces an sg13g2_and2_1 and an sg13g2_nand2_1 on each rail pair, which take 16.33 um2 together, so it is 1.33 times their area. The cell keeps the kit's well, so that it abuts every kit cell without the raised well of dyn_and4_1, and it needs one site more than the 11 of the first plan.
+The cell is 12 sites (5.76 um) wide, and its area is 21.77 um2. It replaces an sg13g2_and2_1 and an sg13g2_nand2_1 on each rail pair, which take 16.33 um2 together, so it is 1.33 times their area. The cell keeps the kit's well, so that it abuts every kit cell without the raised well of dyn_and4_1, and it needs one site more than the 11 that an estimate from the sizes gave.
 
 The NMOS row holds two diffusion strips, because X, Y, VSS and dx each have an odd number of device connections, and the two strips with their spacing need more than 11 sites. From the left, the output NMOS of X stands alone (X | MNOUTX | VSS), and one strip holds every other NMOS:
 
@@ -37,7 +37,7 @@ Every signal pin is a Metal1 shape at least 0.21 um wide, so that the router can
 | X | 0.475 x 0.50 | 0.48 |
 | Y | 0.445 x 0.92 | 4.80 |
 
-Several source and drain contacts have one cut, because wires pass beside them. The sign-off extraction holds capacitance only, so their resistance does not appear in the netlist that is characterised, The kit's Magic extraction rules give a diffusion contact 17 ohm (typical) to 22 ohm (worst case), which is small beside the kilo-ohm or so of a conducting device.
+Several source and drain contacts have one cut, because wires pass beside them. The sign-off extraction holds capacitance only, so their resistance does not appear in the netlist that is characterised. The kit's Magic extraction rules give a diffusion contact 17 ohm (typical) to 22 ohm (worst case), which is small beside the kilo-ohm or so of a conducting device.
 
 ## The runs that set the sizes
 
