@@ -462,7 +462,8 @@ def test_dual_rail_input_that_drives_no_output_fails(tmp_path):
         render(folder, broken)
 
 
-def test_committed_page_is_rebuilt_from_the_committed_liberty():
-    print("rebuilding the datasheet of dyn_and4_1 from lib/")
-    page = datasheet.datasheet(Cell.load("dyn_and4_1").data, kit.corners(), datasheet.ROOT / "lib")
-    assert page == (datasheet.ROOT / "cells" / "dyn_and4_1" / "datasheet.md").read_text()
+@pytest.mark.parametrize("name", ["dyn_and4_1", "dyn_dcvs_nand2_1"])
+def test_committed_page_is_rebuilt_from_the_committed_liberty(name):
+    print(f"rebuilding the datasheet of {name} from lib/")
+    page = datasheet.datasheet(Cell.load(name).data, kit.corners(), datasheet.ROOT / "lib")
+    assert page == (datasheet.ROOT / "cells" / name / "datasheet.md").read_text()
