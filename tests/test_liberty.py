@@ -9,7 +9,7 @@ from char.cell import Cell, Expression
 from char.tables import LibertyError
 
 import probes
-from probes import CORNER, KIT
+from probes import CORNER, KIT, dcvs_result
 
 CELL = Cell({"name": "dyn_and2_1", "inputs": ["A", "B"], "clock_pins": ["CLK"],
              "outputs": ["X"], "ports": ["X", "A", "B", "CLK", "VDD", "VSS"], "sites": 6,
@@ -97,28 +97,13 @@ def test_cell_attributes(cell_group):
 
 
 DCVS = Cell(probes.DCVS)
-KIT_POINT = dict(KIT, delay_axes=[[0.0186, 0.174], [0.001, 0.039]])
-
-
-def dcvs_result():
-    """Figures of both outputs, each arc with its own delay."""
-    def arc(delay, edges=("rise",)):
-        return {edge: {"delay": filled(delay + (0.5 if edge == "fall" else 0.0)),
-                       "slew": filled(0.05), "energy": filled(0.01)} for edge in edges}
-    arcs = {"X": {"CLK": arc(0.11, ("rise", "fall")), "A": arc(0.12), "B": arc(0.13)},
-            "Y": {"CLK": arc(0.21, ("rise", "fall")), "A_N": arc(0.22), "B_N": arc(0.23)}}
-    return {"arcs": arcs,
-            "capacitance": {pin: {"rise": 0.001, "fall": 0.002, "capacitance": 0.002}
-                            for pin in DCVS.pins},
-            "constraints": {pin: {"setup": filled(-0.01 * (index + 1)),
-                                  "hold": filled(0.02 * (index + 1))}
-                            for index, pin in enumerate(DCVS.inputs)},
-            "leakage": {"!CLK&!A&!A_N&!B&!B_N": 10.0}}
+DCVS_DELAYS = {("X", "CLK"): (0.11, 0.61), ("X", "A"): (0.12,), ("X", "B"): (0.13,),
+               ("Y", "CLK"): (0.21, 0.71), ("Y", "A_N"): (0.22,), ("Y", "B_N"): (0.23,)}
 
 
 @pytest.fixture(scope="module")
 def dcvs_library():
-    text = liberty.write("dyn_tt_1p20V_25C", CORNER, KIT_POINT, [(DCVS, dcvs_result())],
+    text = liberty.write("dyn_tt_1p20V_25C", CORNER, KIT, [(DCVS, dcvs_result(DCVS_DELAYS))],
                          "a test", "a test run")
     print("parsing the written Liberty of both outputs")
     return parse_liberty(text)
@@ -156,7 +141,7 @@ def test_point_reads_both_outputs_back(dcvs_library):
 
 
 def test_an_output_without_arcs_fails():
-    figures = dcvs_result()
+    figures = dcvs_result(DCVS_DELAYS)
     del figures["arcs"]["Y"]
     with pytest.raises(LibertyError, match="output Y has no characterised arc"):
-        liberty.write("dyn_tt_1p20V_25C", CORNER, KIT_POINT, [(DCVS, figures)], "a", "b")
+        liberty.write("dyn_tt_1p20V_25C", CORNER, KIT, [(DCVS, figures)], "a", "b")

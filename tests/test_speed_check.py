@@ -172,14 +172,19 @@ def run(arguments, capsys):
     return code, out, err
 
 
-def test_real_logs_agree_with_their_tables(tmp_path, capsys):
-    arguments = write_case(tmp_path)
-    for name, path in REAL_LOGS.items():
-        shutil.copy(path, tmp_path / "runs" / "speed" / name / "run.log")
+@pytest.mark.parametrize("bench, logs, clock, kit", [
+    ("speed", REAL_LOGS, "180.7 ps   180.8 ps", "431.5 ps   446.8 ps"),
+    ("dcvs_speed", DCVS_LOGS, "147.6 ps   147.8 ps", "327.8 ps   345.9 ps"),
+])
+def test_real_logs_agree_with_their_tables(tmp_path, capsys, bench, logs, clock, kit):
+    arguments = write_case(tmp_path, names=(bench,))
+    for name, path in logs.items():
+        shutil.copy(path, tmp_path / "runs" / bench / name / "run.log")
     code, out, err = run(arguments, capsys)
     assert code == 0 and err == ""
-    assert "180.7 ps   180.8 ps" in out and "431.5 ps   446.8 ps" in out
-    assert "every figure of the speed bench agrees" in out
+    assert clock in out and kit in out
+    assert f"{bench} ss: {BENCHES[bench]['cell']} against {BENCHES[bench]['kit_cell']}" in out
+    assert f"every figure of the speed bench agrees with the Liberty tables ({bench})" in out
 
 
 def test_kit_files_are_named_by_process_voltage_and_temperature(tmp_path):
@@ -338,17 +343,6 @@ def test_the_kit_folder_follows_pdk_root(tmp_path, capsys, monkeypatch):
 # Check the bench of dyn_dcvs_nand2_1 against sg13g2_and2_1 with the same figures
 
 DCVS = ("dcvs_speed",)
-
-
-def test_real_dcvs_logs_agree_with_their_tables(tmp_path, capsys):
-    arguments = write_case(tmp_path, names=DCVS)
-    for name, path in DCVS_LOGS.items():
-        shutil.copy(path, tmp_path / "runs" / "dcvs_speed" / name / "run.log")
-    code, out, err = run(arguments, capsys)
-    assert code == 0 and err == ""
-    assert "147.6 ps   147.8 ps" in out and "327.8 ps   345.9 ps" in out
-    assert "dcvs_speed ss: dyn_dcvs_nand2_1 against sg13g2_and2_1" in out
-    assert "every figure of the speed bench agrees with the Liberty tables (dcvs_speed)" in out
 
 
 @pytest.mark.parametrize("figure, factors, expected", [

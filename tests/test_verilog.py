@@ -3,7 +3,6 @@
 import shutil
 import subprocess
 
-import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -11,7 +10,7 @@ from char import tables, verilog
 from char.liberty import write as write_liberty
 from char.cell import Cell
 
-from probes import CORNER, DCVS, KIT
+from probes import CORNER, DCVS, KIT, dcvs_result
 
 AND2 = {"name": "dyn_and2_test", "inputs": ["A", "B"], "clock_pins": ["CLK"], "outputs": ["X"],
         "ports": ["X", "A", "B", "CLK", "VDD", "VSS"], "sites": 4,
@@ -134,25 +133,12 @@ DCVS_DELAYS = {("X", "CLK"): (0.3, 0.5), ("X", "A"): (0.15,), ("X", "B"): (0.16,
                ("Y", "CLK"): (0.35, 0.55), ("Y", "A_N"): (0.25,), ("Y", "B_N"): (0.26,)}
 
 
-def dcvs_library(delays=DCVS_DELAYS, cell=None):
+def dcvs_library(delays=DCVS_DELAYS):
     """The Liberty of the dual-rail cell, written by char/liberty.py and read back."""
-    cell = cell or Cell(DCVS)
-    arcs = {}
-    for (output, pin), values in delays.items():
-        arcs.setdefault(output, {})[pin] = {
-            edge: {"delay": np.full((2, 2), value), "slew": np.full((2, 2), 0.05),
-                   "energy": np.full((2, 2), 0.01)}
-            for edge, value in zip(("rise", "fall"), values)}
-    result = {"arcs": arcs,
-              "capacitance": {pin: {"rise": 0.001, "fall": 0.001, "capacitance": 0.001}
-                              for pin in cell.pins},
-              "constraints": {pin: {"setup": np.full((2, 2), -0.01 * (index + 1)),
-                                    "hold": np.full((2, 2), 0.02 * (index + 1))}
-                              for index, pin in enumerate(cell.inputs)},
-              "leakage": {"!CLK&!A&!A_N&!B&!B_N": 10.0}}
-    library = parse_liberty(write_liberty("dyn_tt_1p20V_25C", CORNER, KIT, [(cell, result)],
+    library = parse_liberty(write_liberty("dyn_tt_1p20V_25C", CORNER, KIT,
+                                          [(Cell(DCVS), dcvs_result(delays))],
                                           "a test", "a test run"))
-    return library, tables.find(library, "cell", cell.name, "test")
+    return library, tables.find(library, "cell", DCVS["name"], "test")
 
 
 def test_each_output_has_paths_from_its_own_pins_and_every_input_a_window():
