@@ -5,9 +5,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := $(notdir $(patsubst %/cell.toml,%,$(wildcard cells/*/cell.toml)))
 
-.PHONY: all setup layout extract char verilog datasheet views signoff template test clean
+.PHONY: all setup layout extract char verilog datasheet views block block-run signoff template test clean
 
-all: setup views signoff
+all: setup views block signoff
 
 # Python packages go into the project's own folder
 setup: $(VENV)/.installed
@@ -45,6 +45,17 @@ views: layout verilog datasheet
 	    echo "views: cells/$$cell/$$cell.tcl, .lef, .v and datasheet.md updated"; \
 	done
 	@mkdir -p lib && cp build/lib/*.lib lib/ && echo "views: lib/*.lib updated"
+
+# The showcase block, routed from the fresh LEF and GDS and the committed Liberty, timed and simulated
+block: setup layout
+	$(MAKE) --no-print-directory block-run
+
+# The same from the layouts already built, as test stage 3 runs it beside the characterisation
+block-run: setup
+	$(PYTHON) -m blocks.flow showcase
+	$(PYTHON) -m blocks.timing showcase
+	$(PYTHON) -m blocks.simulate --corner tt --strict
+	$(PYTHON) -m blocks.simulate --corner ss --strict
 
 # Sign-off, then the speed bench's figures against the Liberty tables
 signoff: setup layout

@@ -3,7 +3,7 @@ Design review
 
 Four reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, and M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
 
-A check named in the table is part of ``signoff run signoff/dyn.toml``. On dyn_and4_1 and dyn_dcvs_nand2_1 the run ends SIGNOFF OPEN, with lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults passing, and routed open because no routed block exists yet.
+A check named in the table is part of ``signoff run signoff/dyn.toml``, which judges dyn_and4_1, dyn_dcvs_nand2_1 and the routed showcase block.
 
 Severity
 --------
@@ -89,7 +89,7 @@ Findings
      - Routing and sign-off wait for the characterisation, the longest stage.
      - medium
      - Every layout is built and extracted first, and the block is routed from the rebuilt LEF and GDS with the committed Liberty beside the characterisation.
-     - ``make test`` builds and extracts every layout in stage 2 and characterises in stage 3, before ``signoff run`` in stage 4, and prints the wall time of each stage. The block beside the characterisation is not built yet (step 3, pending row ``project:block:showcase``).
+     - ``make test`` builds and extracts every layout in stage 2. Stage 3 characterises while ``make block`` routes and times the showcase block beside it, and prints the block's own wall time. ``signoff run`` follows in stage 4, and every stage prints its wall time.
    * - R12
      - ``qa kit`` asks for 168 KLayout runs and 1,274 separate leakage runs, and each fault reruns the whole suite, 20 to 50 minutes of CI.
      - high
@@ -114,12 +114,12 @@ Findings
      - An input of dyn_and4_1 that falls after CLK rises leaves X high until CLK falls, while a Liberty with delay arcs only reports no violation and a Verilog model of X = CLK & A & B & C & D lowers X at once.
      - high
      - Falling-edge setup and hold of each dynamic input to rising CLK in both Liberty files, a Verilog model that keeps an evaluated X high until CLK falls, and an input rule in ``cells/dyn_and4_1/cell.toml``.
-     - ``benches/late_fall.sp`` showed the case on the extracted cell (see below). ``tests/test_verilog.py`` simulates the model, and the window bench checks every point of the window tables (spec row ``window_failures``). ``signoff`` does not simulate these constraints, which is pending row ``project:tool:dyn_and4_1/window``.
+     - ``benches/late_fall.sp`` showed the case on the extracted cell (see below). ``tests/test_verilog.py`` simulates the model, and the window bench checks every point of the window tables (spec row ``dyn_and4_1_window_failures``). ``signoff`` does not simulate these constraints, which is pending row ``project:tool:dyn_and4_1/window``.
    * - Case 3
      - Rising-edge kit flip-flops on the same clock around a domino gate capture the precharged 0, and input flip-flops change while CLK is high.
      - high
      - Domino inputs are launched by latches open while CLK is low, outputs are captured by latches open while CLK is high, and the block is simulated.
-     - Not built yet (step 3 showcase block, step 15 wallace4), held by reading the plan. Pending rows ``project:block:showcase/clocking`` and ``project:block:wallace4``.
+     - The showcase block's simulation compares every captured output with a reference model on the structural and the routed netlist at tt and ss in ``make block``, and it catches the fault ``capture_flop_on_domino``, which captures one domino output in a rising-edge flip-flop. Its spec row ``showcase_mismatches`` is refused by ``signoff`` (pending row ``dyn:spec:showcase_mismatches``). The wallace4 block is not built yet (step 15, pending row ``project:block:wallace4``).
    * - Case 4
      - Both nodes of dyn_xc_nand2_1 float while CLK is high and no input has arrived, because both cross-coupled PMOS are off.
      - high
@@ -144,7 +144,7 @@ Findings
      - Timing analysis carries the clock through every domino output into the capture latch, and CTS builds a second tree there that spends the capture latch's hold margin on skew.
      - high
      - The SDC stops clock propagation at domino outputs, CTS builds one tree without insertion delay, and the flow fails when its log shows another tree.
-     - Not built yet (step 3). The routed block's flow log check and its OpenSTA hold report at tt and ss. Pending row ``project:block:showcase/clocking``.
+     - ``make block`` stops after CTS unless the clock's net is the one tree in the CTS log (``blocks/flow.py``, with unit tests on a log with one tree and on one where CTS took the domino outputs for clock nets), and ``blocks/showcase/timing.md`` gives the OpenSTA hold slack at tt and ss.
    * - L4
      - An unfooted cell fed by a footed stage on the same CLK sees its inputs high for one precharge delay after CLK falls, with 84 uA peak crowbar current at ss in the review's probe.
      - medium

@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -24,21 +25,58 @@ def run_extract():
     return subprocess.run(["make", "extract"], cwd=ROOT).returncode == 0
 
 
+def stream(process, prefix="", marker=None, seen=None):
+    """Print a process's lines as they come, and give the transient count it reports."""
+    transients = None
+    for line in process.stdout:
+        print(prefix + line, end="", flush=True)
+        found = re.match(r"\[char\] (\d+) transients in ", line)
+        if found:
+            transients = int(found.group(1))
+        if marker and marker in line:
+            seen.set()
+    process.wait()
+    if seen is not None:
+        seen.set()
+    return transients
+
+
 def run_characterisation(command=("make", "verilog", "datasheet")):
     """Characterise every cell and count the transients that the characteriser reports."""
     process = subprocess.Popen(list(command), cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    transients = None
-    for line in process.stdout:
-        print(line, end="", flush=True)
-        found = re.match(r"\[char\] (\d+) transients in ", line)
-        if found:
-            transients = int(found.group(1))
-    process.wait()
+    transients = stream(process)
     if process.returncode != 0:
         return False
     if transients is None:
         print("stage 3: the characteriser reported no transient count")
+        return False
+    return transients
+
+
+def run_characterisation_and_block(characterise=run_characterisation,
+                                   block=("make", "block-run")):
+    """Route, time and simulate the block beside the characterisation."""
+    start = time.monotonic()
+    process = subprocess.Popen(list(block), cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    copied = threading.Event()
+    finished = {}
+
+    def follow():
+        stream(process, "block: ", "cells copied", copied)
+        finished["seconds"] = time.monotonic() - start
+
+    # Characterise once the block has copied the layouts, which the characterisation rebuilds
+    thread = threading.Thread(target=follow)
+    thread.start()
+    copied.wait()
+    transients = characterise()
+    thread.join()
+    print(f"stage 3: the block took {finished['seconds']:.0f} s of wall time beside the "
+          f"characterisation and ended with status {process.returncode}", flush=True)
+    if process.returncode != 0:
+        print("stage 3: make block-run failed")
         return False
     return transients
 
@@ -104,8 +142,8 @@ def print_pending():
 STAGES = [
     ("1", "unit tests of layout/ and char/", run_pytest),
     ("2", "every layout built and extracted", run_extract),
-    ("3", "characterisation, Verilog and datasheets (the routed block is not built yet)",
-     run_characterisation),
+    ("3", "characterisation, Verilog and datasheets, with the block routed and timed beside them",
+     run_characterisation_and_block),
     ("4", "signoff run signoff/dyn.toml with its faults, and the speed bench against Liberty",
      run_signoff_and_speed_check),
     ("5", "qa run, qa cases and qa kit", None),

@@ -3,6 +3,7 @@
 import os
 import shutil
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +11,7 @@ from layout import build, magic, template
 from layout.drawing import Drawing, snap
 from layout.row import new_cell, tap_cut_positions
 
+ROOT_CELLS = Path(__file__).resolve().parent.parent / "cells"
 REAL_MAGIC = shutil.which("magic") is not None and bool(os.environ.get("PDK_ROOT"))
 
 
@@ -164,3 +166,38 @@ def test_psd_band_without_its_line_fails(tmp_path):
     mag.write_text("<< properties >>\nstring FIXED_BBOX 0 0 144 378\n")
     with pytest.raises(magic.MagicError, match="no MASKHINTS_PSD"):
         build.restore_psd_band(mag, small_cell())
+
+
+# Pin access of the committed LEF files
+
+def pin_rectangles(text):
+    """The Metal1 rectangles of every signal pin of a LEF macro."""
+    pins = {}
+    name = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            name = words[1]
+        elif words[:1] == ["END"] and len(words) > 1 and words[1] == name:
+            name = None
+        elif name and words[:1] == ["RECT"]:
+            pins.setdefault(name, []).append([float(value) for value in words[1:5]])
+    return {pin: boxes for pin, boxes in pins.items() if pin not in ("VDD", "VSS")}
+
+
+@pytest.mark.parametrize("cell", sorted(path.name for path in ROOT_CELLS.iterdir()
+                                        if (path / "cell.toml").is_file()))
+def test_every_signal_pin_takes_a_via1_landing(cell):
+    # A Via1 of 0.19 um with 0.01 um of Metal1 on two opposite sides needs 0.21 um
+    pins = pin_rectangles((ROOT_CELLS / cell / f"{cell}.lef").read_text())
+    assert pins, f"{cell}: the LEF has no signal pin"
+    for pin, boxes in pins.items():
+        widest = max(min(right - left, top - bottom) for left, bottom, right, top in boxes)
+        print(f"{cell} {pin}: {widest:.3f} um")
+        assert widest >= 0.21 - 1e-9, f"{cell} {pin} is {widest:.3f} um wide"
+
+
+def test_a_pin_narrower_than_a_via1_landing_is_seen():
+    text = "PIN A\n  PORT\n    LAYER Metal1 ;\n      RECT 3.250 0.900 3.410 2.190 ;\n  END\nEND A\n"
+    boxes = pin_rectangles(text)["A"]
+    assert min(boxes[0][2] - boxes[0][0], boxes[0][3] - boxes[0][1]) < 0.21

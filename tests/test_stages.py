@@ -86,3 +86,17 @@ def test_characterisation_gives_its_transient_count(tmp_path):
 ])
 def test_characterisation_without_a_count_or_with_an_error_fails(tmp_path, lines, status):
     assert stages.run_characterisation(fake_command(tmp_path, lines, status)) is False
+
+
+@pytest.mark.parametrize("block_status, transients, outcome", [
+    (0, 688, 688), (1, 688, False), (0, False, False)])
+def test_block_runs_beside_the_characterisation(tmp_path, block_status, transients, outcome):
+    block = fake_command(tmp_path, ["[block] showcase: cells copied (dyn_and4_1)",
+                                    "[block] showcase: 4_1_cts"], block_status)
+    print(f"the block exits {block_status} and the characterisation gives {transients!r}")
+    assert stages.run_characterisation_and_block(lambda: transients, block) == outcome
+
+
+def test_a_block_that_stops_before_copying_its_cells_fails(tmp_path):
+    block = fake_command(tmp_path, ["[block] FAILED: dyn_and4_1 has no built LEF"], 1)
+    assert stages.run_characterisation_and_block(lambda: 688, block) is False

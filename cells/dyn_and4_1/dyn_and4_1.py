@@ -62,6 +62,7 @@ FOOT_LINK_Y = (1.30, 1.48)
 PIN_TOP = 2.48
 CLOCK_PIN_TOP = 2.40         # clear of the precharge supply strap
 INPUT_PIN_BOTTOM = 0.90
+PIN_WIDTH = 0.21             # a Via1 lands on Metal1 0.21 wide
 RAIL_TOP_OF_VSS = -0.22
 RAIL_BOTTOM_OF_VDD = 4.00
 
@@ -193,13 +194,14 @@ def draw_wiring(cell):
     cell.paint("metal1", INVERTER_N_CUT_X, x_cut_y - 0.05, X_COLUMN + CUT, x_cut_y + CUT + 0.05)
 
     # Input pins over their pads, the inputs A to C reaching down over the stack
+    # Widen every pin to the left to PIN_WIDTH, as the dynamic-node strap lies 0.18 right of A
     pad_cut = PAD[0] + ENCLOSURE
     for name, x in INPUT_PADS.items():
         left = x + ENCLOSURE
         if name == "D":
-            box = (left - 0.02, pad_cut - 0.05, left + CUT + 0.02, PIN_TOP)
+            box = (left + CUT + 0.02 - PIN_WIDTH, pad_cut - 0.05, left + CUT + 0.02, PIN_TOP)
         else:
-            box = (left, INPUT_PIN_BOTTOM, left + CUT, pad_cut + CUT + 0.05)
+            box = (left + CUT - PIN_WIDTH, INPUT_PIN_BOTTOM, left + CUT, pad_cut + CUT + 0.05)
         cell.paint("metal1", *box)
         cell.port(name, *box, "input")
     clock_box = (CLOCK_PAD - 0.07, pad_cut - 0.05, CLOCK_PAD + ENCLOSURE + CUT, CLOCK_PIN_TOP)

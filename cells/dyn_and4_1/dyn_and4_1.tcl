@@ -109,32 +109,32 @@ box 1.57um 2.66um 1.83um 2.98um; paint metal1
 box 1.57um 2.66um 4.62um 2.84um; paint metal1
 box 4.46um 1.01um 4.62um 2.84um; paint metal1
 box 4.22um 1.01um 4.62um 1.27um; paint metal1
-box 1.79um 1.93um 1.99um 2.48um; paint metal1
-box 2.29um 0.9um 2.45um 2.19um; paint metal1
-box 2.77um 0.9um 2.93um 2.19um; paint metal1
-box 3.25um 0.9um 3.41um 2.19um; paint metal1
+box 1.78um 1.93um 1.99um 2.48um; paint metal1
+box 2.24um 0.9um 2.45um 2.19um; paint metal1
+box 2.72um 0.9um 2.93um 2.19um; paint metal1
+box 3.2um 0.9um 3.41um 2.19um; paint metal1
 box 0.65um 1.93um 0.95um 2.4um; paint metal1
 box 4.46um 1.01um 4.62um 2.84um
 label X FreeSans 0.1um 0 0 0 c metal1
 port make 1
 port class output
 port use signal
-box 3.25um 0.9um 3.41um 2.19um
+box 3.2um 0.9um 3.41um 2.19um
 label A FreeSans 0.1um 0 0 0 c metal1
 port make 2
 port class input
 port use signal
-box 2.77um 0.9um 2.93um 2.19um
+box 2.72um 0.9um 2.93um 2.19um
 label B FreeSans 0.1um 0 0 0 c metal1
 port make 3
 port class input
 port use signal
-box 2.29um 0.9um 2.45um 2.19um
+box 2.24um 0.9um 2.45um 2.19um
 label C FreeSans 0.1um 0 0 0 c metal1
 port make 4
 port class input
 port use signal
-box 1.79um 1.93um 1.99um 2.48um
+box 1.78um 1.93um 1.99um 2.48um
 label D FreeSans 0.1um 0 0 0 c metal1
 port make 5
 port class input

@@ -1,0 +1,177 @@
+"""Timing report of the routed showcase block."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from char import kit
+from layout import pdk
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_NAMES = {"tt": "typ", "ss": "slow"}
+RESULT = re.compile(r"^(borrow|limit) (\S+) (\S+)$")
+WORST = re.compile(r"^worst slack (max|min) (\S+)$")
+CHECKS = {"max": "setup", "min": "hold"}
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+def run_folder(block):
+    return ROOT / "build" / "block" / "results" / "ihp-sg13g2" / block / "base"
+
+
+def liberty_files(corner):
+    """The kit's and the project's Liberty of one corner of the specification."""
+    kind = KIT_NAMES.get(corner["process"])
+    if kind is None:
+        raise TimingError(f"no kit Liberty is known for process {corner['process']}")
+    volts = f"{corner['vdd']:.2f}".replace(".", "p")
+    kit_file = pdk.kit_path(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{kind}_{volts}V_"
+                            f"{corner['temp']:g}C.lib", "the kit's Liberty", TimingError)
+    own = ROOT / "lib" / f"{corner['library']}.lib"
+    if not own.is_file():
+        raise TimingError(f"the library's Liberty is missing: {own}")
+    return [kit_file, own]
+
+
+def script(block, folder, libraries):
+    """OpenSTA commands that print one line for each figure of the report."""
+    lines = [f"read_liberty {path}" for path in libraries]
+    lines += [f"read_verilog {folder / '6_final.v'}", f"link_design {block}",
+              f"read_spef {folder / '6_final.spef'}", f"read_sdc {folder / '6_final.sdc'}",
+              "report_worst_slack -max -digits 3", "report_worst_slack -min -digits 3"]
+
+    # Borrowed and allowed time of every latch data pin, from the path report
+    lines += [
+        "foreach pin [all_registers -level_sensitive -data_pins] {",
+        '  if {[get_property $pin lib_pin_name] != "D"} { continue }',
+        "  sta::redirect_string_begin",
+        "  report_checks -path_delay max -to $pin -format full",
+        "  set text [sta::redirect_string_end]",
+        "  set name [get_full_name $pin]",
+        "  puts $text",
+        "  foreach {label key} {{actual time borrow} borrow {max time borrow} limit} {",
+        "    if {[regexp \"$label\\\\s+(-?\\[0-9.\\]+)\" $text all value]} {",
+        '      puts "$key $name $value"',
+        "    } else {",
+        '      puts "$key $name missing"',
+        "    }",
+        "  }",
+        "}"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text):
+    """Worst slacks and the borrow of each latch, refusing a missing or unread figure."""
+    figures = {"setup": {}, "hold": {}, "borrow": {}, "limit": {}}
+    for line in text.splitlines():
+        found = RESULT.match(line.strip())
+        worst = WORST.match(line.strip())
+        if worst:
+            kind, name, value = CHECKS[worst.group(1)], "worst", worst.group(2)
+        elif found:
+            kind, name, value = found.groups()
+        else:
+            continue
+        try:
+            figures[kind][name] = float(value)
+        except ValueError:
+            raise TimingError(f"unread {kind} figure of {name}: {value!r}") from None
+    for kind in ("setup", "hold"):
+        if "worst" not in figures[kind]:
+            raise TimingError(f"OpenSTA printed no worst {kind} slack")
+    if not figures["borrow"]:
+        raise TimingError("OpenSTA printed no latch")
+    if set(figures["borrow"]) != set(figures["limit"]):
+        raise TimingError("the latches with a borrowed time and with a borrow limit differ")
+    return figures
+
+
+def analyse(block, corner):
+    folder = run_folder(block)
+    for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
+        if not (folder / name).is_file():
+            raise TimingError(f"the routed block has no {name} in {folder}")
+    work = ROOT / "build" / "block" / "timing"
+    work.mkdir(parents=True, exist_ok=True)
+    commands = work / f"{corner['name']}.tcl"
+    commands.write_text(script(block, folder, liberty_files(corner)))
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(commands)],
+                                capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise TimingError("OpenSTA (sta) is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise TimingError(f"OpenSTA did not finish at {corner['name']} in 600 s") from None
+    (work / f"{corner['name']}.txt").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise TimingError(f"OpenSTA failed at {corner['name']}, see {work / corner['name']}.txt")
+    return parse(result.stdout)
+
+
+def report(block, results, run):
+    """A short Markdown report of the slacks and borrowed times at every corner."""
+    names = list(results)
+    lines = ["<!-- Generated by blocks/timing.py from the routed block; do not edit. -->",
+             f"# Timing of the routed {block} block", "",
+             f"OpenSTA on the routed netlist with its SPEF and SDC from {run}. "
+             "Slacks and times are in ns.", "",
+             "| figure | " + " | ".join(names) + " |",
+             "|---|" + "---|" * len(names)]
+    for kind, label in (("setup", "worst setup slack"), ("hold", "worst hold slack")):
+        lines.append(f"| {label} | "
+                     + " | ".join(f"{results[name][kind]['worst']:.2f}" for name in names) + " |")
+    lines += ["", "Time borrowed through each latch, and the most it may borrow:", "",
+              "| latch data pin | " + " | ".join(names) + " |",
+              "|---|" + "---|" * len(names)]
+    for pin in sorted(results[names[0]]["borrow"]):
+        cells = []
+        for name in names:
+            if pin not in results[name]["borrow"]:
+                raise TimingError(f"{pin} is reported at {names[0]} but not at {name}")
+            cells.append(f"{results[name]['borrow'][pin]:.2f} of "
+                         f"{results[name]['limit'][pin]:.2f}")
+        lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def violations(results):
+    """Negative worst slacks, as readable lines."""
+    found = []
+    for name, figures in results.items():
+        for kind in ("setup", "hold"):
+            if figures[kind]["worst"] < 0:
+                found.append(f"{kind} slack {figures[kind]['worst']:.2f} ns at {name}")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("block", help="block under blocks/")
+    parser.add_argument("--run", default="make block", help="words that name the run")
+    args = parser.parse_args(argv)
+    try:
+        results = {}
+        for corner in kit.corners():
+            print(f"[timing] {args.block} at {corner['name']}", flush=True)
+            results[corner["name"]] = analyse(args.block, corner)
+        text = report(args.block, results, args.run)
+    except (TimingError, kit.KitError) as error:
+        print(f"[timing] FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    target = ROOT / "build" / "block" / "timing.md"
+    target.write_text(text)
+    print(text, end="")
+    print(f"[timing] wrote {target.relative_to(ROOT)}", flush=True)
+    found = violations(results)
+    for line in found:
+        print(f"[timing] violation: {line}", flush=True)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,18 +4,18 @@ This library adds domino gates to the IHP SG13G2 digital flow, so that you can p
 
 ## Getting started
 
-You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, and Magic 8.3, KLayout, ngspice 45, Icarus Verilog and `signoff` on the `PATH`. Two commands do all of the set-up:
+You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and Magic 8.3, KLayout, ngspice 45, Icarus Verilog, OpenROAD, OpenSTA and `signoff` on the `PATH`. Two commands do all of the set-up:
 
 | Command | What it does |
 | --- | --- |
-| `make` | Installs the Python packages into `.venv`, builds and extracts every layout, characterises every cell into `build/`, copies the generated views onto their committed paths, runs `signoff run signoff/dyn.toml` and compares its speed bench with the Liberty tables. |
-| `make test` | Installs the Python packages into `.venv` in the same way, and runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets, and the whole sign-off run with its faults followed by the check of the speed bench against the Liberty tables, then prints `signoff/pending`. |
+| `make` | Installs the Python packages into `.venv`, builds and extracts every layout, characterises every cell into `build/`, copies the generated views onto their committed paths, routes and times the showcase block, runs `signoff run signoff/dyn.toml` and compares its speed bench with the Liberty tables. |
+| `make test` | Installs the Python packages into `.venv` in the same way, and runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets while the showcase block is routed and timed beside it, and the whole sign-off run with its faults followed by the check of the speed bench against the Liberty tables, then prints `signoff/pending`. |
 
 `.ci/run` is the CI entry point. It installs the pinned Debian packages that the project uses, checks that the machine's tools are on the `PATH`, and calls `make test` alone, so CI runs the command that you run.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the library and builds nothing. Its configuration is `signoff/dyn.toml`, which includes the locked specification `signoff/dyn.limits.toml` with the kit and the corners (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The last line of a run is the verdict, and only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, which is where the library stands until the routed block exists. No release is cut while `signoff/pending` holds a row.
+The project needs the `signoff` command, which judges the library and builds nothing. Its configuration is `signoff/dyn.toml`, which includes the locked specification `signoff/dyn.limits.toml` with the kit and the corners (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The last line of a run is the verdict, and only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. No release is cut while `signoff/pending` holds a row.
 
 The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1 and dcvs_window for dyn_dcvs_nand2_1). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value in every side state of the input, and is disturbed in at least one of them with the value cut short by 30% of its size. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `dyn_and4_1_window_failures` and `dyn_dcvs_nand2_1_window_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
 
@@ -56,6 +56,27 @@ Inputs of a domino cell must be monotonic. Each input may rise while CLK is high
 
 The inputs of dyn_dcvs_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), and both rails of a pair must never be high together, which the cell's `legal` rule in `signoff/dyn.toml` states. A pair that a footed domino stage drives has both rails low in precharge and one rail rising in evaluate. A pair from a latch and a kit inverter has one rail high from precharge on, which the foot allows.
 
+## Showcase block
+
+`blocks/showcase/` shows the domino cells working in a routed block. Its structural netlist (`showcase.v`) launches eight inputs from sg13g2_dllrq_1 latches, which are transparent while CLK is low, so every domino input is stable while CLK is high. dyn_and4_1 and dyn_dcvs_nand2_1 evaluate in the first stage, and a second dyn_and4_1 and dyn_dcvs_nand2_1 take the first stage's outputs in the same evaluate phase. Each domino output is captured by an sg13g2_dlhq_1 latch, which is transparent while CLK is high and holds the evaluated value when CLK falls and the output precharges. The complement rail of each dual-rail input comes from its launch latch through an sg13g2_inv_1. Never place a domino gate between rising-edge flip-flops on its own clock, because the flip-flop samples the precharged 0.
+
+| Output | Value captured in one cycle, from the inputs launched in the CLK-low phase before it |
+| --- | --- |
+| q[0] | d[0] & d[1] & d[2] & d[3], from dyn_and4_1 |
+| q[1] | d[4] & d[5], from X of dyn_dcvs_nand2_1 |
+| q[2] | !(d[4] & d[5]), from Y of the same cell |
+| q[3] | q[0] & q[2] & d[6] & d[7], from the second dyn_and4_1 |
+| q[4] | q[1] & d[6], from X of the second dyn_dcvs_nand2_1 |
+| q[5] | !(q[1] & d[6]), from Y of the same cell |
+
+`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform in `build/block/`, from the freshly built LEF and GDS and the committed Liberty (`blocks/showcase/config.mk`), with one thread for each tool and a fixed seed. The SDC (`showcase.sdc`) stops clock propagation at every domino output, and CTS builds one tree, on clk, without insertion delay. `blocks/flow.py` stops the flow after CTS when its log names any other net as a clock net, because CTS otherwise takes each domino output for a clock net of its own. `blocks/timing.py` then times the routed netlist with its SPEF in OpenSTA at tt and ss, with the kit's typ or slow Liberty beside the library's, writes `build/block/timing.md` and fails on a negative setup or hold slack. The SPEF comes from the platform's one extraction corner and serves both corners. `blocks/showcase/timing.md` is the report of a named run.
+
+OpenSTA times each domino output as a path from the clock source through CLK to X into its capture latch, which borrows the time that X takes past the opening edge. The hold check of the capture latch is the race between the latch closing and X falling when CLK falls. The falling-edge setup and hold of every domino input are checked against the launch latches.
+
+The `routed` check of `signoff` reads the routed ODB and GDS named in the `[routed]` table of `signoff/dyn.toml`, checks that the block uses every cell as now drawn, and runs the kit's DRC and LVS on it.
+
+`blocks/simulate.py` simulates the structural and the routed netlist with Icarus Verilog (`iverilog -gspecify`), the domino cells' Verilog models written from the Liberty of the corner, and the kit's Verilog with its UDP file. The testbench (`showcase_tb.v`) drives 500 cycles from a fixed seed, with each input high in three cycles of four, so q[0] is expected high in about a third of them. It compares every captured output with a reference model in plain Verilog just before each rising CLK edge. The specify delays stay on, because with zero delays the capture latch closing and the domino output falling would race on the same CLK edge. Note that the kit's Verilog gives every kit cell zero delay, so only the domino cells carry the delays of the corner. `make block` runs the simulation at tt and ss and fails on any mismatch, or when q[0] is expected high in fewer than 100 cycles.
+
 ## Building the views
 
 Every generator writes into `build/`. `make layout` writes `build/tcl`, `build/mag`, `build/gds` and `build/lef`, running one Magic process per cell in its own folder under `build/magic/`. `make views` copies the generated Tcl and LEF onto their committed paths, and the `[[rebuilt]]` entries of `signoff/dyn.toml` check that the committed copies equal a fresh build. `make extract` writes the extracted netlists into `build/extracted/` with `signoff extract`. `make char` characterises them into `build/lib/`, `make verilog` writes `build/verilog/` and `make datasheet` writes `build/datasheet/`.
@@ -80,7 +101,7 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators, the window bench, the speed check and the parameters of the benches. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of both speed benches, which it must refuse. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators, the window bench, the speed check, the parameters of the benches, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of both speed benches, which it must refuse. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 
@@ -90,3 +111,4 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 | `doc/design_review.rst` | Every finding of the design reviews, with its severity, its fix and the test or run that covers it |
 | `cells/CELL/sizing.md` | Device sizes of the cell, the reasons for them and the bench runs that set them |
 | `cells/CELL/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of the cell at tt and ss |
+| `blocks/showcase/timing.md` | Worst setup and hold slack of the routed showcase block and the time borrowed through each latch, at tt and ss |

@@ -40,7 +40,7 @@ Delays and output transitions are read from the Liberty tables at an input slew 
 
 | Arc | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Delay from CLK rising to X rising | 181 | 276 |
+| Delay from CLK rising to X rising | 181 | 277 |
 | Delay from CLK falling to X falling | 375 | 567 |
 | Delay from A rising to X rising | 171 | 246 |
 | Delay from B rising to X rising | 181 | 261 |
@@ -78,10 +78,10 @@ Pin capacitances are given in fF, and leakage power in pW. The mean is the cell_
 | Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
 | CLK | 5.90 | 5.62 |
-| A | 3.27 | 3.17 |
-| B | 2.80 | 2.66 |
-| C | 2.74 | 2.60 |
-| D | 2.56 | 2.44 |
+| A | 3.30 | 3.21 |
+| B | 2.87 | 2.72 |
+| C | 2.79 | 2.64 |
+| D | 2.57 | 2.45 |
 
 | State | Condition | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- | --- |
