@@ -120,6 +120,9 @@ def report(block, results, run):
              f"# Timing of the routed {block} block", "",
              f"OpenSTA on the routed netlist with its SPEF and SDC from {run}. "
              "Slacks and times are in ns.", "",
+             "A latch that borrows time closes its path at zero slack, so the worst setup slack "
+             "is 0.00 while a capture latch borrows. The setup margin of such a path is the most "
+             "that its latch may borrow less the time borrowed.", "",
              "| figure | " + " | ".join(names) + " |",
              "|---|" + "---|" * len(names)]
     for kind, label in (("setup", "worst setup slack"), ("hold", "worst hold slack")):
