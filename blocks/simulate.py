@@ -109,7 +109,8 @@ def simulate(run, netlist, models, folder):
     program = folder / f"{run}.vvp"
 
     # Keep the specify delays, so the capture latch closes before the domino output falls
-    print(f"[simulate] {run}: compiling {netlist.relative_to(ROOT)}", flush=True)
+    shown = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
+    print(f"[simulate] {run}: compiling {shown}", flush=True)
     sources = [TESTBENCH, netlist, *models, *kit_sources()]
     run_tool(["iverilog", "-gspecify", "-s", "showcase_tb", "-o", program, *sources],
              folder / f"{run}_compile.log")

@@ -140,7 +140,7 @@ def print_pending():
 
 
 STAGES = [
-    ("1", "unit tests of layout/ and char/", run_pytest),
+    ("1", "unit tests of layout/, char/ and blocks/", run_pytest),
     ("2", "every layout built and extracted", run_extract),
     ("3", "characterisation, Verilog and datasheets, with the block routed and timed beside them",
      run_characterisation_and_block),

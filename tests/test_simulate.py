@@ -1,5 +1,7 @@
 """Tests of the showcase block's logic simulation."""
 
+import subprocess
+
 import pytest
 
 from blocks import simulate
@@ -95,3 +97,16 @@ def test_strict_fails_on_a_mismatch_or_too_few_high_cycles(monkeypatch, capsys, 
     printed = capsys.readouterr()
     assert f"mismatches = {structural + routed}" in printed.out
     assert f"q0_ones = {q0_ones}" in printed.out
+
+
+def test_a_flop_capturing_q0_misses_every_cycle_in_which_q0_is_high(tmp_path):
+    # The flop samples the precharged 0, so every expected 1 of q[0] is one mismatch
+    netlist = tmp_path / "blocks" / "showcase" / "showcase.v"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(simulate.NETLISTS["structural"].read_text())
+    patch = simulate.ROOT / "tests" / "faults" / "capture_flop.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    models = simulate.write_models(simulate.corner_liberty("tt"), tmp_path)
+    figures = simulate.simulate("structural", netlist, models, tmp_path)
+    print(f"{figures['mismatches']} mismatches, q[0] expected high in {figures['q0_ones']} cycles")
+    assert figures["mismatches"] == figures["q0_ones"] > 0

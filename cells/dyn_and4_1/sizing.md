@@ -54,7 +54,7 @@ The table gives what the ngspice 45 run of both decks printed, in ps. The ratio 
 
 The kit_row design meets the limit by 0.3% at ss, which leaves no margin for the layout, so the well was raised for a taller stack instead.
 
-On the extracted netlists the speed row measures the final layout, and `signoff run signoff/dyn.toml` printed these figures (build/signoff/dyn/spec/speed), in ps:
+On the extracted netlists the speed row measures the final layout, and `signoff run signoff/dyn.toml` printed these figures (build/signoff/dyn/spec/speed), in ps. The clean-clone CI run of 357bd05, with the widened input pins below, gave the same figures rounded to the picosecond and the same ratios.
 
 | Corner | CLK to X rising | A to X rising | sg13g2_and4_1 A to X | Ratio |
 | --- | --- | --- | --- | --- |
@@ -62,6 +62,10 @@ On the extracted netlists the speed row measures the final layout, and `signoff 
 | ss | 276 | 246 | 432 | 0.640 |
 
 `python -m char.speed_check` compares these figures with the Liberty tables at the same point: the characterisation of dyn_and4_1 on the same netlist, and the kit's own tables of sg13g2_and4_1. Test stage 4 runs it after every sign-off run.
+
+## Pins
+
+Every input pin is a Metal1 bar 0.21 um wide, so that the router can land a Via1 on it (a 0.19 um cut with 0.01 um of Metal1 on two opposite sides). A, B and C reach down over the stack and are widened to the left, because the dynamic-node strap lies 0.18 um to the right of A. Widening them from 0.16 um raised the input capacitances of the datasheet at tt by 0.01 fF (D) to 0.07 fF (B).
 
 ## Keeper length
 
