@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_NAMES = {"tt": "typ", "ss": "slow"}
 RESULT = re.compile(r"^(borrow|limit) (\S+) (\S+)$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)$")
+GROUP = re.compile(r"^checks (max|min)$")
+ENDPOINT = re.compile(r"^(\S+) \(\S+\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)$")
 CHECKS = {"max": "setup", "min": "hold"}
 
 
@@ -45,6 +47,10 @@ def script(block, folder, libraries):
               f"read_spef {folder / '6_final.spef'}", f"read_sdc {folder / '6_final.sdc'}",
               "report_worst_slack -max -digits 3", "report_worst_slack -min -digits 3"]
 
+    # Worst path of each check in every path group
+    lines += ["foreach kind {max min} {", '  puts "checks $kind"',
+              "  report_checks -path_delay $kind -format end", "}"]
+
     # Borrowed and allowed time of every latch data pin, from the path report
     lines += [
         "foreach pin [all_registers -level_sensitive -data_pins] {",
@@ -66,11 +72,22 @@ def script(block, folder, libraries):
 
 
 def parse(text):
-    """Worst slacks and the borrow of each latch, refusing a missing or unread figure."""
+    """Worst slacks with their endpoints and the borrow of each latch, refusing a missing figure."""
     figures = {"setup": {}, "hold": {}, "borrow": {}, "limit": {}}
+    endpoints = {"setup": [], "hold": []}
+    group = None
     for line in text.splitlines():
-        found = RESULT.match(line.strip())
-        worst = WORST.match(line.strip())
+        line = line.strip()
+        found = RESULT.match(line)
+        worst = WORST.match(line)
+        if GROUP.match(line):
+            group = CHECKS[GROUP.match(line).group(1)]
+            continue
+        if ENDPOINT.match(line):
+            if group is None:
+                raise TimingError(f"an endpoint is reported before its check: {line}")
+            endpoints[group].append((float(ENDPOINT.match(line).group(4)), line.split()[0]))
+            continue
         if worst:
             kind, name, value = CHECKS[worst.group(1)], "worst", worst.group(2)
         elif found:
@@ -84,6 +101,13 @@ def parse(text):
     for kind in ("setup", "hold"):
         if "worst" not in figures[kind]:
             raise TimingError(f"OpenSTA printed no worst {kind} slack")
+        if not endpoints[kind]:
+            raise TimingError(f"OpenSTA printed no {kind} endpoint")
+        slack, pin = min(endpoints[kind])
+        if abs(slack - figures[kind]["worst"]) > 0.006:
+            raise TimingError(f"the worst {kind} endpoint {pin} has {slack:.3f} ns, but the worst "
+                              f"{kind} slack is {figures[kind]['worst']:.3f} ns")
+        figures[kind]["endpoint"] = pin
     if not figures["borrow"]:
         raise TimingError("OpenSTA printed no latch")
     if set(figures["borrow"]) != set(figures["limit"]):
@@ -126,8 +150,9 @@ def report(block, results, run):
              "| figure | " + " | ".join(names) + " |",
              "|---|" + "---|" * len(names)]
     for kind, label in (("setup", "worst setup slack"), ("hold", "worst hold slack")):
-        lines.append(f"| {label} | "
-                     + " | ".join(f"{results[name][kind]['worst']:.2f}" for name in names) + " |")
+        lines.append(f"| {label} | " + " | ".join(
+            f"{results[name][kind]['worst']:.2f} at {results[name][kind]['endpoint']}"
+            for name in names) + " |")
     lines += ["", "Time borrowed through each latch, and the most it may borrow:", "",
               "| latch data pin | " + " | ".join(names) + " |",
               "|---|" + "---|" * len(names)]

@@ -144,7 +144,7 @@ Findings
      - Timing analysis carries the clock through every domino output into the capture latch, and CTS builds a second tree there that spends the capture latch's hold margin on skew.
      - high
      - The SDC stops clock propagation at domino outputs, CTS builds one tree without insertion delay, and the flow fails when its log shows another tree.
-     - ``make block`` stops after CTS unless the clock's net is the one tree in the CTS log (``blocks/flow.py``, with unit tests on a log with one tree and on one where CTS took the domino outputs for clock nets), and ``blocks/showcase/timing.md`` gives the OpenSTA hold slack at tt and ss.
+     - ``make block`` stops after CTS unless the clock's net is the one tree in the CTS log (``blocks/flow.py``, with unit tests on a log with one tree and on one where CTS took the domino outputs for clock nets), and ``blocks/showcase/timing.md`` gives the OpenSTA hold slack at tt and ss with its endpoint, a capture latch.
    * - L4
      - An unfooted cell fed by a footed stage on the same CLK sees its inputs high for one precharge delay after CLK falls, with 84 uA peak crowbar current at ss in the review's probe.
      - medium

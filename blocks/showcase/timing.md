@@ -7,8 +7,8 @@ A latch that borrows time closes its path at zero slack, so the worst setup slac
 
 | figure | tt | ss |
 |---|---|---|
-| worst setup slack | 0.00 | 0.00 |
-| worst hold slack | 0.10 | 0.21 |
+| worst setup slack | 0.00 at capture_3/D | 0.00 at capture_3/D |
+| worst hold slack | 0.10 at capture_3/D | 0.21 at capture_3/D |
 
 Time borrowed through each latch, and the most it may borrow:
 
