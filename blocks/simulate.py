@@ -66,10 +66,7 @@ def corner_liberty(name):
     corner = next((corner for corner in kit.corners() if corner["name"] == name), None)
     if corner is None:
         raise SimulationError(f"the specification has no corner named {name!r}")
-    path = ROOT / "lib" / f"{corner['library']}.lib"
-    if not path.is_file():
-        raise SimulationError(f"the Liberty of corner {name} is missing: {path}")
-    return path
+    return kit.committed_liberty(corner)
 
 
 def write_models(liberty, folder):

@@ -6,11 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from char import kit
-from layout import pdk
+from char import kit, speed_check
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_NAMES = {"tt": "typ", "ss": "slow"}
 RESULT = re.compile(r"^(borrow|limit) (\S+) (\S+)$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)$")
 GROUP = re.compile(r"^checks (max|min)$")
@@ -27,17 +25,11 @@ def run_folder(block):
 
 
 def liberty_files(corner):
-    """The kit's and the project's Liberty of one corner of the specification."""
-    kind = KIT_NAMES.get(corner["process"])
-    if kind is None:
-        raise TimingError(f"no kit Liberty is known for process {corner['process']}")
-    volts = f"{corner['vdd']:.2f}".replace(".", "p")
-    kit_file = pdk.kit_path(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{kind}_{volts}V_"
-                            f"{corner['temp']:g}C.lib", "the kit's Liberty", TimingError)
-    own = ROOT / "lib" / f"{corner['library']}.lib"
-    if not own.is_file():
-        raise TimingError(f"the library's Liberty is missing: {own}")
-    return [kit_file, own]
+    """The kit's and the library's Liberty of one corner of the specification."""
+    kit_file = speed_check.kit_liberty(kit.kit_liberty_folder(), corner)
+    if not kit_file.is_file():
+        raise TimingError(f"the kit's Liberty is missing: {kit_file}")
+    return [kit_file, kit.committed_liberty(corner)]
 
 
 def script(block, folder, libraries):
@@ -188,7 +180,7 @@ def main(argv=None):
             print(f"[timing] {args.block} at {corner['name']}", flush=True)
             results[corner["name"]] = analyse(args.block, corner)
         text = report(args.block, results, args.run)
-    except (TimingError, kit.KitError) as error:
+    except (TimingError, kit.KitError, speed_check.SpeedError) as error:
         print(f"[timing] FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     target = ROOT / "build" / "block" / "timing.md"

@@ -103,3 +103,11 @@ def corners(path=LIMITS):
         volts = f"{corner['vdd']:.2f}".replace(".", "p")
         corner["library"] = f"dyn_{corner['name']}_{volts}V_{corner['temp']:g}C"
     return found
+
+
+def committed_liberty(corner):
+    """The library's committed Liberty file of a corner of the specification."""
+    path = ROOT / "lib" / f"{corner['library']}.lib"
+    if not path.is_file():
+        raise KitError(f"the Liberty of corner {corner['name']} is missing: {path}")
+    return path

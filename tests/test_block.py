@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from blocks import flow, timing
+from char import kit, speed_check
 
 CASES = Path(__file__).resolve().parent / "cases"
 ONE_TREE = (CASES / "cts" / "one_tree.txt").read_text()
@@ -152,3 +153,20 @@ def test_a_latch_missing_at_one_corner_fails():
     del ss["borrow"]["capture_5/D"]
     with pytest.raises(timing.TimingError, match="capture_5/D"):
         timing.report("showcase", {"tt": timing.parse(STA_TT), "ss": ss}, "a test")
+
+
+def test_the_timing_reads_the_kit_and_library_liberty_of_each_corner():
+    for corner in kit.corners():
+        names = [path.name for path in timing.liberty_files(corner)]
+        print(corner["name"], names)
+        assert names[1] == f"{corner['library']}.lib"
+        assert names[0].startswith({"tt": "sg13g2_stdcell_typ", "ss": "sg13g2_stdcell_slow"}
+                                   [corner["process"]])
+
+
+def test_a_missing_library_liberty_or_unknown_process_fails():
+    corner = dict(kit.corners()[0], name="nokit", library="dyn_nokit_1p20V_25C")
+    with pytest.raises(kit.KitError, match="nokit"):
+        timing.liberty_files(corner)
+    with pytest.raises(speed_check.SpeedError, match="process ff"):
+        timing.liberty_files(dict(corner, process="ff"))
