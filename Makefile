@@ -57,10 +57,12 @@ block-run: setup
 	$(PYTHON) -m blocks.simulate --corner tt --strict
 	$(PYTHON) -m blocks.simulate --corner ss --strict
 
-# Sign-off, then the speed bench's figures against the Liberty tables
+# Sign-off, then the speed benches against the Liberty tables and the keeper benches
+# against an operating point of each held state
 signoff: setup layout
 	signoff run signoff/dyn.toml
 	$(PYTHON) -m char.speed_check
+	$(PYTHON) -m char.keeper_check
 
 template: setup
 	$(PYTHON) layout/measure_template.py

@@ -17,9 +17,9 @@ TESTBENCH = ROOT / "blocks" / "showcase" / "showcase_tb.v"
 NETLISTS = {"structural": ROOT / "blocks" / "showcase" / "showcase.v",
             "routed": ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "showcase" / "base"
             / "6_final.v"}
-MODELS = ("dyn_and4_1", "dyn_dcvs_nand2_1")
+MODELS = ("dyn_and4_1", "dyn_dcvs_nand2_1", "dyn_xc_nand2_1")
 KIT_VERILOG = "libs.ref/sg13g2_stdcell/verilog"
-OUTPUTS = 6
+OUTPUTS = 8
 # Cycles with q[0] expected high, so that a capture that misses them is certain to show
 LEAST_Q0_ONES = 100
 TOTAL_LINE = re.compile(r"result cycles (\d+) mismatches (\d+)")

@@ -149,10 +149,20 @@ def check_declaration(declaration):
                              f"phase of {evaluate!r}, where at least {SHORTEST_EVALUATE_NS} ns "
                              "is specified")
     for entry in declaration["precharged"]:
-        for key in ("node", "clock", "keeper", "keeper_gate", "footer"):
+        for key in ("node", "clock", "keepers", "footer"):
             if not entry.get(key):
                 raise DatasheetError(f"the declaration of {declaration['name']} gives no {key} "
                                      f"for the precharged node {entry.get('node', '')}".rstrip())
+        for keeper in entry["keepers"]:
+            if not isinstance(keeper, dict) or not keeper.get("type") or not keeper.get("gate"):
+                raise DatasheetError(f"the declaration of {declaration['name']} gives a keeper "
+                                     f"without a type and a gate for the precharged node "
+                                     f"{entry['node']}")
+
+
+def keeper_text(keepers):
+    """The keepers of one node, such as feedback, gated by X."""
+    return " and ".join(f"{keeper['type']}, gated by {keeper['gate']}" for keeper in keepers)
 
 
 def driven_outputs(declaration):
@@ -208,7 +218,8 @@ def render(declaration, corners, libraries, figures):
         suffix = f" of {entry['node']}" if several else ""
         drives = f", drives {entry['output']}" if several and entry.get("output") else ""
         rows += [("Precharged node", f"{entry['node']}, clocked by {entry['clock']}{drives}"),
-                 (f"Keeper{suffix}", f"{entry['keeper']}, gated by {entry['keeper_gate']}"),
+                 (f"Keeper{'s' if len(entry['keepers']) > 1 else ''}{suffix}",
+                  keeper_text(entry["keepers"])),
                  (f"Footer{suffix}", f"gated by {entry['footer']}")]
     evaluate = duration(float(declaration["longest_evaluate_ns"]))
     rows.append(("Longest evaluate phase", evaluate))

@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 from char import measure, spice
-from char.cell import state_text
 
 STEP = 10e-12                # largest time step of every transient
 START = 0.2e-9               # first edge of a run
@@ -16,10 +15,14 @@ HOLD_STEP = 1e-6             # largest time step while it is held
 CONSTRAINT_LOAD = 1e-15      # the least load of the axis, which shows the largest glitch
 CONSTRAINT_TAIL = 2.5e-9     # evaluate time after the later edge of a constraint run
 INSTANCES = 8                # data edges of one constraint transient
-SWEEPS = 7                   # constraint transients, each narrowing the bracket
 # Report a constraint this far past the passing end of its bracket, because a deck with
-# other offsets in it can find the boundary about a tenth of a ps away
-CONSTRAINT_GUARD = 0.25e-12
+# other offsets in it can find the boundary elsewhere. With a slow clock the glitch peak of
+# dyn_dcvs_nand2_1 grows by only about 5 mV a ps, and the same offset read about 1.3 mV
+# apart in different decks, which moved the boundary by 0.3 to 0.4 ps. Keep the guard
+# within a tenth of the limit, so that the limit cut 30% short still lies past the
+# boundary: a setup of dyn_and4_1 near -2.5 ps, reported 0.75 ps out, was not disturbed.
+CONSTRAINT_GUARD = 0.75e-12
+GUARD_SHARE = 0.1
 GLITCH_SHARE = 0.1           # a setup holds while the output stays below this share of VDD
 EVALUATED_SHARE = 0.9        # a hold holds once the output ends above this share of VDD
 
@@ -127,49 +130,108 @@ def delay_deck(cell, corner, arc, netlist, points):
     return "\n".join(lines) + "\n" + control(body)
 
 
-def run_arc(cell, corner, arc, netlist, header, folder):
-    """Delay, slew, energy and input capacitance tables of one arc in one ngspice process."""
-    vdd = corner["vdd"]
-    thresholds = header["thresholds"]
+def grid_points(cell, corner, arc, header, cells):
+    """Source waveforms, measured edge and stop time of each (row, column) of cells."""
     slews, loads = header["delay_axes"]
     points = []
-    for slew in slews:
-        for load in loads:
-            waves, edge, stop = delay_plan(cell, arc, slew * 1e-9, load * 1e-12, vdd,
-                                           thresholds, slews[0] * 1e-9)
-            points.append({"slew": slew, "load": load * 1e-12, "waves": waves,
-                           "edge": edge, "stop": stop})
-    spice.run(delay_deck(cell, corner, arc, netlist, points), folder, "arc")
+    for row, column in cells:
+        waves, edge, stop = delay_plan(cell, arc, slews[row] * 1e-9, loads[column] * 1e-12,
+                                       corner["vdd"], header["thresholds"], slews[0] * 1e-9)
+        points.append({"slew": slews[row], "load": loads[column] * 1e-12, "waves": waves,
+                       "edge": edge, "stop": stop, "cell": (row, column), "arc": arc})
+    return points
+
+
+def measure_point(cell, corner, point, header, path):
+    """Delay, slew, energy and input capacitance of one grid point from its waveform file."""
+    vdd = corner["vdd"]
+    thresholds = header["thresholds"]
+    arc = point["arc"]
     pin, output = node(arc["pin"]), node(arc["output"])
+    where = (f"{arc['pin']} to {arc['output']} at slew {point['slew']} ns, "
+             f"load {point['load'] * 1e12:g} pF")
+    data = spice.read_wrdata(path)
+    time = data["time"]
+    try:
+        before = np.interp(point["edge"], time, data[f"v({output})"])
+        expected = 0.0 if arc["out_edge"] == "rise" else vdd
+        if abs(before - expected) > 0.1 * vdd:
+            raise measure.MeasureError(f"the output is at {before:.3g} V before the edge")
+        return {
+            "delay": measure.delay(time, data[f"v({pin})"], data[f"v({output})"], vdd,
+                                   arc["in_edge"], arc["out_edge"], thresholds,
+                                   after=point["edge"]),
+            "slew": measure.slew(time, data[f"v({output})"], vdd, arc["out_edge"], thresholds,
+                                 after=point["edge"]),
+            "energy": measure.internal_energy(time, data["i(vvdd)"], vdd, point["edge"],
+                                              point["load"], arc["out_edge"]),
+            "capacitance": measure.charge_capacitance(time, data[f"i(v{pin})"], vdd,
+                                                      point["edge"])}
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{cell.name} {corner['name']} {where}: {error}") from error
+
+
+def run_arc(cell, corner, arc, netlist, header, folder):
+    """Delay, slew, energy and input capacitance tables of one arc in one ngspice process."""
+    slews, loads = header["delay_axes"]
     shape = (len(slews), len(loads))
+    points = grid_points(cell, corner, arc, header, list(np.ndindex(*shape)))
+    spice.run(delay_deck(cell, corner, arc, netlist, points), folder, "arc")
     tables = {name: np.full(shape, np.nan) for name in ("delay", "slew", "energy", "capacitance")}
     for index, point in enumerate(points):
-        row, column = divmod(index, len(loads))
-        where = (f"{arc['pin']} to {arc['output']} at slew {point['slew']} ns, "
-                 f"load {loads[column]} pF")
-        data = spice.read_wrdata(Path(folder) / f"point{index}.txt")
-        time = data["time"]
-        try:
-            before = np.interp(point["edge"], time, data[f"v({output})"])
-            expected = 0.0 if arc["out_edge"] == "rise" else vdd
-            if abs(before - expected) > 0.1 * vdd:
-                raise measure.MeasureError(f"the output is at {before:.3g} V before the edge")
-            tables["delay"][row, column] = measure.delay(
-                time, data[f"v({pin})"], data[f"v({output})"], vdd, arc["in_edge"],
-                arc["out_edge"], thresholds, after=point["edge"])
-            tables["slew"][row, column] = measure.slew(
-                time, data[f"v({output})"], vdd, arc["out_edge"], thresholds, after=point["edge"])
-            tables["energy"][row, column] = measure.internal_energy(
-                time, data["i(vvdd)"], vdd, point["edge"], point["load"], arc["out_edge"])
-            tables["capacitance"][row, column] = measure.charge_capacitance(
-                time, data[f"i(v{pin})"], vdd, point["edge"])
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{cell.name} {corner['name']} {where}: {error}") from error
+        found = measure_point(cell, corner, point, header, Path(folder) / f"point{index}.txt")
+        for name, value in found.items():
+            tables[name][point["cell"]] = value
     for name, table in tables.items():
         if not np.all(np.isfinite(table)):
             raise measure.MeasureError(f"{cell.name} {corner['name']} {arc['pin']} to "
                                        f"{arc['output']}: the {name} table is not complete")
     return {"tables": tables, "transients": len(points)}
+
+
+def screen_cells(header):
+    """Grid points at which the side states of an arc are compared: the grid's corners."""
+    slews, loads = header["delay_axes"]
+    return sorted({(row, column) for row in (0, len(slews) - 1)
+                   for column in (0, len(loads) - 1)})
+
+
+def screen_states(cell, corner, arc, states, netlist, header, folder):
+    """Delays of every side state of an arc at the screening points, in one ngspice process."""
+    cells = screen_cells(header)
+    points = []
+    for state in states:
+        points += grid_points(cell, corner, dict(arc, state=state), header, cells)
+    spice.run(delay_deck(cell, corner, points[0]["arc"], netlist, points), folder, "screen")
+    delays = np.full((len(states), len(cells)), np.nan)
+    for index, point in enumerate(points):
+        found = measure_point(cell, corner, point, header, Path(folder) / f"point{index}.txt")
+        delays[divmod(index, len(cells))] = found["delay"]
+    return delays
+
+
+def slowest_state(delays):
+    """Index of the side state whose delays over the screening points add up to the most."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise measure.MeasureError("the screening delays are missing or not finite")
+    return int(np.argmax(delays.sum(axis=1)))
+
+
+def run_arc_states(cell, corner, arc, states, netlist, header, folder):
+    """Tables of an arc in its slowest side state, picked at the screening points."""
+    if not states:
+        raise measure.MeasureError(f"{cell.name}: {arc['pin']} to {arc['output']} has no "
+                                   f"side state")
+    if len(states) == 1:
+        return dict(run_arc(cell, corner, dict(arc, state=states[0]), netlist, header, folder),
+                    state=0)
+    delays = screen_states(cell, corner, arc, states, netlist, header, Path(folder) / "screen")
+    choice = slowest_state(delays)
+    found = run_arc(cell, corner, dict(arc, state=states[choice]), netlist, header,
+                    Path(folder) / "grid")
+    return dict(found, state=choice, screen=delays,
+                transients=found["transients"] + delays.size)
 
 
 # Leakage of every declared state, each driven by a transient and then held
@@ -267,35 +329,9 @@ def outcomes(data, output, count, vdd):
     return quiet, evaluated
 
 
-def boundary(offsets, passes, passing_side):
-    """The bracket in which a pass turns into a failure along increasing offsets.
-
-    passing_side is "low" when small offsets pass (setup) and "high" when large
-    offsets pass (hold). The answer is (passing offset, failing offset)."""
-    flags = passes if passing_side == "low" else passes[::-1]
-    ordered = offsets if passing_side == "low" else offsets[::-1]
-    if not flags[0]:
-        raise measure.MeasureError(f"the offset {ordered[0] * 1e12:.1f} ps, which must pass, "
-                                   f"fails")
-    if all(flags):
-        raise measure.MeasureError(f"every offset in {offsets[0] * 1e12:.1f} to "
-                                   f"{offsets[-1] * 1e12:.1f} ps passes")
-    first_fail = flags.index(False)
-    if any(flags[first_fail:]):
-        raise measure.MeasureError("the outcome changes more than once along the offsets")
-    return ordered[first_fail - 1], ordered[first_fail]
-
-
 def inner(bracket, count):
     low, high = sorted(bracket)
     return [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
-
-
-def next_offsets(setup_bracket, hold_bracket):
-    """Offsets of the next sweep, shared between the brackets when they are one."""
-    if sorted(setup_bracket) == sorted(hold_bracket):
-        return inner(setup_bracket, INSTANCES)
-    return inner(setup_bracket, INSTANCES // 2) + inner(hold_bracket, INSTANCES // 2)
 
 
 def constraint_window(data_ramp, clock_ramp):
@@ -306,19 +342,6 @@ def constraint_window(data_ramp, clock_ramp):
     discharged."""
     reach = (data_ramp + clock_ramp) / 2
     return -reach, reach + 1e-9
-
-
-def run_constraint(cell, corner, pin, data_slew, clock_slew, netlist, header, folder):
-    """Setup and hold of a falling data input to the rising clock, the largest of its side states.
-
-    A side state can move the window: with B high, n1 loads the foot that the Y node of a
-    dual-rail cell discharges through, so A_N needs a longer hold than with B low."""
-    output = cell.output_of(pin)
-    found = []
-    for index, state in enumerate(cell.side_states(pin, output)):
-        found.append(search_constraint(cell, corner, pin, output, state, data_slew, clock_slew,
-                                       netlist, header, Path(folder) / f"state{index}"))
-    return widest(found)
 
 
 def widest(found):
@@ -332,43 +355,12 @@ def widest(found):
             "transients": sum(result["transients"] for result in found)}
 
 
-def search_constraint(cell, corner, pin, output, state, data_slew, clock_slew, netlist, header,
-                      folder):
-    """Setup and hold of one side state, by SWEEPS sweeps."""
-    vdd = corner["vdd"]
-    thresholds = header["thresholds"]
-    data_ramp = ramp_time(data_slew, thresholds, "fall")
-    clock_ramp = ramp_time(clock_slew, thresholds, "rise")
-    low, high = constraint_window(data_ramp, clock_ramp)
-    offsets = [low + (high - low) * index / (INSTANCES - 1) for index in range(INSTANCES)]
-    where = (f"{cell.name} {corner['name']} {pin} falling, slew {data_slew * 1e9:g} ns, "
-             f"{cell.clocks[0]} slew {clock_slew * 1e9:g} ns, side state "
-             f"{state_text(state, state)}")
-    quiet, evaluated = {}, {}
-    try:
-        for sweep in range(SWEEPS):
-            run_folder = Path(folder) / f"sweep{sweep + 1}"
-            spice.run(constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp,
-                                      clock_ramp), run_folder, "sweep")
-            flags = outcomes(spice.read_wrdata(run_folder / "sweep.txt"), output, len(offsets),
-                             vdd)
-            quiet.update(zip(offsets, flags[0]))
-            evaluated.update(zip(offsets, flags[1]))
-            every = sorted(quiet)
-            setup_bracket = boundary(every, [quiet[offset] for offset in every], "low")
-            hold_bracket = boundary(every, [evaluated[offset] for offset in every], "high")
-            offsets = next_offsets(setup_bracket, hold_bracket)
-    except measure.MeasureError as error:
-        raise measure.MeasureError(f"{where}: {error}") from error
-    return dict(reported(setup_bracket, hold_bracket), setup_bracket=setup_bracket,
-                hold_bracket=hold_bracket, transients=SWEEPS)
-
-
 def reported(setup_bracket, hold_bracket):
     """Setup and hold from their brackets of (passing offset, failing offset).
 
     The setup is how long before the clock the data must fall, the hold how long after,
-    each taken CONSTRAINT_GUARD beyond the passing end, away from the failing one."""
+    each taken beyond the passing end, away from the failing one, by CONSTRAINT_GUARD or
+    by GUARD_SHARE of the passing offset where that is less."""
     for name, (passing, failing) in (("setup", setup_bracket), ("hold", hold_bracket)):
         if passing == failing:
             raise measure.MeasureError(f"the {name} bracket {passing * 1e12:.3f} ps is empty")
@@ -377,7 +369,13 @@ def reported(setup_bracket, hold_bracket):
     if setup_passing > setup_failing or hold_passing < hold_failing:
         raise measure.MeasureError("a setup must pass at the earlier offset and a hold at the "
                                    "later one")
-    return {"setup": -(setup_passing - CONSTRAINT_GUARD), "hold": hold_passing + CONSTRAINT_GUARD}
+    return {"setup": -(setup_passing - guard(setup_passing)),
+            "hold": hold_passing + guard(hold_passing)}
+
+
+def guard(passing):
+    """Distance past the passing end at which a constraint is reported."""
+    return min(CONSTRAINT_GUARD, GUARD_SHARE * abs(passing))
 
 
 # Input capacitance of data pins falling in precharge

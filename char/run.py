@@ -11,13 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from char import jobs, kit, liberty, measure, spice
+from char import jobs, kit, liberty, measure, search, spice
 from char.cell import Cell, DeclarationError
 from char.tables import LibertyError, unit_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 GENERATOR = "char/run.py from the cells' declarations and extracted netlists"
+PENDING = ROOT / "signoff" / "pending"
 CAPACITANCE_POINT = (2, 0)    # slew and load indices of the reported pin capacitance
 
 
@@ -64,26 +65,22 @@ def plan(cell, corner, header, netlist, folder):
         for pin in cell.pins:
             edges = ["rise", "fall"] if pin in cell.clocks else ["rise"]
             states = cell.side_states(pin, output)
+            if not states:
+                continue
             for edge in edges:
-                for index, state in enumerate(states):
-                    arc = {"pin": pin, "in_edge": edge, "out_edge": edge, "output": output,
-                           "state": state}
-                    name = f"arc_{pin}_{output}_{edge}_{index}"
-                    found.append((name, ("arc", output, pin, edge, index),
-                                  lambda arc=arc, name=name:
-                                  jobs.run_arc(cell, corner, arc, netlist, header, folder / name)))
-    axis = header["constraint_axis"]
+                arc = {"pin": pin, "in_edge": edge, "out_edge": edge, "output": output}
+                name = f"arc_{pin}_{output}_{edge}"
+                found.append((name, ("arc", output, pin, edge),
+                              lambda arc=arc, states=states, name=name:
+                              jobs.run_arc_states(cell, corner, arc, states, netlist, header,
+                                                  folder / name)))
     for pin in cell.pins:
         if pin in cell.clocks:
             continue
-        for row, data_slew in enumerate(axis):
-            for column, clock_slew in enumerate(axis):
-                name = f"window_{pin}_{row}{column}"
-                found.append((name, ("window", pin, row, column),
-                              lambda pin=pin, data_slew=data_slew, clock_slew=clock_slew, name=name:
-                              jobs.run_constraint(cell, corner, pin, data_slew * 1e-9,
-                                                  clock_slew * 1e-9, netlist, header,
-                                                  folder / name)))
+        name = f"window_{pin}"
+        found.append((name, ("window", pin),
+                      lambda pin=pin, name=name:
+                      search.run_window(cell, corner, pin, netlist, header, folder / name)))
     found.append(("leakage", ("leakage",),
                   lambda: jobs.run_leakage(cell, corner, netlist, header, folder / "leakage")))
     slew = header["delay_axes"][0][CAPACITANCE_POINT[0]] * 1e-9
@@ -129,9 +126,10 @@ def assemble(cell, header, outcomes):
             continue
         size = len(header["constraint_axis"])
         setup, hold = np.full((size, size), np.nan), np.full((size, size), np.nan)
+        points = outcomes[("window", pin)]["points"]
         for row in range(size):
             for column in range(size):
-                window = outcomes[("window", pin, row, column)]
+                window = points[(row, column)]
                 setup[row, column] = window["setup"] / time_scale
                 hold[row, column] = window["hold"] / time_scale
         result["constraints"][pin] = {"setup": setup, "hold": hold}
@@ -148,10 +146,10 @@ def timed(job):
 
 
 def characterise(cells, corners, header, workers):
-    """Run every job in one pool and return the results by corner and cell."""
-    started = time.monotonic()
+    """Run every job in one pool and return the results by corner and cell.
+
+    The outcomes are gathered in the order of the plan, whatever order the jobs finish in."""
     tasks = {}
-    counts = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for corner in corners:
             for cell in cells:
@@ -163,23 +161,92 @@ def characterise(cells, corners, header, workers):
                 shutil.rmtree(folder, ignore_errors=True)
                 for name, key, job in plan(cell, corner, header, netlist, folder):
                     tasks[pool.submit(timed, job)] = (corner["name"], cell.name, name, key)
-        outcomes = {}
         total = len(tasks)
         for done, future in enumerate(as_completed(tasks), start=1):
-            corner_name, cell_name, name, key = tasks[future]
+            corner_name, cell_name, name, _ = tasks[future]
             try:
                 outcome = future.result()
             except (spice.SimulationError, measure.MeasureError, DeclarationError) as error:
                 for other in tasks:
                     other.cancel()
                 raise CharacterisationError(str(error)) from error
-            outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
-            counts[(cell_name, corner_name)] = counts.get((cell_name, corner_name), 0) + \
-                outcome["transients"]
             print(f"[char] {done}/{total} {cell_name} {corner_name} {name}: "
                   f"{outcome['transients']} transients in {outcome['seconds']:.1f} s",
                   flush=True)
-    return outcomes, counts
+    outcomes = {}
+    records = []
+    for future, (corner_name, cell_name, name, key) in tasks.items():
+        outcome = future.result()
+        outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
+        records.append({"corner": corner_name, "cell": cell_name, "name": name, "key": key,
+                        "transients": outcome["transients"], "seconds": outcome["seconds"]})
+    return outcomes, records
+
+
+def pending_rows(path=None):
+    """Names of the rows of signoff/pending."""
+    path = Path(path or PENDING)
+    if not path.is_file():
+        raise CharacterisationError(f"{path} is missing, so no unmet figure can be checked")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
+def bracket_text(bracket):
+    passing, failing = bracket
+    return f"passing at {passing * 1e12:.3f} ps, failing at {failing * 1e12:.3f} ps"
+
+
+def check_unmet(outcomes, header, listed):
+    """Refuse an unresolved window limit that signoff/pending does not list, and a listed
+    one that now resolves; print each listed limit that is unmet."""
+    axis = header["constraint_axis"]
+    for (corner_name, cell_name), found in outcomes.items():
+        for key, outcome in found.items():
+            if key[0] != "window":
+                continue
+            pin = key[1]
+            row = f"project:char:{cell_name}/{pin}/{corner_name}"
+            unmet = []
+            for (data_index, clock_index), point in sorted(outcome["points"].items()):
+                for state, kind in point["unresolved"]:
+                    bracket = point["brackets"][state][0 if kind == "setup" else 1]
+                    unmet.append(f"{cell_name} {corner_name} {pin}: the {kind} at data slew "
+                                 f"{axis[data_index]:g} ns and clock slew {axis[clock_index]:g} "
+                                 f"ns, side state {state}, is not resolved "
+                                 f"({bracket_text(bracket)})")
+            if unmet and row not in listed:
+                raise CharacterisationError("; ".join(unmet))
+            if not unmet and row in listed:
+                raise CharacterisationError(f"{cell_name} {corner_name} {pin}: every window "
+                                            f"limit resolves, but signoff/pending still lists "
+                                            f"{row}")
+            for text in unmet:
+                print(f"[char] unmet and listed as {row}: {text}", flush=True)
+
+
+def summary(records, workers):
+    """Lines of the time and transient count of every window job and every cell's arcs."""
+    groups = {}
+    for record in records:
+        kind = record["key"][0]
+        if kind == "window":
+            label = f"{record['cell']} {record['key'][1]} window"
+        elif kind == "arc":
+            label = f"{record['cell']} delay arcs"
+        else:
+            continue
+        entry = groups.setdefault(label, {})
+        count, seconds = entry.get(record["corner"], (0, 0.0))
+        entry[record["corner"]] = (count + record["transients"], seconds + record["seconds"])
+    lines = []
+    for label, entry in groups.items():
+        parts = [f"{corner} {count} transients in {seconds:.1f} s"
+                 for corner, (count, seconds) in entry.items()]
+        count = sum(value[0] for value in entry.values())
+        seconds = sum(value[1] for value in entry.values())
+        lines.append(f"{label}: {', '.join(parts)}; together {count} transients in "
+                     f"{seconds:.1f} s, {seconds / workers:.1f} s over {workers} workers")
+    return lines
 
 
 def main(argv=None):
@@ -199,7 +266,11 @@ def main(argv=None):
         # Remove the old libraries, so that a failed run leaves none to be mistaken for new
         for corner in corners:
             (BUILD / "lib" / f"{corner['library']}.lib").unlink(missing_ok=True)
-        outcomes, counts = characterise(cells, corners, header, max(1, args.jobs))
+        workers = max(1, args.jobs)
+        outcomes, records = characterise(cells, corners, header, workers)
+        for line in summary(records, workers):
+            print(f"[char] {line}", flush=True)
+        check_unmet(outcomes, header, pending_rows())
         for corner in corners:
             results = [(cell, assemble(cell, header, outcomes[(corner["name"], cell.name)]))
                        for cell in cells]
@@ -212,6 +283,10 @@ def main(argv=None):
             measure.MeasureError, LibertyError) as error:
         print(f"[char] FAILED: {error}", file=sys.stderr, flush=True)
         return 1
+    counts = {}
+    for record in records:
+        key = (record["cell"], record["corner"])
+        counts[key] = counts.get(key, 0) + record["transients"]
     for (cell_name, corner_name), count in sorted(counts.items()):
         print(f"[char] {cell_name} at {corner_name}: {count} transients", flush=True)
     print(f"[char] {sum(counts.values())} transients in {time.monotonic() - started:.0f} s "

@@ -1,13 +1,11 @@
 """Check of the speed bench against the Liberty tables."""
 
 import argparse
-import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
-from char import kit, point, tables
+from char import bench_log, kit, point, tables
 from char.cell import Cell, DeclarationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,8 +14,7 @@ LIBRARY = ROOT / "lib"
 KIT_PROCESSES = {"tt": "typ", "ss": "slow"}
 CLOCK_ARC = "CLK rising to X rising"
 DATA_ARC = "A rising to X rising"
-FIGURES = ("dyn_clk_x", "dyn_a_x", "kit_a_x", "ratio")
-LINE = re.compile(r"\s*(" + "|".join(FIGURES) + r")\s*=\s*(\S*)")
+KIT_FIGURES = ("kit_a_x", "ratio")
 
 # Keep each limit well inside the error it must catch. At 174 ps and 39 fF a falling edge
 # in place of a rising one doubles the CLK arc of dyn_and4_1 and shortens the A arc of
@@ -35,15 +32,27 @@ LOG_LIMIT = 0.001       # the printed ratio against the three delays of its own 
 # dyn_dcvs_nand2_1 2.6 times as long, and a factor of two moves a figure by -50% or +100%.
 AND2_KIT_LIMIT = 0.085  # sg13g2_and2_1 against the kit's own characterisation
 
-# Name each speed bench's cell and the kit's gate that it runs beside
+# Name each speed bench's cell, its figures with their Liberty arcs, and the kit's gate that
+# it runs beside
+AND2_DECLARATION = {"clock_pins": [], "inputs": ["A", "B"], "outputs": ["X"]}
 BENCHES = {
     "speed": {"cell": "dyn_and4_1", "kit_cell": "sg13g2_and4_1",
+              "figures": {"dyn_clk_x": CLOCK_ARC, "dyn_a_x": DATA_ARC},
+              "slowest": "greater CLK or A",
               "kit_declaration": {"clock_pins": [], "inputs": ["A", "B", "C", "D"],
                                   "outputs": ["X"]},
               "limits": {"cell": CELL_LIMIT, "kit": KIT_LIMIT, "ratio": RATIO_LIMIT}},
     "dcvs_speed": {"cell": "dyn_dcvs_nand2_1", "kit_cell": "sg13g2_and2_1",
-                   "kit_declaration": {"clock_pins": [], "inputs": ["A", "B"], "outputs": ["X"]},
+                   "figures": {"dyn_clk_x": CLOCK_ARC, "dyn_a_x": DATA_ARC},
+                   "slowest": "greater CLK or A",
+                   "kit_declaration": AND2_DECLARATION,
                    "limits": {"cell": CELL_LIMIT, "kit": AND2_KIT_LIMIT, "ratio": RATIO_LIMIT}},
+    "xc_speed": {"cell": "dyn_xc_nand2_1", "kit_cell": "sg13g2_and2_1",
+                 "figures": {"dyn_clk_x": CLOCK_ARC, "dyn_clk_y": "CLK rising to Y rising",
+                             "dyn_a_x": DATA_ARC, "dyn_an_y": "A_N rising to Y rising"},
+                 "slowest": "greatest CLK, A or A_N",
+                 "kit_declaration": AND2_DECLARATION,
+                 "limits": {"cell": CELL_LIMIT, "kit": AND2_KIT_LIMIT, "ratio": RATIO_LIMIT}},
 }
 
 
@@ -51,34 +60,14 @@ class SpeedError(RuntimeError):
     pass
 
 
-def read_log(path):
-    """The four figures that the speed bench prints, in s and as a plain ratio."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpeedError(f"{path}: the bench log is missing")
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise SpeedError(f"{path}: the bench log cannot be read ({error})") from error
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, written = match.groups()
-        if name in found:
-            raise SpeedError(f"{path}: {name} is given twice")
-        try:
-            value = float(written)
-        except ValueError:
-            raise SpeedError(f"{path}: {name} is no number ({written!r})") from None
-        if not math.isfinite(value) or value <= 0:
-            raise SpeedError(f"{path}: {name} is {written}, not a positive number")
-        found[name] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise SpeedError(f"{path}: the log has no {', '.join(missing)}")
-    return found
+def log_figures(bench):
+    """Names of the figures that a speed bench prints: its cell's, the kit's and the ratio."""
+    return list(bench["figures"]) + list(KIT_FIGURES)
+
+
+def read_log(path, names):
+    """The named figures that a speed bench prints, in s and as a plain ratio."""
+    return bench_log.read_figures(path, names, SpeedError, positive=True)
 
 
 def kit_folder(given):
@@ -108,28 +97,25 @@ def arc_delays(path, cell_name, declaration, labels):
     return [found[label]["delay"] for label in labels]
 
 
-def compare(bench, figures, clock, data, kit_delay):
-    """Rows of one corner: figure, source, bench, expected value, difference and limit."""
+def compare(bench, figures, delays, kit_delay):
+    """Rows of one corner: figure, source, bench, expected value, difference and limit.
+
+    delays holds the Liberty delay in ps of each of the bench's cell figures."""
     cell, kit_cell, limits = bench["cell"], bench["kit_cell"], bench["limits"]
-    rows = [("dyn_clk_x", f"Liberty {cell} {CLOCK_ARC}", figures["dyn_clk_x"] * 1e12, clock,
-             limits["cell"]),
-            ("dyn_a_x", f"Liberty {cell} {DATA_ARC}", figures["dyn_a_x"] * 1e12, data,
-             limits["cell"]),
-            ("kit_a_x", f"Liberty {kit_cell} {DATA_ARC}", figures["kit_a_x"] * 1e12, kit_delay,
-             limits["kit"]),
-            ("ratio", "Liberty, greater CLK or A / kit A", figures["ratio"],
-             max(clock, data) / kit_delay, limits["ratio"]),
-            ("ratio", "log, greater CLK or A / kit A", figures["ratio"],
-             max(figures["dyn_clk_x"], figures["dyn_a_x"]) / figures["kit_a_x"], LOG_LIMIT)]
+    rows = [(name, f"Liberty {cell} {label}", figures[name] * 1e12, delays[name], limits["cell"])
+            for name, label in bench["figures"].items()]
+    slowest = max(delays.values())
+    slowest_logged = max(figures[name] for name in bench["figures"])
+    rows += [("kit_a_x", f"Liberty {kit_cell} {DATA_ARC}", figures["kit_a_x"] * 1e12, kit_delay,
+              limits["kit"]),
+             ("ratio", f"Liberty, {bench['slowest']} / kit A", figures["ratio"],
+              slowest / kit_delay, limits["ratio"]),
+             ("ratio", f"log, {bench['slowest']} / kit A", figures["ratio"],
+              slowest_logged / figures["kit_a_x"], LOG_LIMIT)]
     return [{"figure": figure, "source": source, "bench": value, "expected": expected,
              "difference": value / expected - 1, "limit": limit,
              "ok": abs(value / expected - 1) <= limit}
             for figure, source, value, expected, limit in rows]
-
-
-def relative(path):
-    path = Path(path).resolve()
-    return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
 
 
 def shown(row, value):
@@ -165,17 +151,19 @@ def check(runs, library_folder, kit_lib, names=None):
             # Read the bench log and both tables
             kit_path = kit_liberty(folder, corner)
             log = Path(runs) / bench_name / name / "run.log"
-            print(f"[speed-check] {where}: reading {relative(log)}", flush=True)
-            figures = read_log(log)
+            print(f"[speed-check] {where}: reading {bench_log.relative(log)}", flush=True)
+            figures = read_log(log, log_figures(bench))
             path = Path(library_folder) / f"{corner['library']}.lib"
-            print(f"[speed-check] {where}: reading {relative(path)}", flush=True)
-            clock, data = arc_delays(path, bench["cell"], declaration, [CLOCK_ARC, DATA_ARC])
-            print(f"[speed-check] {where}: reading {relative(kit_path)}", flush=True)
+            print(f"[speed-check] {where}: reading {bench_log.relative(path)}", flush=True)
+            labels = list(bench["figures"].values())
+            delays = dict(zip(bench["figures"],
+                              arc_delays(path, bench["cell"], declaration, labels)))
+            print(f"[speed-check] {where}: reading {bench_log.relative(kit_path)}", flush=True)
             kit_delay, = arc_delays(kit_path, bench["kit_cell"], bench["kit_declaration"],
                                     [DATA_ARC])
 
             # Compare and report
-            rows = compare(bench, figures, clock, data, kit_delay)
+            rows = compare(bench, figures, delays, kit_delay)
             report(rows)
             failures += [f"{name} {row['figure']} against the {row['source']}: "
                          f"{shown(row, row['bench'])} and {shown(row, row['expected'])} differ "

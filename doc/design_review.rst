@@ -124,7 +124,7 @@ Findings
      - Both nodes of dyn_xc_nand2_1 float while CLK is high and no input has arrived, because both cross-coupled PMOS are off.
      - high
      - Each XC node also carries a weak feedback keeper, and the keeper decks accept both keeper types on one node.
-     - Not built yet (steps 4 and 6), held by reading the plan. Pending rows ``project:cell:dyn_xc_nand2_1/keeper`` and ``project:deck:keeper_type``.
+     - dyn_xc_nand2_1 carries a 0.15/0.50 um feedback keeper beside the cross-coupled keeper of each node. The spec rows ``dyn_xc_nand2_1_keeper_dx`` and ``dyn_xc_nand2_1_keeper_dy`` hold both nodes with every rail low for the longest evaluate phase, and the fault ``xc_feedback_keepers_removed`` takes both feedback keepers out, which those rows must catch. The keeper-type deck is not built yet (step 6), pending row ``project:deck:keeper_type``.
    * - Case 5
      - The discharged node of dyn_or8_1 floats low once its window closes, with X high, Mn off and the precharge and feedback PMOS off.
      - high
@@ -164,22 +164,22 @@ Findings
      - A window point whose starting bracket comes from other jobs of the pool gets a result that depends on which jobs finished first, so a Liberty rebuilt on 2 cores differs from one committed from 8 cores.
      - high
      - Each pin and corner is one job with its points in a fixed order, and predictions come only from earlier points of that job.
-     - The characteriser has no prediction yet: every window point is its own job, which starts from the same bracket and runs a fixed count of sweeps, so no point depends on another job. The rebuilt check compares both Liberty files in every clean-clone CI run on 2 cores with the files committed from a run on 8 cores.
+     - Each pin and corner is one job (``char/search.py``) that searches its points in a fixed order and predicts only from its own earlier points, and the outcomes are gathered in the order of the plan, not of completion. A unit test builds the Liberty with 1 and with 4 workers from a stand-in ngspice whose runs end in scrambled order, and compares the files byte for byte. The rebuilt check compares both Liberty files in every clean-clone CI run on 2 cores with the files committed from a run on more cores.
    * - M3
      - A flip-flop limit under about 0.8 ps, reported 0.25 ps past its bracket, is not upset when the value is cut 30% short, so a sound cell fails the arcs check.
      - high
      - Each bracket narrows to below 0.25 ps and a tenth of its limit, or a fixed sweep count runs out. A limit that is not resolved is an unmet figure in ``signoff/pending``.
-     - Not built yet (step 5). Unit tests of the stop rule just inside and past both bounds, and the arcs check of dyn_dff_1. Pending row ``project:cell:dyn_dff_1``.
+     - The window search stops a bracket below 0.25 ps and a tenth of its limit, or after 12 sweeps, and fails on an unresolved limit unless ``signoff/pending`` lists it, with unit tests just inside and past both bounds. The flip-flop search and the arcs check of dyn_dff_1 are not built yet (step 5), pending row ``project:cell:dyn_dff_1``.
    * - M4
      - At the measured seven transients a point, the window constraints of 28 dynamic inputs alone take about 19 minutes of stage 3 on 2 cores, and dyn_or8_1 with eight inputs passes a per-cell bound even at four a point.
      - high
      - A budget for each dynamic input (20 s at both corners on 2 cores), for the delay arcs of each cell (40 s) and for each flip-flop (120 s), printed by the characteriser.
-     - The characteriser prints the time of every job and the transients of each cell and corner. The search still runs seven sweeps from the same start at every point, and the per-input budget is not met, which is pending row ``project:budget:window``.
+     - The characteriser prints the time and transient count of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. The budget is not met yet, which is pending row ``project:budget:window`` with the figures of the last clean-clone CI run.
    * - M5
      - The row names ``and4_speed_ratio`` and ``dcvs_keeper_node`` each fit two planned cells (dyn_hs_and4_1 and dyn_dcvsu_nand2_1).
      - medium
      - Every spec row's name begins with the full cell name, and names its node where there is one.
-     - ``signoff run`` with every spec row of dyn_and4_1 and dyn_dcvs_nand2_1 named in that form (``dyn_and4_1_keeper_dyn``, ``dyn_dcvs_nand2_1_keeper_dx``). dyn_xc_nand2_1 comes in step 4.
+     - ``signoff run`` with every spec row of dyn_and4_1, dyn_dcvs_nand2_1 and dyn_xc_nand2_1 named in that form (``dyn_and4_1_keeper_dyn``, ``dyn_dcvs_nand2_1_keeper_dx``, ``dyn_xc_nand2_1_keeper_dy_evaluated``).
 
 Late-fall run
 -------------

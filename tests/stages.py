@@ -116,16 +116,26 @@ def run_signoff(command=("signoff", "run", "signoff/dyn.toml"), runs=SIGNOFF_RUN
     return bench_transients(since, runs)
 
 
-def run_signoff_and_speed_check(signoff=run_signoff,
-                                 check=(sys.executable, "-m", "char.speed_check")):
-    """Run signoff, then compare its speed bench with the Liberty tables."""
+# Compare the figures that signoff takes as the benches print them
+BENCH_CHECKS = [
+    ((sys.executable, "-m", "char.speed_check"),
+     "the speed benches disagree with the Liberty tables, or were not run"),
+    ((sys.executable, "-m", "char.keeper_check"),
+     "the keeper benches disagree with an operating point of the held state, or were not run"),
+]
+
+
+def run_signoff_and_bench_checks(signoff=run_signoff, checks=BENCH_CHECKS):
+    """Run signoff, then check the benches' figures with a second calculation each."""
     transients = signoff()
     if transients is False:
         return False
-    if subprocess.run(list(check), cwd=ROOT).returncode != 0:
-        print("stage 4: the speed bench disagrees with the Liberty tables, or was not run")
-        return False
-    return transients
+    failed = False
+    for command, failure in checks:
+        if subprocess.run(list(command), cwd=ROOT).returncode != 0:
+            print(f"stage 4: {failure}")
+            failed = True
+    return False if failed else transients
 
 
 def print_pending():
@@ -144,8 +154,8 @@ STAGES = [
     ("2", "every layout built and extracted", run_extract),
     ("3", "characterisation, Verilog and datasheets, with the block routed and timed beside them",
      run_characterisation_and_block),
-    ("4", "signoff run signoff/dyn.toml with its faults, and the speed bench against Liberty",
-     run_signoff_and_speed_check),
+    ("4", "signoff run signoff/dyn.toml with its faults, then the speed and keeper benches "
+     "checked", run_signoff_and_bench_checks),
     ("5", "qa run, qa cases and qa kit", None),
     ("6", "signoff/pending", print_pending),
 ]

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from char import jobs, measure, run, spice
+from char import jobs, measure, run, search, spice
 from char.cell import Cell, DeclarationError, Expression, parse_state
 from char.tables import LibertyError, unit_scale
 from layout import pdk
@@ -32,21 +32,6 @@ def write_script(folder, name, body, executable=True):
     if executable:
         path.chmod(path.stat().st_mode | stat.S_IEXEC)
     return str(path)
-
-
-@pytest.fixture
-def fake_kit(tmp_path, monkeypatch):
-    """A PDK_ROOT holding empty model files under the kit's own paths."""
-    root = tmp_path / "pdk"
-    ngspice = root / pdk.KIT / "libs.tech" / "ngspice"
-    (ngspice / "osdi").mkdir(parents=True)
-    (ngspice / "models").mkdir()
-    for name in spice.OSDI_MODELS:
-        (ngspice / "osdi" / name).write_text("")
-    for name in ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib"):
-        (ngspice / "models" / name).write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(root))
-    return ngspice
 
 
 # Compare measurements of real ngspice runs with hand calculations
@@ -349,45 +334,26 @@ def test_slowest_of_no_state_is_refused():
         run.slowest([])
 
 
-OFFSETS = [-2e-12, -1e-12, 0.0, 1e-12, 2e-12]
-
-
-@pytest.mark.parametrize("passes, side, bracket", [
-    ([True, True, True, False, False], "low", (0.0, 1e-12)),
-    ([True, False, False, False, False], "low", (-2e-12, -1e-12)),
-    ([True, True, True, True, False], "low", (1e-12, 2e-12)),
-    ([False, False, True, True, True], "high", (0.0, -1e-12)),
-    ([False, False, False, False, True], "high", (2e-12, 1e-12)),
-    ([False, True, True, True, True], "high", (-1e-12, -2e-12)),
-])
-def test_boundary_brackets_the_change(passes, side, bracket):
-    assert jobs.boundary(OFFSETS, passes, side) == bracket
-
-
-@pytest.mark.parametrize("passes, side, words", [
-    ([False] * 5, "low", "which must pass, fails"),
-    ([False] * 5, "high", "which must pass, fails"),
-    ([False, True, True, True, True], "low", "-2.0 ps, which must pass"),
-    ([True, True, True, True, False], "high", "2.0 ps, which must pass"),
-    ([True] * 5, "low", "every offset"),
-    ([True] * 5, "high", "every offset"),
-    ([True, False, True, False, False], "low", "more than once"),
-    ([False, False, True, False, True], "high", "more than once"),
-])
-def test_boundary_without_one_change_is_refused(passes, side, words):
-    with pytest.raises(measure.MeasureError, match=words):
-        jobs.boundary(OFFSETS, passes, side)
-
-
 @pytest.mark.parametrize("setup_bracket, hold_bracket, setup, hold", [
-    ((-30e-12, -29e-12), (40e-12, 39e-12), 30.25e-12, 40.25e-12),
-    ((5e-12, 6e-12), (-3e-12, -4e-12), -4.75e-12, -2.75e-12),
+    ((-30e-12, -29e-12), (40e-12, 39e-12), 30.75e-12, 40.75e-12),
+    ((5e-12, 6e-12), (-3e-12, -4e-12), -4.5e-12, -2.7e-12),
+    ((-2.4e-12, -2.3e-12), (7.6e-12, 7.4e-12), 2.64e-12, 8.35e-12),
+    ((-7.6e-12, -7.4e-12), (2.4e-12, 2.3e-12), 8.35e-12, 2.64e-12),
 ])
 def test_constraints_are_reported_past_the_passing_end(setup_bracket, hold_bracket, setup, hold):
+    # Take the guard of 0.75 ps, or a tenth of the passing offset below 7.5 ps
     print(f"setup bracket {setup_bracket}, hold bracket {hold_bracket}")
     found = jobs.reported(setup_bracket, hold_bracket)
     assert found["setup"] == pytest.approx(setup, abs=1e-18)
     assert found["hold"] == pytest.approx(hold, abs=1e-18)
+
+
+@pytest.mark.parametrize("passing, expected", [
+    (7.6e-12, 0.75e-12), (-7.6e-12, 0.75e-12), (7.4e-12, 0.74e-12), (-7.4e-12, 0.74e-12),
+    (0.0, 0.0)])
+def test_guard_is_a_tenth_of_a_small_limit(passing, expected):
+    print(f"passing offset {passing * 1e12:.2f} ps")
+    assert jobs.guard(passing) == pytest.approx(expected, abs=1e-18)
 
 
 @pytest.mark.parametrize("setup_bracket, hold_bracket, words", [
@@ -422,6 +388,11 @@ def arc_outcome(delay, tag, capacitance=1e-15):
     return {"tables": tables, "transients": 6}
 
 
+def window_outcome():
+    return {"points": {(row, column): {"setup": 20e-12, "hold": 30e-12}
+                       for row in range(2) for column in range(2)}, "transients": 16}
+
+
 def test_assemble_scales_units_and_takes_the_larger_capacitance():
     cell = Cell(declaration("CLK & A & B", ["A", "B"],
                             leakage=[{"name": "precharge", "when": "!CLK & !A & !B"}]))
@@ -432,9 +403,7 @@ def test_assemble_scales_units_and_takes_the_larger_capacitance():
                 ("leakage",): {"powers": {"!CLK&!A&!B": 7e-12}},
                 ("fall_capacitance",): {"capacitance": {"A": 4e-15, "B": 6e-15}}}
     for pin in ("A", "B"):
-        for row in range(2):
-            for column in range(2):
-                outcomes[("window", pin, row, column)] = {"setup": 20e-12, "hold": 30e-12}
+        outcomes[("window", pin)] = window_outcome()
     result = run.assemble(cell, HEADER, outcomes)
 
     arc = result["arcs"]["X"]["CLK"]["rise"]
@@ -454,16 +423,17 @@ def test_assemble_scales_units_and_takes_the_larger_capacitance():
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_characterise_reports_the_slowest_side_state(tmp_path, monkeypatch, reverse):
+def test_characterise_reports_the_state_slowest_at_the_screening_points(tmp_path, monkeypatch,
+                                                                        reverse):
     cell = Cell(declaration("CLK & (A | B)", ["A", "B"],
                             leakage=[{"name": "precharge", "when": "!CLK & !A & !B"}]))
     slow_at_first_load = np.array([[5, 1]] * 3, dtype=float)
-    slow_at_second_load = np.array([[1, 5]] * 3, dtype=float)
+    slow_at_second_load = np.array([[1, 6]] * 3, dtype=float)
     if reverse:
         slow_at_first_load, slow_at_second_load = slow_at_second_load, slow_at_first_load
 
     # Fake every job, with CLK's delay set by which inputs are high
-    def fake_arc(cell, corner, arc, netlist, header, folder):
+    def tables_of(arc):
         state = arc["state"]
         if arc["pin"] != "CLK":
             delay, tag = np.full((3, 2), 2.0), 0
@@ -473,12 +443,23 @@ def test_characterise_reports_the_slowest_side_state(tmp_path, monkeypatch, reve
             delay, tag = slow_at_first_load, 1
         else:
             delay, tag = slow_at_second_load, 2
-        tables = {name: values * 1e-9 for name, values in side_state_tables(delay, tag).items()}
-        return {"tables": tables, "transients": 6}
+        return {name: values * 1e-9 for name, values in side_state_tables(delay, tag).items()}
+
+    def fake_screen(cell, corner, arc, states, netlist, header, folder):
+        return np.array([[tables_of(dict(arc, state=state))["delay"][point]
+                          for point in jobs.screen_cells(header)] for state in states])
+
+    ran = []
+
+    def fake_arc(cell, corner, arc, netlist, header, folder):
+        ran.append((arc["pin"], arc["in_edge"]))
+        return {"tables": tables_of(arc), "transients": 6}
 
     monkeypatch.setattr(jobs, "run_arc", fake_arc)
-    monkeypatch.setattr(jobs, "run_constraint", lambda *arguments: {
-        "setup": 20e-12, "hold": 30e-12, "transients": 3})
+    monkeypatch.setattr(jobs, "screen_states", fake_screen)
+    monkeypatch.setattr(search, "run_window", lambda *arguments: {
+        "points": {(row, column): {"setup": 20e-12, "hold": 30e-12}
+                   for row in range(2) for column in range(2)}, "transients": 3})
     monkeypatch.setattr(jobs, "run_leakage", lambda *arguments: {
         "powers": {"!CLK&!A&!B": 7e-12}, "transients": 1})
     monkeypatch.setattr(jobs, "run_fall_capacitance", lambda *arguments: {
@@ -486,13 +467,17 @@ def test_characterise_reports_the_slowest_side_state(tmp_path, monkeypatch, reve
     monkeypatch.setattr(run, "BUILD", tmp_path)
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "dyn_probe_1.spice").write_text("* probe\n")
-    outcomes, _ = run.characterise([cell], [CORNER], HEADER, 2)
+    outcomes, records = run.characterise([cell], [CORNER], HEADER, 2)
     result = run.assemble(cell, HEADER, outcomes[("tt", "dyn_probe_1")])
 
+    # Take the whole grid from the state that is slower at the grid's corners
     arc = result["arcs"]["X"]["CLK"]["rise"]
-    np.testing.assert_allclose(arc["delay"], np.full((3, 2), 5.0))
-    tags = np.where(slow_at_first_load == 5, 1, 2)
-    np.testing.assert_allclose(arc["slew"], 10 * 5 + tags)
+    slower = slow_at_first_load if reverse else slow_at_second_load
+    np.testing.assert_allclose(arc["delay"], slower)
+    np.testing.assert_allclose(arc["slew"], 10 * slower + (1 if reverse else 2))
+    assert sorted(ran) == [("A", "rise"), ("B", "rise"), ("CLK", "fall"), ("CLK", "rise")]
+    screened = next(record for record in records if record["name"] == "arc_CLK_X_rise")
+    assert screened["transients"] == 6 + 3 * 4
 
 
 # Read the cells' declarations
@@ -726,9 +711,7 @@ def dcvs_outcomes():
     outcomes[("fall_capacitance",)] = {"capacitance": {"A": 4e-15, "A_N": 3e-15, "B": 6e-15,
                                                        "B_N": 4e-15}}
     for pin in DCVS["inputs"]:
-        for row in range(2):
-            for column in range(2):
-                outcomes[("window", pin, row, column)] = {"setup": 20e-12, "hold": 30e-12}
+        outcomes[("window", pin)] = window_outcome()
     return outcomes
 
 
@@ -765,96 +748,8 @@ def test_falling_capacitance_holds_the_side_state_of_each_pin_output(fake_kit):
     assert "vclk_3 clk_3 0 0.0" in deck
 
 
-def sweep_waves(boundaries, offsets):
-    """Copies of both outputs that glitch past their setup and evaluate past their hold."""
-    time = np.linspace(0.0, 3e-9, 5)
-    columns = {}
-    for output, (setup, hold) in boundaries.items():
-        for index, offset in enumerate(offsets):
-            if offset >= hold:
-                wave = [0.0, VDD, VDD, VDD, VDD]
-            elif offset >= setup:
-                wave = [0.0, VDD / 2, 0.0, 0.0, 0.0]
-            else:
-                wave = [0.0] * 5
-            columns[f"v({output.lower()}_{index})"] = wave
-    rows = [" time " + " ".join(columns)]
-    rows += [f" {moment:.6e} " + " ".join(f"{wave[step]:.6e}" for wave in columns.values())
-             for step, moment in enumerate(time)]
-    return "\n".join(rows) + "\n"
-
-
-@pytest.mark.parametrize("pin, setup, hold", [("A", 30e-12, 40e-12), ("A_N", 10e-12, 20e-12),
-                                              ("B_N", 10e-12, 20e-12)])
-def test_constraint_is_measured_on_the_output_of_the_pin(tmp_path, monkeypatch, pin, setup,
-                                                         hold):
-    cell = Cell(DCVS)
-    boundaries = {"X": (-30e-12, 40e-12), "Y": (-10e-12, 20e-12)}
-    swept = []
-    real_deck = jobs.constraint_deck
-
-    def record(cell, corner, pin, state, netlist, offsets, *rest):
-        swept.append(list(offsets))
-        return real_deck(cell, corner, pin, state, netlist, offsets, *rest,
-                         preamble="* probe\n")
-
-    def fake_run(deck, folder, name):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "sweep.txt").write_text(sweep_waves(boundaries, swept[-1]))
-
-    monkeypatch.setattr(jobs, "constraint_deck", record)
-    monkeypatch.setattr(spice, "run", fake_run)
-    print(f"sweeping {pin} with X and Y at their own boundaries")
-    found = jobs.run_constraint(cell, CORNER, pin, 0.1e-9, 0.1e-9, None, HEADER, tmp_path)
-    assert len(swept) == jobs.SWEEPS * len(cell.side_states(pin, cell.output_of(pin)))
-    assert found["setup"] == pytest.approx(setup + jobs.CONSTRAINT_GUARD, abs=0.2e-12)
-    assert found["hold"] == pytest.approx(hold + jobs.CONSTRAINT_GUARD, abs=0.2e-12)
-
-
 # Take the widest window over the side states of a pin
-
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_the_largest_setup_and_hold_come_from_their_own_states(order):
-    found = [{"setup": 20e-12, "hold": 20e-12, "setup_bracket": (-21e-12, -19e-12),
-              "hold_bracket": (21e-12, 19e-12), "transients": 7},
-             {"setup": 10e-12, "hold": 30e-12, "setup_bracket": (-11e-12, -9e-12),
-              "hold_bracket": (31e-12, 29e-12), "transients": 7}]
-    widest = jobs.widest([found[index] for index in order])
-    assert widest["setup"] == 20e-12 and widest["setup_bracket"] == (-21e-12, -19e-12)
-    assert widest["hold"] == 30e-12 and widest["hold_bracket"] == (31e-12, 29e-12)
-    assert widest["transients"] == 14
-
 
 def test_a_pin_without_a_side_state_has_no_window():
     with pytest.raises(measure.MeasureError, match="no side state"):
         jobs.widest([])
-
-
-@pytest.mark.parametrize("pin", ["A_N", "B_N"])
-def test_every_side_state_of_a_pin_is_searched(tmp_path, monkeypatch, pin):
-    cell = Cell(DCVS)
-    other = {"A_N": "B", "B_N": "A"}[pin]
-    # With the other pair's true rail high, the Y node sees a later setup and a later hold
-    boundaries = {False: {"X": (-30e-12, 40e-12), "Y": (-20e-12, 20e-12)},
-                  True: {"X": (-30e-12, 40e-12), "Y": (-10e-12, 30e-12)}}
-    swept = []
-    real_deck = jobs.constraint_deck
-
-    def record(cell, corner, pin, state, netlist, offsets, *rest):
-        swept.append((state[other], list(offsets)))
-        return real_deck(cell, corner, pin, state, netlist, offsets, *rest,
-                         preamble="* probe\n")
-
-    def fake_run(deck, folder, name):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        high, offsets = swept[-1]
-        (Path(folder) / "sweep.txt").write_text(sweep_waves(boundaries[high], offsets))
-
-    monkeypatch.setattr(jobs, "constraint_deck", record)
-    monkeypatch.setattr(spice, "run", fake_run)
-    found = jobs.run_constraint(cell, CORNER, pin, 0.1e-9, 0.1e-9, None, HEADER, tmp_path)
-    print(f"{pin}: setup {found['setup'] * 1e12:.2f} ps, hold {found['hold'] * 1e12:.2f} ps")
-    assert sorted({high for high, _ in swept}) == [False, True]
-    assert found["transients"] == 2 * jobs.SWEEPS
-    assert found["setup"] == pytest.approx(20e-12 + jobs.CONSTRAINT_GUARD, abs=0.2e-12)
-    assert found["hold"] == pytest.approx(30e-12 + jobs.CONSTRAINT_GUARD, abs=0.2e-12)

@@ -38,8 +38,8 @@ DECLARATION = {
     "ports": ["X", "A", "B", "CLK", "VDD", "VSS"],
     "input_rule": "monotonic rising while CLK is high",
     "precharge_input_rule": "none, because the foot is off while CLK is low",
-    "precharged": [{"node": "dyn", "clock": "CLK", "output": "X", "keeper": "feedback",
-                    "keeper_gate": "X", "footer": "CLK"}],
+    "precharged": [{"node": "dyn", "clock": "CLK", "output": "X", "footer": "CLK",
+                    "keepers": [{"type": "feedback", "gate": "X"}]}],
     "leakage": [{"name": "precharge", "when": "!CLK & !A & !B", "inputs": "all low"},
                 {"name": "evaluate_held", "when": "CLK & !A & B", "inputs": "A low"}],
 }
@@ -454,6 +454,24 @@ def test_dual_rail_page_covers_both_outputs_and_nodes(tmp_path):
     assert "\\|" not in page
 
 
+def test_two_keepers_of_a_node_are_both_declared(tmp_path):
+    declaration = Cell.load("dyn_xc_nand2_1").data
+    page = render(write_dcvs_libraries(tmp_path, declaration), declaration)
+    assert figure(page, "Keepers of dx", "Declared") == (
+        "feedback, gated by X and cross-coupled, gated by dy")
+    assert figure(page, "Keepers of dy", "Declared") == (
+        "feedback, gated by Y and cross-coupled, gated by dx")
+
+
+@pytest.mark.parametrize("keepers", [[], [{"type": "feedback"}], [{"gate": "X"}], ["feedback"]])
+def test_keeper_without_a_type_or_a_gate_fails(tmp_path, keepers):
+    print(f"declaring the keepers {keepers!r}")
+    entry = dict(DECLARATION["precharged"][0], keepers=keepers)
+    declaration = dict(DECLARATION, precharged=[entry])
+    with pytest.raises(datasheet.DatasheetError, match="keeper"):
+        render(write_libraries(tmp_path), declaration)
+
+
 def test_dual_rail_input_that_drives_no_output_fails(tmp_path):
     declaration = Cell.load("dyn_dcvs_nand2_1").data
     folder = write_dcvs_libraries(tmp_path, declaration)
@@ -462,7 +480,7 @@ def test_dual_rail_input_that_drives_no_output_fails(tmp_path):
         render(folder, broken)
 
 
-@pytest.mark.parametrize("name", ["dyn_and4_1", "dyn_dcvs_nand2_1"])
+@pytest.mark.parametrize("name", ["dyn_and4_1", "dyn_dcvs_nand2_1", "dyn_xc_nand2_1"])
 def test_committed_page_is_rebuilt_from_the_committed_liberty(name):
     print(f"rebuilding the datasheet of {name} from lib/")
     page = datasheet.datasheet(Cell.load(name).data, kit.corners(), datasheet.ROOT / "lib")

@@ -9,6 +9,7 @@ import pytest
 
 from layout import build, magic, template
 from layout.drawing import Drawing, snap
+from layout.dual_rail import DualRail
 from layout.row import new_cell, tap_cut_positions
 
 ROOT_CELLS = Path(__file__).resolve().parent.parent / "cells"
@@ -97,6 +98,70 @@ def test_one_tap_cut_a_site():
     positions = tap_cut_positions(9 * template.SITE_WIDTH)
     assert len(positions) == 9
     assert positions[1] - positions[0] == pytest.approx(template.TAP_CONTACT_PITCH)
+
+
+# Shared rows of the dual-rail cells
+
+@pytest.mark.parametrize("shift, fingers", [(0.0, 2), (0.96, 2), (1.92, 3)])
+def test_dual_rail_pins_keep_their_own_metal2_tracks(shift, fingers):
+    cell = new_cell("probe_2", 16)
+    DualRail(cell, 0.30, shift, fingers).pins()
+    centres = {port.name: (port.box.x1 + port.box.x2) / 2 for port in cell.ports
+               if port.direction == "input"}
+    print(f"shift {shift}, {fingers} fingers: {centres}")
+    tracks = [centre / template.METAL2_PITCH for centre in centres.values()]
+    assert all(abs(track - round(track)) < 1e-6 for track in tracks)
+    assert len({round(track) for track in tracks}) == len(tracks)
+    for port in cell.ports:
+        if port.use == "signal":
+            assert min(port.box.x2 - port.box.x1, port.box.y2 - port.box.y1) >= 0.21 - 1e-9
+
+
+def test_dual_rail_shift_off_the_tracks_is_refused():
+    with pytest.raises(ValueError, match="Metal2 tracks"):
+        DualRail(new_cell("probe_2", 14), 0.30, 0.5)
+
+
+def test_dual_rail_refuses_a_finger_count_it_cannot_draw():
+    with pytest.raises(ValueError, match="two or three fingers"):
+        DualRail(new_cell("probe_2", 16), 0.30, 1.92, 4)
+
+
+def box_space(a, b):
+    dx = max(a.x1 - b.x2, b.x1 - a.x2, 0.0)
+    dy = max(a.y1 - b.y2, b.y1 - a.y2, 0.0)
+    return max(dx, dy)
+
+
+@pytest.mark.parametrize("shift, fingers", [(0.0, 2), (1.92, 3)])
+def test_dual_rail_output_fingers_clear_the_input_pads(shift, fingers):
+    cell = new_cell("probe_3", 16)
+    rail = DualRail(cell, 0.30, shift, fingers)
+    rail.output_fingers()
+    fingers_poly = [box for _, box in cell.shapes[-2 * (fingers + 1):]]
+    rail.nmos_gates()
+    pads = [box for layer, box in cell.shapes if layer == "poly" and box.y2 <= 1.90 + 1e-9
+            and box.y1 >= 1.51 - 1e-9]
+    print(f"{fingers} fingers: {len(fingers_poly)} finger shapes against {len(pads)} pads")
+    assert len(pads) >= 5
+    node_pads = {(snap(rail.y_node_pad_x[0]), snap(rail.y_node_pad_x[1]))}
+    for finger in fingers_poly:
+        for pad in pads:
+            if (pad.x1, pad.x2) in node_pads:
+                continue
+            assert box_space(finger, pad) >= 0.18 - 1e-9, (finger, pad)
+
+
+@pytest.mark.parametrize("fingers", [2, 3])
+def test_dual_rail_output_groups_alternate_supply_and_output(fingers):
+    rail = DualRail(new_cell("probe_4", 16), 0.30, 1.92, fingers)
+    for side in ("X", "Y"):
+        supplies = rail.terminals(side, True)
+        outputs = rail.terminals(side, False)
+        print(f"{fingers} fingers, {side}: supplies {supplies}, outputs {outputs}")
+        assert len(supplies) + len(outputs) == fingers + 1
+        assert rail.output_cuts[side][-1] in supplies
+    assert rail.x_group[1] - rail.x_group[0] == pytest.approx(0.30 + 0.51 * fingers)
 
 
 # Magic runner

@@ -15,6 +15,8 @@ result q2 ones 179 zeros 221
 result q3 ones 30 zeros 370
 result q4 ones 166 zeros 234
 result q5 ones 234 zeros 166
+result q6 ones 225 zeros 175
+result q7 ones 175 zeros 225
 showcase_tb.v:78: $finish called at 1604000 (1ps)
 """
 
@@ -25,6 +27,7 @@ def test_figures_are_read_from_a_sample_output():
     assert figures["mismatches"] == 3
     assert figures["q0_ones"] == 131
     assert figures["q5_zeros"] == 166
+    assert figures["q7_ones"] == 175
 
 
 @pytest.mark.parametrize("line", ["result cycles 400 mismatches",
@@ -40,6 +43,8 @@ def test_a_missing_result_line_fails():
         simulate.parse_output("[showcase_tb] 100 cycles checked, 0 mismatches\n")
     with pytest.raises(simulate.SimulationError, match="q5_ones"):
         simulate.parse_output(SAMPLE.replace("result q5 ones 234 zeros 166\n", ""))
+    with pytest.raises(simulate.SimulationError, match="q7_ones"):
+        simulate.parse_output(SAMPLE.replace("result q7 ones 175 zeros 225\n", ""))
 
 
 def run_main(monkeypatch, capsys, tmp_path, netlists):

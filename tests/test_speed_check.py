@@ -37,9 +37,32 @@ REAL_DCVS = {
     "ss": {"clock": 225.06, "clock_fall": 576.41, "data": 228.79,
            "kit": 345.857, "kit_fall": 306.016},
 }
+
+# Make up delays of dyn_xc_nand2_1 for the planted errors,
+# each Y arc apart from the X arcs by more than the cell limit, and take those of
+# sg13g2_and2_1 from the kit's Liberty files
+SYNTHETIC_XC = {
+    "tt": {"clock": 150.0, "clock_fall": 380.0, "clock_y": 160.0, "clock_y_fall": 390.0,
+           "data": 155.0, "data_y": 170.0, "kit": 234.048, "kit_fall": 205.039},
+    "ss": {"clock": 230.0, "clock_fall": 575.0, "clock_y": 245.0, "clock_y_fall": 590.0,
+           "data": 235.0, "data_y": 260.0, "kit": 345.857, "kit_fall": 306.016},
+}
+# Keep the logs of benches/xc_nand2_speed.sp from a signoff run on the extracted netlists,
+# with the delays of dyn_xc_nand2_1 from the Liberty characterised on the same netlist
+XC_LOGS = {"tt": CASES / "xc_tt_run_log.txt", "ss": CASES / "xc_ss_run_log.txt"}
+REAL_XC = {
+    "tt": {"clock": 144.32, "clock_fall": 484.62, "clock_y": 137.02, "clock_y_fall": 486.08,
+           "data": 159.06, "data_y": 162.3, "kit": 234.048, "kit_fall": 205.039},
+    "ss": {"clock": 220.02, "clock_fall": 755.39, "clock_y": 207.52, "clock_y_fall": 757.98,
+           "data": 222.38, "data_y": 222.52, "kit": 345.857, "kit_fall": 306.016},
+}
 BENCHES = {"speed": {"cell": "dyn_and4_1", "kit_cell": "sg13g2_and4_1", "real": REAL},
            "dcvs_speed": {"cell": "dyn_dcvs_nand2_1", "kit_cell": "sg13g2_and2_1",
-                          "real": REAL_DCVS}}
+                          "real": REAL_DCVS},
+           "xc_speed": {"cell": "dyn_xc_nand2_1", "kit_cell": "sg13g2_and2_1",
+                        "real": SYNTHETIC_XC}}
+DYN_FIGURES = {"dyn_clk_x": "clock", "dyn_clk_y": "clock_y", "dyn_a_x": "data",
+               "dyn_an_y": "data_y"}
 
 SLEWS = [0.0966, 0.174, 0.3294]     # ns, the kit's slew axis around 174 ps
 LOADS = [0.0234, 0.039, 0.0648]     # pF, the kit's load axis around 39 fF
@@ -88,13 +111,18 @@ def liberty_text(library, cells):
 
 
 def dyn_outputs(name, figures):
-    """Pin X of a bench's cell, and a pin Y with delays half as long again for the DCVS cell."""
+    """Pin X of a bench's cell, a pin Y with delays half as long again for the DCVS cell, and
+    a pin Y with its own delays for the XC cell."""
     outputs = [("X", [("CLK", {"rise": figures["clock"], "fall": figures["clock_fall"]}),
                       ("A", {"rise": figures["data"]})])]
     if name == "dcvs_speed":
         outputs.append(("Y", [("CLK", {"rise": figures["clock"] * 1.5,
                                        "fall": figures["clock_fall"] * 1.5}),
                               ("A_N", {"rise": figures["data"] * 1.5})]))
+    if name == "xc_speed":
+        outputs.append(("Y", [("CLK", {"rise": figures["clock_y"],
+                                       "fall": figures["clock_y_fall"]}),
+                              ("A_N", {"rise": figures["data_y"]})]))
     return outputs
 
 
@@ -104,25 +132,31 @@ def dyn_text(corner, figures_by_bench):
 
 
 def kit_text(corner, figures_by_bench):
-    return liberty_text(KIT_FILES[corner["name"]][:-4], [
-        (BENCHES[name]["kit_cell"],
-         [("X", [("A", {"rise": figures["kit"], "fall": figures["kit_fall"]})])])
-        for name, figures in figures_by_bench.items()])
+    """The kit's Liberty file with each bench's gate once, as the first bench that uses it
+    gives it."""
+    cells = {}
+    for name, figures in figures_by_bench.items():
+        cells.setdefault(BENCHES[name]["kit_cell"],
+                         [("X", [("A", {"rise": figures["kit"], "fall": figures["kit_fall"]})])])
+    return liberty_text(KIT_FILES[corner["name"]][:-4], list(cells.items()))
 
 
-def bench_figures(figures, clock=1.0, data=1.0, kit=1.0, ratio=1.0):
-    """Bench figures in s, each delay the table's times a factor, and the ratio they give."""
-    found = {"dyn_clk_x": figures["clock"] * clock * 1e-12,
-             "dyn_a_x": figures["data"] * data * 1e-12,
-             "kit_a_x": figures["kit"] * kit * 1e-12}
-    found["ratio"] = max(found["dyn_clk_x"], found["dyn_a_x"]) / found["kit_a_x"] * ratio
+def bench_figures(figures, clock=1.0, data=1.0, kit=1.0, ratio=1.0, clock_y=1.0, data_y=1.0):
+    """Bench figures in s, each delay the table's times a factor, and the ratio they give.
+    The Y figures are there when the tables have Y delays of their own."""
+    factors = {"clock": clock, "clock_y": clock_y, "data": data, "data_y": data_y}
+    found = {name: figures[key] * factors[key] * 1e-12 for name, key in DYN_FIGURES.items()
+             if key in figures}
+    found["kit_a_x"] = figures["kit"] * kit * 1e-12
+    found["ratio"] = max(value for name, value in found.items()
+                         if name.startswith("dyn_")) / found["kit_a_x"] * ratio
     return found
 
 
 def log_text(bench):
     """The measurements as ngspice prints them at the end of a log."""
     lines = ["Circuit: * speed bench", "", "  Measurements for Transient Analysis", ""]
-    for name in ("dyn_clk_x", "dyn_a_x", "kit_a_x"):
+    for name in [name for name in DYN_FIGURES if name in bench] + ["kit_a_x"]:
         lines.append(f"{name:<20}=  {bench[name]:.6e} targ=  {TRIGGER + bench[name]:.6e} "
                      f"trig=  {TRIGGER:.6e}")
     lines += [f"{'ratio':<20}=  {bench['ratio']:.5e}", "", "Total analysis time (seconds) = 3.9"]
@@ -185,6 +219,16 @@ def test_real_logs_agree_with_their_tables(tmp_path, capsys, bench, logs, clock,
     assert clock in out and kit in out
     assert f"{bench} ss: {BENCHES[bench]['cell']} against {BENCHES[bench]['kit_cell']}" in out
     assert f"every figure of the speed bench agrees with the Liberty tables ({bench})" in out
+
+
+def test_real_xc_logs_agree_with_their_tables(tmp_path, capsys):
+    arguments = write_case(tmp_path, liberty=REAL_XC, names=("xc_speed",))
+    for name, path in XC_LOGS.items():
+        shutil.copy(path, tmp_path / "runs" / "xc_speed" / name / "run.log")
+    code, out, err = run(arguments, capsys)
+    assert code == 0 and err == ""
+    assert "162.2 ps   162.3 ps" in out and "327.8 ps   345.9 ps" in out
+    assert "every figure of the speed bench agrees with the Liberty tables (xc_speed)" in out
 
 
 def test_kit_files_are_named_by_process_voltage_and_temperature(tmp_path):
@@ -398,14 +442,14 @@ def test_the_and4_kit_limit_would_pass_a_swapped_and2_edge():
 
 def test_every_bench_is_checked_by_default(tmp_path, capsys):
     # Keep --runs, --lib and --kit-lib and leave out every --bench
-    arguments = write_case(tmp_path, names=("speed", "dcvs_speed"))[:6]
+    arguments = write_case(tmp_path, names=("speed", "dcvs_speed", "xc_speed"))[:6]
     assert "--bench" not in arguments
     code, out, err = run(arguments, capsys)
     assert code == 0 and err == ""
-    for bench in ("speed", "dcvs_speed"):
+    for bench in ("speed", "dcvs_speed", "xc_speed"):
         for corner in ("tt", "ss"):
             assert f"[speed-check] {bench} {corner}: reading" in out
-    assert "agrees with the Liberty tables (speed, dcvs_speed)" in out
+    assert "agrees with the Liberty tables (speed, dcvs_speed, xc_speed)" in out
 
     # Refuse a run in which the second bench has left no log
     (tmp_path / "runs" / "dcvs_speed" / "ss" / "run.log").unlink()
@@ -430,7 +474,8 @@ def test_an_unknown_bench_stops_the_check(tmp_path, capsys):
     arguments = write_case(tmp_path) + ["--bench", "nand2_speed"]
     code, _, err = run(arguments, capsys)
     assert code == 2 and len(err.splitlines()) == 1
-    assert "nand2_speed is no speed bench; the benches are speed, dcvs_speed" in err
+    assert ("nand2_speed is no speed bench; the benches are speed, dcvs_speed, xc_speed"
+            in err)
 
 
 @pytest.mark.parametrize("kind, edit, message", [
@@ -444,6 +489,104 @@ def test_an_unknown_bench_stops_the_check(tmp_path, capsys):
 ])
 def test_a_missing_or_broken_dcvs_input_stops_the_check(tmp_path, capsys, kind, edit, message):
     code, _, err = run(write_case(tmp_path, edits={kind: edit}, names=DCVS), capsys)
+    assert code == 2
+    assert len(err.splitlines()) == 1 and err.startswith("[speed-check] cannot run:")
+    assert message in err
+
+
+# Check the bench of dyn_xc_nand2_1, whose ratio takes the slowest of four figures on X and Y
+
+XC = ("xc_speed",)
+
+
+def test_the_xc_log_is_read_with_both_rails(tmp_path, capsys):
+    code, out, err = run(write_case(tmp_path, names=XC), capsys)
+    assert code == 0 and err == ""
+    for label in ("CLK rising to X rising", "CLK rising to Y rising", "A rising to X rising",
+                  "A_N rising to Y rising"):
+        assert f"Liberty dyn_xc_nand2_1 {label}" in out
+    assert "Liberty sg13g2_and2_1 A rising to X rising" in out
+    assert "Liberty, greatest CLK, A or A_N / kit A" in out
+    assert "log, greatest CLK, A or A_N / kit A" in out
+
+
+@pytest.mark.parametrize("slowest, delays", [
+    ("clock_y", {"clock": 200.0, "clock_y": 240.0, "data": 150.0, "data_y": 160.0}),
+    ("clock", {"clock": 240.0, "clock_y": 200.0, "data": 150.0, "data_y": 160.0}),
+    ("data_y", {"clock": 150.0, "clock_y": 160.0, "data": 200.0, "data_y": 240.0}),
+    ("data", {"clock": 150.0, "clock_y": 160.0, "data": 240.0, "data_y": 200.0}),
+])
+def test_the_xc_ratio_takes_the_slowest_figure_of_either_rail(tmp_path, capsys, slowest, delays):
+    liberty = {name: dict(figures, **delays, kit=300.0) for name, figures in SYNTHETIC_XC.items()}
+    code, out, _ = run(write_case(tmp_path, liberty=liberty, names=XC), capsys)
+    assert code == 0 and "0.80000    0.80000" in out
+
+    # Print the ratio of the slowest figure on the other rail, which both comparisons refuse
+    other = max(value for key, value in delays.items()
+                if key.endswith("_y") != slowest.endswith("_y"))
+    print(f"the slowest figure is {slowest}, and the other rail's slowest is {other} ps")
+    bench = {"tt": bench_figures(liberty["tt"], ratio=other / delays[slowest])}
+    code, _, err = run(write_case(tmp_path, liberty=liberty, bench=bench, names=XC), capsys)
+    assert code == 1
+    assert "FAILED tt ratio against the Liberty, greatest CLK, A or A_N / kit A" in err
+    assert "FAILED tt ratio against the log, greatest CLK, A or A_N / kit A" in err
+
+
+@pytest.mark.parametrize("figure, factors, expected", [
+    ("dyn_clk_y", {"clock_y": 1.049}, 0), ("dyn_clk_y", {"clock_y": 1.051}, 1),
+    ("dyn_clk_y", {"clock_y": 0.951}, 0), ("dyn_clk_y", {"clock_y": 0.949}, 1),
+    ("dyn_an_y", {"data_y": 1.049}, 0), ("dyn_an_y", {"data_y": 1.051}, 1),
+    ("dyn_an_y", {"data_y": 0.951}, 0), ("dyn_an_y", {"data_y": 0.949}, 1),
+    ("dyn_clk_x", {"clock": 1.051}, 1), ("dyn_a_x", {"data": 0.949}, 1),
+    ("kit_a_x", {"kit": 1.084}, 0), ("kit_a_x", {"kit": 1.086}, 1),
+    ("kit_a_x", {"kit": 0.916}, 0), ("kit_a_x", {"kit": 0.914}, 1),
+    ("ratio against the log", {"ratio": 1.0009}, 0),
+    ("ratio against the log", {"ratio": 1.0011}, 1),
+])
+def test_each_xc_comparison_holds_up_to_its_limit(tmp_path, capsys, figure, factors, expected):
+    bench = {"tt": bench_figures(SYNTHETIC_XC["tt"], **factors)}
+    code, out, err = run(write_case(tmp_path, bench=bench, names=XC), capsys)
+    assert code == expected
+    if expected:
+        assert len(err.splitlines()) == 1
+        assert err.startswith(f"[speed-check] FAILED tt {figure}")
+        assert err.rstrip().endswith("(bench xc_speed)")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_a_falling_clock_edge_on_y_fails(tmp_path, capsys, corner):
+    figures = SYNTHETIC_XC[corner]
+    swapped = figures["clock_y_fall"] / figures["clock_y"]
+    bench = {corner: bench_figures(figures, clock_y=swapped)}
+    code, _, err = run(write_case(tmp_path, bench=bench, names=XC), capsys)
+    assert code == 1
+    assert (f"FAILED {corner} dyn_clk_y against the Liberty dyn_xc_nand2_1 CLK rising to Y "
+            "rising") in err
+
+
+@pytest.mark.parametrize("first, second", [("dyn_clk_x", "dyn_clk_y"), ("dyn_a_x", "dyn_an_y")])
+def test_an_x_figure_swapped_with_its_y_figure_fails(tmp_path, capsys, first, second):
+    found = bench_figures(SYNTHETIC_XC["tt"])
+    found[first], found[second] = found[second], found[first]
+    code, _, err = run(write_case(tmp_path, bench={"tt": found}, names=XC), capsys)
+    assert code == 1
+    assert f"FAILED tt {first} against the Liberty" in err
+    assert f"FAILED tt {second} against the Liberty" in err
+
+
+@pytest.mark.parametrize("kind, edit, message", [
+    ("log", without("dyn_an_y"), "the log has no dyn_an_y"),
+    ("log", without("dyn_clk_y"), "the log has no dyn_clk_y"),
+    ("log", lambda text: text + "dyn_an_y            =  1.7e-10\n", "dyn_an_y is given twice"),
+    ("log", replaced("dyn_clk_y           =  1.", "dyn_clk_y = 1.6e-10x"),
+     "dyn_clk_y is no number ('1.6e-10x"),
+    ("lib", replaced('related_pin : "A_N"', 'related_pin : "B_N"'),
+     "no arc A_N rising to Y rising"),
+    ("lib", replaced("cell (dyn_xc_nand2_1)", "cell (dyn_dcvs_nand2_1)"),
+     "no cell dyn_xc_nand2_1"),
+])
+def test_a_missing_or_broken_xc_input_stops_the_check(tmp_path, capsys, kind, edit, message):
+    code, _, err = run(write_case(tmp_path, edits={kind: edit}, names=XC), capsys)
     assert code == 2
     assert len(err.splitlines()) == 1 and err.startswith("[speed-check] cannot run:")
     assert message in err

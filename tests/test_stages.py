@@ -50,14 +50,24 @@ def test_signoff_counts_only_the_bench_transients_of_its_own_run(tmp_path):
     assert stages.run_signoff([str(script)], runs) == 28
 
 
-@pytest.mark.parametrize("signoff, status, outcome", [
-    (lambda: 12, 0, 12), (lambda: 12, 1, False), (lambda: 12, 2, False), (lambda: False, 0, False)])
-def test_speed_check_follows_signoff(tmp_path, signoff, status, outcome):
-    marker = tmp_path / "checked"
-    check = [sys.executable, "-c", f"open({str(marker)!r}, 'w'); raise SystemExit({status})"]
-    print(f"signoff gives {signoff()!r} and the speed check exits {status}")
-    assert stages.run_signoff_and_speed_check(signoff, check) == outcome
-    assert marker.exists() == (signoff() is not False)
+@pytest.mark.parametrize("signoff, statuses, outcome", [
+    (lambda: 12, (0, 0), 12), (lambda: 12, (1, 0), False), (lambda: 12, (0, 2), False),
+    (lambda: 12, (2, 1), False), (lambda: False, (0, 0), False)])
+def test_bench_checks_follow_signoff(tmp_path, signoff, statuses, outcome):
+    markers = [tmp_path / f"checked_{index}" for index in range(len(statuses))]
+    checks = [([sys.executable, "-c", f"open({str(marker)!r}, 'w'); raise SystemExit({status})"],
+               f"check {index} failed")
+              for index, (marker, status) in enumerate(zip(markers, statuses))]
+    print(f"signoff gives {signoff()!r} and the checks exit {statuses}")
+    assert stages.run_signoff_and_bench_checks(signoff, checks) == outcome
+    # Run every check once signoff has run, so that each failure is printed
+    for marker in markers:
+        assert marker.exists() == (signoff() is not False)
+
+
+def test_stage_four_runs_both_bench_checks():
+    modules = [command[-1] for command, _ in stages.BENCH_CHECKS]
+    assert modules == ["char.speed_check", "char.keeper_check"]
 
 
 def test_missing_pending_list_fails(tmp_path, monkeypatch):

@@ -215,7 +215,7 @@ def test_dual_rail_model_holds_each_evaluated_output_until_the_clock_falls(tmp_p
     assert lines[-5:] == ["2300 10", "4500 00", "6350 01", "9550 00", "12160 10"]
 
 
-@pytest.mark.parametrize("name", ["dyn_and4_1", "dyn_dcvs_nand2_1"])
+@pytest.mark.parametrize("name", ["dyn_and4_1", "dyn_dcvs_nand2_1", "dyn_xc_nand2_1"])
 def test_committed_model_is_rebuilt_from_the_committed_liberty(name):
     print(f"rebuilding {name}.v from lib/dyn_tt_1p20V_25C.lib")
     text = verilog.module_text(name, verilog.ROOT / "lib" / "dyn_tt_1p20V_25C.lib")

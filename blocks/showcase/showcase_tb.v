@@ -6,13 +6,13 @@ module showcase_tb;
 
   reg clk, rst_n;
   reg [7:0] d;
-  wire [5:0] q;
+  wire [7:0] q;
 
   reg [7:0] launched;
-  reg [5:0] expected;
+  reg [7:0] expected;
   integer seed, cycle, bit_index, mismatches;
-  integer ones [0:5];
-  integer zeros [0:5];
+  integer ones [0:7];
+  integer zeros [0:7];
 
   showcase dut (.clk(clk), .rst_n(rst_n), .d(d), .q(q));
 
@@ -28,6 +28,8 @@ module showcase_tb;
     expected[3] = expected[0] & expected[2] & launched[6] & launched[7];
     expected[4] = expected[1] & launched[6];
     expected[5] = !(expected[1] & launched[6]);
+    expected[6] = launched[6] & launched[7];
+    expected[7] = !(launched[6] & launched[7]);
   end
 
   initial begin
@@ -35,7 +37,7 @@ module showcase_tb;
     if ($value$plusargs("seed=%d", seed))
       $display("[showcase_tb] seed %0d from the command line", seed);
     mismatches = 0;
-    for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1) begin
+    for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1) begin
       ones[bit_index] = 0;
       zeros[bit_index] = 0;
     end
@@ -53,7 +55,7 @@ module showcase_tb;
       // Check the outputs captured in the previous cycle, once the domino outputs have precharged
       #(PERIOD / 2 - 1.1);
       if (cycle > 0) begin
-        for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1) begin
+        for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1) begin
           if (expected[bit_index]) ones[bit_index] = ones[bit_index] + 1;
           else zeros[bit_index] = zeros[bit_index] + 1;
           if (q[bit_index] !== expected[bit_index]) begin
@@ -73,7 +75,7 @@ module showcase_tb;
 
     // Report in lines that blocks/simulate.py reads
     $display("result cycles %0d mismatches %0d", CYCLES, mismatches);
-    for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1)
+    for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1)
       $display("result q%0d ones %0d zeros %0d", bit_index, ones[bit_index], zeros[bit_index]);
     $finish;
   end

@@ -1,0 +1,40 @@
+* dyn_xc_nand2_1 keeper hold through the longest evaluate phase
+* CLK rises at 1 ns and stays high for the whole phase. xheld has every rail low, so both
+* nodes stay charged, both cross-coupled keepers are off and only the feedback keepers hold
+* the nodes. xdy has A and B high, so the X node discharges and both keepers of the Y node
+* hold it. xdx has A_N and B high, so the Y node discharges and both keepers of the X node
+* hold it against the leakage of MNA into the discharged foot.
+.param ramp=290p evaluate=100u
+
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+vclk clk 0 pwl(0 0 1n 0 {1n+ramp} {vdd})
+xheld x_held y_held low low low low clk vdd 0 dyn_xc_nand2_1
+xdy x_dy y_dy high low high low clk vdd 0 dyn_xc_nand2_1
+xdx x_dx y_dx low high high low clk vdd 0 dyn_xc_nand2_1
+cheld_x x_held 0 39f
+cheld_y y_held 0 39f
+cdy_x x_dy 0 39f
+cdy_y y_dy 0 39f
+cdx_x x_dx 0 39f
+cdx_y y_dx 0 39f
+
+.tran 1n {1n+evaluate}
+.meas tran held_dx_min min v(xheld.dx) from=1n to={1n+evaluate}
+.meas tran held_dy_min min v(xheld.dy) from=1n to={1n+evaluate}
+.meas tran held_x_max max v(x_held) from=1n to={1n+evaluate}
+.meas tran held_y_max max v(y_held) from=1n to={1n+evaluate}
+.meas tran evaluated_dy_min min v(xdy.dy) from=1n to={1n+evaluate}
+.meas tran evaluated_y_max max v(y_dy) from=1n to={1n+evaluate}
+.meas tran evaluated_dx_min min v(xdx.dx) from=1n to={1n+evaluate}
+.meas tran evaluated_x_max max v(x_dx) from=1n to={1n+evaluate}
+.meas tran dx_share param='held_dx_min/vdd'
+.meas tran x_share param='held_x_max/vdd'
+.meas tran dy_share param='held_dy_min/vdd'
+.meas tran y_share param='held_y_max/vdd'
+.meas tran dy_evaluated_share param='evaluated_dy_min/vdd'
+.meas tran y_evaluated_share param='evaluated_y_max/vdd'
+.meas tran dx_evaluated_share param='evaluated_dx_min/vdd'
+.meas tran x_evaluated_share param='evaluated_x_max/vdd'
+.end

@@ -1,0 +1,47 @@
+"""Figures of a bench log."""
+
+import math
+import re
+from pathlib import Path
+
+
+def read_figures(path, names, error, positive=False):
+    """The named figures of a bench log, each printed once as name = number.
+
+    A missing log or figure, a figure given twice and one that is no finite number raise
+    error, and so does a figure that is not above zero where positive is set."""
+    path = Path(path)
+    line_pattern = re.compile(r"\s*(" + "|".join(map(re.escape, names)) + r")\s*=\s*(\S*)")
+    if not path.is_file():
+        raise error(f"{path}: the bench log is missing")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as failure:
+        raise error(f"{path}: the bench log cannot be read ({failure})") from failure
+    found = {}
+    for line in text.splitlines():
+        match = line_pattern.match(line)
+        if not match:
+            continue
+        name, written = match.groups()
+        if name in found:
+            raise error(f"{path}: {name} is given twice")
+        try:
+            value = float(written)
+        except ValueError:
+            raise error(f"{path}: {name} is no number ({written!r})") from None
+        if not math.isfinite(value):
+            raise error(f"{path}: {name} is {written}, not a finite number")
+        if positive and value <= 0:
+            raise error(f"{path}: {name} is {written}, not a positive number")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"{path}: the log has no {', '.join(missing)}")
+    return found
+
+
+def relative(path):
+    """The path from the working folder where it lies below it, else the whole path."""
+    path = Path(path).resolve()
+    return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path

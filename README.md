@@ -8,8 +8,8 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scri
 
 | Command | What it does |
 | --- | --- |
-| `make` | Installs the Python packages into `.venv`, builds and extracts every layout, characterises every cell into `build/`, copies the generated views onto their committed paths, routes and times the showcase block, runs `signoff run signoff/dyn.toml` and compares its speed bench with the Liberty tables. |
-| `make test` | Installs the Python packages into `.venv` in the same way, and runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets while the showcase block is routed and timed beside it, and the whole sign-off run with its faults followed by the check of the speed bench against the Liberty tables, then prints `signoff/pending`. |
+| `make` | Installs the Python packages into `.venv`, builds and extracts every layout, characterises every cell into `build/`, copies the generated views onto their committed paths, routes and times the showcase block, runs `signoff run signoff/dyn.toml`, compares its speed benches with the Liberty tables and its keeper benches with an operating point of each held state. |
+| `make test` | Installs the Python packages into `.venv` in the same way, and runs the test stages: unit tests, every layout built and extracted, the characterisation with the Verilog models and datasheets while the showcase block is routed and timed beside it, and the whole sign-off run with its faults followed by the checks of the speed and keeper benches, then prints `signoff/pending`. |
 
 `.ci/run` is the CI entry point. It installs the pinned Debian packages that the project uses, checks that the machine's tools are on the `PATH`, and calls `make test` alone, so CI runs the command that you run.
 
@@ -17,7 +17,7 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scri
 
 The project needs the `signoff` command, which judges the library and builds nothing. Its configuration is `signoff/dyn.toml`, which includes the locked specification `signoff/dyn.limits.toml` with the kit and the corners (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The last line of a run is the verdict, and only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. No release is cut while `signoff/pending` holds a row.
 
-The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1 and dcvs_window for dyn_dcvs_nand2_1). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value in every side state of the input, and is disturbed in at least one of them with the value cut short by 30% of its size. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `dyn_and4_1_window_failures` and `dyn_dcvs_nand2_1_window_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
+The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1, dcvs_window for dyn_dcvs_nand2_1 and xc_window for dyn_xc_nand2_1). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value in every side state of the input, and is disturbed in at least one of them with the value cut short by 30% of its size. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `CELL_window_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
 
 A domino cell is worth placing only where it beats the kit's static gate beside it. Every spec row's name begins with the name of its cell, and a keeper row names its node or output. The benches run on the extracted netlists at tt and ss, with an input slew of 174 ps and a load of 39 fF on every output.
 
@@ -25,11 +25,14 @@ A domino cell is worth placing only where it beats the kit's static gate beside 
 | --- | --- | --- |
 | `benches/and4_speed.sp` | `dyn_and4_1_speed_ratio` | The worse of CLK to X and A to X of dyn_and4_1, at most 0.75 of A to X of sg13g2_and4_1 in the same deck |
 | `benches/dcvs_nand2_speed.sp` | `dyn_dcvs_nand2_1_speed_ratio` | The worse of CLK to X and A to X of dyn_dcvs_nand2_1, at most 0.75 of A to X of sg13g2_and2_1 in the same deck |
+| `benches/xc_nand2_speed.sp` | `dyn_xc_nand2_1_speed_ratio` | The worst of CLK to X, CLK to Y, A to X and A_N to Y of dyn_xc_nand2_1, at most 0.75 of A to X of sg13g2_and2_1 in the same deck |
 | `benches/and4_keeper.sp` | `dyn_and4_1_keeper_dyn`, `dyn_and4_1_keeper_x` | With CLK high and A low for the longest evaluate phase that `cell.toml` declares, the dynamic node above 90% and X below 10% of VDD |
 | `benches/dcvs_nand2_keeper.sp` | `dyn_dcvs_nand2_1_keeper_dx`, `_keeper_x`, `_keeper_dy`, `_keeper_y` | The same limits on each node and output, over the longest evaluate phase with every rail low and with the other node discharged |
-| `benches/and4_sharing.sp`, `benches/dcvs_nand2_sharing.sp` | `dyn_and4_1_sharing_x`, `dyn_dcvs_nand2_1_sharing_x` | Stretch rows, printed until the charge-sharing deck judges the cells |
+| `benches/xc_nand2_keeper.sp` | `dyn_xc_nand2_1_keeper_dx`, `_keeper_x`, `_keeper_dy`, `_keeper_y` | The same limits with every rail low, where both cross-coupled keepers are off and only the feedback keepers hold the nodes |
+| `benches/xc_nand2_keeper.sp` | `dyn_xc_nand2_1_keeper_dy_evaluated`, `_keeper_y_evaluated`, `_keeper_dx_evaluated`, `_keeper_x_evaluated` | The same limits on the node that did not evaluate, once the other node has discharged and its cross-coupled keeper has turned on |
+| `benches/and4_sharing.sp`, `benches/dcvs_nand2_sharing.sp`, `benches/xc_nand2_sharing.sp` | `CELL_sharing_x` | Stretch rows, printed until the charge-sharing deck judges the cells |
 
-`signoff` takes each speed ratio as the deck prints it, so test stage 4 compares both speed benches' figures with the Liberty tables at the same point (`python -m char.speed_check`). The sizing note of each cell (`cells/CELL/sizing.md`) gives the figures of these benches and the runs that set the sizes.
+`signoff` takes the figures of these benches as the decks print them, so test stage 4 checks each kind once more after the sign-off run. `python -m char.speed_check` compares the delays of every speed bench with the Liberty tables at the same point. `python -m char.keeper_check` runs an operating point of every held state of the keeper benches on the same extracted netlist, with the held node set near VDD, and requires each node and output figure to lie within 5% of VDD of it, which a figure read from the wrong node, output or rail would miss by most of VDD. Note that the two nodes of a dual-rail cell are both at VDD with every rail low, so a bench that read one for the other there would agree, and the faults that remove each keeper on its own cover that case. The sizing note of each cell (`cells/CELL/sizing.md`) gives the figures of these benches and the runs that set the sizes.
 
 ## Cells
 
@@ -37,13 +40,14 @@ A domino cell is worth placing only where it beats the kit's static gate beside 
 | --- | --- | --- | --- |
 | dyn_and4_1 | X = A & B & C & D while CLK is high, X low while CLK is low | footed single-rail domino with a feedback keeper | 4.80 um (10 sites) |
 | dyn_dcvs_nand2_1 | X = A & B and Y = A_N \| B_N while CLK is high, X and Y low while CLK is low | footed dual-rail DCVS domino with a feedback keeper on each node | 5.76 um (12 sites) |
+| dyn_xc_nand2_1 | as dyn_dcvs_nand2_1 | footed dual-rail XC domino with a cross-coupled and a feedback keeper on each node | 7.68 um (16 sites) |
 
 Each cell has a folder under `cells/` with the following files:
 
 | File | Contents |
 | --- | --- |
 | `CELL.cdl` | Transistor schematic, written by hand |
-| `cell.toml` | Declaration of the cell: style, footing, keeper, precharged node, clock pin, input rule and leakage states |
+| `cell.toml` | Declaration of the cell: style, footing, precharged nodes with the type and gate of each keeper, clock pin, input rule and leakage states |
 | `CELL.py` | Layout source, which uses `layout/` |
 | `CELL.tcl` | Magic Tcl generated by `CELL.py` |
 | `CELL.lef` | LEF abstract written by Magic |
@@ -54,11 +58,11 @@ The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_
 
 Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
 
-The inputs of dyn_dcvs_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), and both rails of a pair must never be high together, which the cell's `legal` rule in `signoff/dyn.toml` states. A pair that a footed domino stage drives has both rails low in precharge and one rail rising in evaluate. A pair from a latch and a kit inverter has one rail high from precharge on, which the foot allows.
+The inputs of dyn_dcvs_nand2_1 and dyn_xc_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), and both rails of a pair must never be high together, which each cell's `legal` rule in `signoff/dyn.toml` states. A pair that a footed domino stage drives has both rails low in precharge and one rail rising in evaluate. A pair from a latch and a kit inverter has one rail high from precharge on, which the foot allows.
 
 ## Showcase block
 
-`blocks/showcase/` shows the domino cells working in a routed block. Its structural netlist (`showcase.v`) launches eight inputs from sg13g2_dllrq_1 latches, which are transparent while CLK is low, so every domino input is stable while CLK is high. dyn_and4_1 and dyn_dcvs_nand2_1 evaluate in the first stage, and a second dyn_and4_1 and dyn_dcvs_nand2_1 take the first stage's outputs in the same evaluate phase. Each domino output is captured by an sg13g2_dlhq_1 latch, which is transparent while CLK is high and holds the evaluated value when CLK falls and the output precharges. The complement rail of each dual-rail input comes from its launch latch through an sg13g2_inv_1. Never place a domino gate between rising-edge flip-flops on its own clock, because the flip-flop samples the precharged 0.
+`blocks/showcase/` shows the domino cells working in a routed block. Its structural netlist (`showcase.v`) launches eight inputs from sg13g2_dllrq_1 latches, which are transparent while CLK is low, so every domino input is stable while CLK is high. dyn_and4_1, dyn_dcvs_nand2_1 and dyn_xc_nand2_1 evaluate in the first stage, and a second dyn_and4_1 and dyn_dcvs_nand2_1 take the first stage's outputs in the same evaluate phase. Each domino output is captured by an sg13g2_dlhq_1 latch, which is transparent while CLK is high and holds the evaluated value when CLK falls and the output precharges. The complement rail of each dual-rail input comes from its launch latch through an sg13g2_inv_1. Never place a domino gate between rising-edge flip-flops on its own clock, because the flip-flop samples the precharged 0.
 
 | Output | Value captured in one cycle, from the inputs launched in the CLK-low phase before it |
 | --- | --- |
@@ -68,6 +72,8 @@ The inputs of dyn_dcvs_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), an
 | q[3] | q[0] & q[2] & d[6] & d[7], from the second dyn_and4_1 |
 | q[4] | q[1] & d[6], from X of the second dyn_dcvs_nand2_1 |
 | q[5] | !(q[1] & d[6]), from Y of the same cell |
+| q[6] | d[6] & d[7], from X of dyn_xc_nand2_1 |
+| q[7] | !(d[6] & d[7]), from Y of the same cell |
 
 `make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform in `build/block/`, from the freshly built LEF and GDS and the committed Liberty (`blocks/showcase/config.mk`), with one thread for each tool and a fixed seed. The SDC (`showcase.sdc`) stops clock propagation at every domino output, and CTS builds one tree, on clk, without insertion delay. `blocks/flow.py` stops the flow after CTS when its log names any other net as a clock net, because CTS otherwise takes each domino output for a clock net of its own. `blocks/timing.py` then times the routed netlist with its SPEF in OpenSTA at tt and ss, with the kit's typ or slow Liberty beside the library's, writes `build/block/timing.md` and fails on a negative setup or hold slack. The SPEF comes from the platform's one extraction corner and serves both corners. `blocks/showcase/timing.md` is the report of a named run.
 
@@ -85,23 +91,23 @@ The row template (rails, taps, wells, pSD and the routing tracks) is measured fr
 
 ## Characterisation
 
-`char/run.py` characterises every cell at every corner of the specification on the netlist that `signoff extract` writes, with the kit's device models of that corner. It writes one ngspice deck per cell, corner and arc, loops over the grid inside that one ngspice process, and runs as many processes at once as there are cores, each with one thread in its own folder under `build/char/`. It prints each job as it ends, and then the number of transients for each cell and corner.
+`char/run.py` characterises every cell at every corner of the specification on the netlist that `signoff extract` writes, with the kit's device models of that corner. It writes one ngspice deck per cell, corner and arc, loops over the grid inside that one ngspice process, and runs as many processes at once as there are cores, each with one thread in its own folder under `build/char/`. It prints each job as it ends, and then the transient count and the time of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. Because every job's points run in a fixed order and the outcomes are gathered in the order of the plan, the Liberty is the same whatever the number of workers.
 
 The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units of the kit's typ Liberty header. An input is a straight ramp whose 20% to 80% time is the table's slew.
 
 | Figure | How it is measured |
 | --- | --- |
-| Delay and output transition | 50% to 50%, and 20% to 80% of the output, after the input edge of the arc. An arc with several side states takes, at each grid point, the state with the largest delay. |
+| Delay and output transition | 50% to 50%, and 20% to 80% of the output, after the input edge of the arc. An arc with several side states is first run in each state at the four corners of the grid, in one ngspice process, and the whole grid is run in the state whose delays there add up to the most. |
 | Internal energy | Supply energy from the input edge to the end of the run, less the final leakage over that time and less the load's C V squared where the supply charges the load |
 | Pin capacitance | Charge delivered by the input's source over the swing, at 174 ps and 1 fF, rising in the state of its arc and falling (data inputs) while CLK is low. The `capacitance` is the larger of the two. |
 | Leakage | Power of all sources after each declared state has been driven by a transient and held for 100 us, so that floating internal nodes settle. `cell_leakage_power` is the mean of the states. |
-| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge, and six more transients narrow the bracket, to well under a picosecond. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input, and each is reported 0.25 ps beyond the passing end of its bracket, because a deck with other offsets in it can find the boundary about a tenth of a picosecond away. An input with several side states is searched in each, and the larger setup and the larger hold are reported, because the states move the window. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
+| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input. Each pin and corner is one job that searches its four points in a fixed order. The first point starts from the ramps of both edges, and every later point from a narrow bracket around the limit predicted from the points before it in the same job, widened only when the bracket does not hold the change. A bracket is narrowed until it is below 0.25 ps and below a tenth of its limit, or until 12 sweeps have run. A limit that is not resolved then fails the characterisation, unless `signoff/pending` lists it as `project:char:CELL/PIN/CORNER`. Each limit is reported beyond the passing end of its bracket by 0.75 ps, or by a tenth of the limit where that is less, because a deck with other offsets in it can find the boundary up to about 0.4 ps away, and the limit cut 30% short must still lie past the boundary. An input with several side states is searched in each, and the larger setup and the larger hold are reported, because the states move the window. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
 
 The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 fF, and its window limits at 174 ps on both pins.
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, and its refusal of missing, empty or garbled ngspice output), the Verilog and datasheet generators, the window bench, the speed check, the parameters of the benches, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of both speed benches, which it must refuse. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 

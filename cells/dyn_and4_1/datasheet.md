@@ -62,14 +62,14 @@ A data input that falls later than the setup time before the rising CLK edge, an
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of A falling to CLK rising | -65 | -108 |
-| Hold of A falling to CLK rising | 86 | 137 |
-| Setup of B falling to CLK rising | -62 | -106 |
-| Hold of B falling to CLK rising | 82 | 132 |
-| Setup of C falling to CLK rising | -55 | -96 |
-| Hold of C falling to CLK rising | 73 | 119 |
-| Setup of D falling to CLK rising | -48 | -86 |
-| Hold of D falling to CLK rising | 64 | 104 |
+| Setup of A falling to CLK rising | -64 | -108 |
+| Hold of A falling to CLK rising | 87 | 138 |
+| Setup of B falling to CLK rising | -62 | -105 |
+| Hold of B falling to CLK rising | 83 | 133 |
+| Setup of C falling to CLK rising | -55 | -95 |
+| Hold of C falling to CLK rising | 74 | 119 |
+| Setup of D falling to CLK rising | -48 | -85 |
+| Hold of D falling to CLK rising | 64 | 105 |
 
 ## Capacitance and leakage
 

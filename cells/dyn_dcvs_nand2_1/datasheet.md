@@ -70,14 +70,14 @@ A data input that falls later than the setup time before the rising CLK edge, an
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of A falling to CLK rising | -44 | -74 |
+| Setup of A falling to CLK rising | -43 | -74 |
 | Hold of A falling to CLK rising | 63 | 101 |
-| Setup of A_N falling to CLK rising | -46 | -75 |
-| Hold of A_N falling to CLK rising | 64 | 100 |
-| Setup of B falling to CLK rising | -41 | -72 |
-| Hold of B falling to CLK rising | 59 | 96 |
-| Setup of B_N falling to CLK rising | -46 | -75 |
-| Hold of B_N falling to CLK rising | 63 | 97 |
+| Setup of A_N falling to CLK rising | -45 | -74 |
+| Hold of A_N falling to CLK rising | 65 | 100 |
+| Setup of B falling to CLK rising | -41 | -71 |
+| Hold of B falling to CLK rising | 60 | 97 |
+| Setup of B_N falling to CLK rising | -45 | -74 |
+| Hold of B_N falling to CLK rising | 63 | 98 |
 
 ## Capacitance and leakage
 
