@@ -11,7 +11,6 @@ from char import keeper_check, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "keeper_check"
-EXTRACTED = ROOT / "build" / "extracted"
 
 CORNERS = [
     {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25, "library": "dyn_tt_1p20V_25C"},
@@ -219,12 +218,24 @@ def test_the_deck_holds_each_node_on_its_held_side(tmp_path, monkeypatch, capsys
 
 # Compare the real logs with operating points
 
-def test_the_real_and4_log_agrees_with_a_real_operating_point(tmp_path, capsys, monkeypatch):
-    netlist = EXTRACTED / "dyn_and4_1.spice"
-    assert netlist.is_file(), f"{netlist} is missing: run `make layout` before this test"
+def schematic_netlists(folder, cell):
+    """A folder with the cell's schematic as a netlist that ngspice runs, the kit's devices
+    being subcircuits."""
+    schematic = ROOT / "cells" / cell / f"{cell}.cdl"
+    netlists = folder / "schematic"
+    netlists.mkdir(exist_ok=True)
+    (netlists / f"{cell}.spice").write_text(
+        re.sub(r"^M", "XM", schematic.read_text(), flags=re.MULTILINE))
+    return netlists
+
+
+def test_the_real_and4_log_agrees_with_an_operating_point_of_the_schematic(tmp_path, capsys,
+                                                                            monkeypatch):
+    # Take the schematic, because unit tests run before any layout is extracted
+    netlists = schematic_netlists(tmp_path, "dyn_and4_1")
     monkeypatch.setattr(keeper_check.kit, "corners", lambda: [dict(CORNERS[0])])
     write_logs(tmp_path, "keeper", {"tt": REAL_LOGS["keeper"]["tt"].read_text()})
-    code, out, err = run(arguments_of(tmp_path, ["keeper"], EXTRACTED), capsys)
+    code, out, err = run(arguments_of(tmp_path, ["keeper"], netlists), capsys)
     assert code == 0 and err == ""
     assert re.search(r"node_min +xdut\.dyn +1\.19991 V +1\.20000 V", out)
     assert re.search(r"output_max +xdut\.X +0\.00034 V +0\.00000 V", out)
@@ -233,12 +244,7 @@ def test_the_real_and4_log_agrees_with_a_real_operating_point(tmp_path, capsys, 
 
 
 def test_the_xc_states_settle_on_the_schematic(tmp_path, capsys, monkeypatch):
-    # Make the schematic a netlist that ngspice can run, the kit's devices being subcircuits
-    schematic = ROOT / "cells" / "dyn_xc_nand2_1" / "dyn_xc_nand2_1.cdl"
-    netlists = tmp_path / "schematic"
-    netlists.mkdir()
-    (netlists / "dyn_xc_nand2_1.spice").write_text(
-        re.sub(r"^M", "XM", schematic.read_text(), flags=re.MULTILINE))
+    netlists = schematic_netlists(tmp_path, "dyn_xc_nand2_1")
     monkeypatch.setattr(keeper_check.kit, "corners", lambda: [dict(CORNERS[0])])
     figures = figures_of("xc_keeper", OPERATING_POINTS["xc_keeper"]["tt"], 1.2, XC_SCHEMATIC_TT)
     write_logs(tmp_path, "xc_keeper", {"tt": log_text(figures)})
