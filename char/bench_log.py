@@ -1,7 +1,8 @@
-"""Figures of a bench log."""
+"""Figures of a bench log, and the verdict of a check on them."""
 
 import math
 import re
+import sys
 from pathlib import Path
 
 
@@ -45,3 +46,29 @@ def relative(path):
     """The path from the working folder where it lies below it, else the whole path."""
     path = Path(path).resolve()
     return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
+
+
+def add_options(parser, runs, kind, benches):
+    """The options that name the bench runs and the benches to check."""
+    parser.add_argument("--runs", default=runs,
+                        help="folder of signoff's bench runs, BENCH/CORNER/run.log in it")
+    parser.add_argument("--bench", action="append",
+                        help=f"{kind} bench to check, again for more (default: every bench, "
+                        f"{', '.join(benches)})")
+
+
+def cannot_run(tag, error):
+    """Print why a check cannot run, in one line, and give its exit status."""
+    lines = str(error).strip().splitlines() or [type(error).__name__]
+    print(f"[{tag}] cannot run: {lines[0]}", file=sys.stderr, flush=True)
+    return 2
+
+
+def verdict(tag, failures, agreement):
+    """Print every failure, or the agreement where there is none, and give the exit status."""
+    for failure in failures:
+        print(f"[{tag}] FAILED {failure}", file=sys.stderr, flush=True)
+    if failures:
+        return 1
+    print(f"[{tag}] {agreement}", flush=True)
+    return 0

@@ -295,11 +295,7 @@ def check(runs, netlists, work, names=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default=RUNS,
-                        help="folder of signoff's bench runs, BENCH/CORNER/run.log in it")
-    parser.add_argument("--bench", action="append",
-                        help="keeper bench to check, again for more (default: every bench, "
-                        f"{', '.join(BENCHES)})")
+    bench_log.add_options(parser, RUNS, "keeper", BENCHES)
     parser.add_argument("--netlists", default=NETLISTS,
                         help="folder of the cells' netlists, CELL.spice in it")
     parser.add_argument("--work", default=WORK, help="folder of the operating point runs")
@@ -307,17 +303,10 @@ def main(argv=None):
     try:
         failures = check(args.runs, args.netlists, args.work, args.bench)
     except (KeeperError, spice.SimulationError, kit.KitError, tomllib.TOMLDecodeError) as error:
-        # Keep the message to one line
-        lines = str(error).strip().splitlines() or [type(error).__name__]
-        print(f"[keeper-check] cannot run: {lines[0]}", file=sys.stderr, flush=True)
-        return 2
-    if failures:
-        for failure in failures:
-            print(f"[keeper-check] FAILED {failure}", file=sys.stderr, flush=True)
-        return 1
-    print(f"[keeper-check] every keeper figure agrees with the operating point "
-          f"({', '.join(args.bench or BENCHES)})", flush=True)
-    return 0
+        return bench_log.cannot_run("keeper-check", error)
+    return bench_log.verdict("keeper-check", failures,
+                             f"every keeper figure agrees with the operating point "
+                             f"({', '.join(args.bench or BENCHES)})")
 
 
 if __name__ == "__main__":

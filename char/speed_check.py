@@ -175,11 +175,7 @@ def check(runs, library_folder, kit_lib, names=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default=RUNS,
-                        help="folder of signoff's bench runs, BENCH/CORNER/run.log in it")
-    parser.add_argument("--bench", action="append",
-                        help="speed bench to check, again for more (default: every bench, "
-                        f"{', '.join(BENCHES)})")
+    bench_log.add_options(parser, RUNS, "speed", BENCHES)
     parser.add_argument("--lib", default=LIBRARY, help="folder of the library's Liberty files")
     parser.add_argument("--kit-lib", help="folder of the kit's Liberty files")
     args = parser.parse_args(argv)
@@ -187,17 +183,10 @@ def main(argv=None):
         failures = check(args.runs, args.lib, args.kit_lib, args.bench)
     except (SpeedError, tables.LibertyError, DeclarationError, kit.KitError,
             tomllib.TOMLDecodeError) as error:
-        # Keep the message to one line
-        lines = str(error).strip().splitlines() or [type(error).__name__]
-        print(f"[speed-check] cannot run: {lines[0]}", file=sys.stderr, flush=True)
-        return 2
-    if failures:
-        for failure in failures:
-            print(f"[speed-check] FAILED {failure}", file=sys.stderr, flush=True)
-        return 1
-    print(f"[speed-check] every figure of the speed bench agrees with the Liberty tables "
-          f"({', '.join(args.bench or BENCHES)})", flush=True)
-    return 0
+        return bench_log.cannot_run("speed-check", error)
+    return bench_log.verdict("speed-check", failures,
+                             f"every figure of the speed bench agrees with the Liberty tables "
+                             f"({', '.join(args.bench or BENCHES)})")
 
 
 if __name__ == "__main__":
