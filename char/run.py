@@ -45,19 +45,6 @@ def library_scales(header):
         raise CharacterisationError(str(error)) from error
 
 
-def slowest(results):
-    """Per grid point, the tables of the side state with the largest delay."""
-    if not results:
-        raise CharacterisationError("no side state to choose from")
-    delays = np.stack([result["delay"] for result in results])
-    choice = np.argmax(delays, axis=0)
-    picked = {}
-    for name in results[0]:
-        stacked = np.stack([result[name] for result in results])
-        picked[name] = np.take_along_axis(stacked, choice[None], axis=0)[0]
-    return picked
-
-
 def plan(cell, corner, header, netlist, folder):
     """Every job of one cell at one corner, as (name, key, function) triples."""
     found = []
@@ -95,18 +82,17 @@ def assemble(cell, header, outcomes):
     scales = library_scales(header)
     time_scale, capacitance_scale = scales["time"], scales["capacitance"]
     energy_scale = capacitance_scale  # C V^2 with the voltage unit of 1 V
-    states = {}
     result = {"arcs": {}, "capacitance": {}, "constraints": {}, "leakage": {}}
     for key, outcome in outcomes.items():
-        if key[0] == "arc":
-            states.setdefault(key[1:4], []).append(outcome["tables"])
-    for (output, pin, edge), tables in states.items():
-        picked = slowest(tables)
+        if key[0] != "arc":
+            continue
+        _, output, pin, edge = key
+        tables = outcome["tables"]
         result["arcs"].setdefault(output, {}).setdefault(pin, {})[edge] = {
-            "delay": picked["delay"] / time_scale,
-            "slew": picked["slew"] / time_scale,
-            "energy": picked["energy"] / energy_scale,
-            "capacitance": picked["capacitance"] / capacitance_scale}
+            "delay": tables["delay"] / time_scale,
+            "slew": tables["slew"] / time_scale,
+            "energy": tables["energy"] / energy_scale,
+            "capacitance": tables["capacitance"] / capacitance_scale}
     # Take a data pin's rise from the output that it drives, and the clock's from the first
     falling = outcomes[("fall_capacitance",)]["capacitance"]
     for pin in cell.pins:

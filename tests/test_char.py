@@ -306,32 +306,12 @@ def test_leakage_just_inside_the_spread_limit_is_taken():
         measure.static_power(TIME, 3e-12 * (1 + 0.0011 * TIME / TIME[-1] * 10))
 
 
-# Pick the slowest side state and the worst value in either order
+# Give each side state its own tables, told apart by tag
 
 def side_state_tables(delay, tag):
     delay = np.array(delay, dtype=float)
     return {"delay": delay, "slew": 10 * delay + tag, "energy": 100 * tag + delay,
             "capacitance": np.full(delay.shape, float(tag))}
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_slowest_takes_every_table_from_the_slower_state(reverse):
-    results = [side_state_tables([[1, 4, 2], [6, 3, 1]], 1),
-               side_state_tables([[3, 2, 5], [1, 7, 2]], 2)]
-    if reverse:
-        results.reverse()
-    picked = run.slowest(results)
-    chosen = np.array([[2, 1, 2], [1, 2, 2]], dtype=float)
-    delay = np.array([[3, 4, 5], [6, 7, 2]], dtype=float)
-    np.testing.assert_array_equal(picked["delay"], delay)
-    np.testing.assert_array_equal(picked["slew"], 10 * delay + chosen)
-    np.testing.assert_array_equal(picked["energy"], 100 * chosen + delay)
-    np.testing.assert_array_equal(picked["capacitance"], chosen)
-
-
-def test_slowest_of_no_state_is_refused():
-    with pytest.raises(run.CharacterisationError, match="no side state"):
-        run.slowest([])
 
 
 @pytest.mark.parametrize("setup_bracket, hold_bracket, setup, hold", [
