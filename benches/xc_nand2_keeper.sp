@@ -20,7 +20,9 @@ cdy_y y_dy 0 39f
 cdx_x x_dx 0 39f
 cdx_y y_dx 0 39f
 
-.tran 1n {1n+evaluate}
+* The print step alone caps every step at 1 ns. A largest step of 20 ns gave the same
+* shares within 0.00002 in signoff sim on the extracted netlists at tt and ss.
+.tran 1n {1n+evaluate} 0 20n
 .meas tran held_dx_min min v(xheld.dx) from=1n to={1n+evaluate}
 .meas tran held_dy_min min v(xheld.dy) from=1n to={1n+evaluate}
 .meas tran held_x_max max v(x_held) from=1n to={1n+evaluate}

@@ -1,8 +1,13 @@
 """Declarations and kit figures shared by the tests of char/."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from char.cell import Cell
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # A dual-rail cell with the pins and functions of dyn_dcvs_nand2_1
 DCVS = {"name": "dyn_dcvs_probe", "inputs": ["A", "A_N", "B", "B_N"], "clock_pins": ["CLK"],
@@ -41,3 +46,24 @@ def dcvs_result(delays):
                                   "hold": np.full((2, 2), 0.02 * (index + 1))}
                             for index, pin in enumerate(cell.inputs)},
             "leakage": {"!CLK&!A&!A_N&!B&!B_N": 10.0}}
+
+
+def schematic_netlists(folder, cell, root=ROOT):
+    """A folder with the cell's schematic as a netlist that ngspice runs, the kit's devices
+    being subcircuits."""
+    schematic = Path(root) / "cells" / cell / f"{cell}.cdl"
+    netlists = folder / "schematic"
+    netlists.mkdir(parents=True, exist_ok=True)
+    (netlists / f"{cell}.spice").write_text(
+        re.sub(r"^M", "XM", schematic.read_text(), flags=re.MULTILINE))
+    return netlists
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    if not found:
+        raise ValueError(f"{text!r} is no plain SPICE number")
+    return float(found.group(1)) * SUFFIXES[found.group(2)]

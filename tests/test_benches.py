@@ -8,15 +8,9 @@ import pytest
 from char import kit, point
 from char.cell import Cell
 
+from probes import spice_number
+
 ROOT = Path(__file__).resolve().parent.parent
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-def spice_number(text):
-    found = re.fullmatch(r"([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
-    if not found:
-        raise ValueError(f"{text!r} is no plain SPICE number")
-    return float(found.group(1)) * SUFFIXES[found.group(2)]
 
 
 def deck_parameters(path):

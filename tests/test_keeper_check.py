@@ -9,6 +9,8 @@ import pytest
 
 from char import keeper_check, spice
 
+from probes import schematic_netlists
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "keeper_check"
 
@@ -217,17 +219,6 @@ def test_the_deck_holds_each_node_on_its_held_side(tmp_path, monkeypatch, capsys
 
 
 # Compare the real logs with operating points
-
-def schematic_netlists(folder, cell):
-    """A folder with the cell's schematic as a netlist that ngspice runs, the kit's devices
-    being subcircuits."""
-    schematic = ROOT / "cells" / cell / f"{cell}.cdl"
-    netlists = folder / "schematic"
-    netlists.mkdir(exist_ok=True)
-    (netlists / f"{cell}.spice").write_text(
-        re.sub(r"^M", "XM", schematic.read_text(), flags=re.MULTILINE))
-    return netlists
-
 
 def test_the_real_and4_log_agrees_with_an_operating_point_of_the_schematic(tmp_path, capsys,
                                                                             monkeypatch):
