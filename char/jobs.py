@@ -13,8 +13,9 @@ SETTLE_PER_FARAD = 2.5e4     # and 25 ns more for each pF of load
 HOLD = 100e-6                # how long a leakage state is held, for floating nodes to settle
 HOLD_STEP = 1e-6             # largest time step while it is held
 CONSTRAINT_LOAD = 1e-15      # the least load of the axis, which shows the largest glitch
-CONSTRAINT_TAIL = 2.5e-9     # evaluate time after the later edge of a constraint run
-INSTANCES = 8                # data edges of one constraint transient
+# Evaluate time after the later edge of a constraint run. No window limit of pin A of
+# dyn_and4_1 or A_N of dyn_xc_nand2_1 at tt moved by more than 0.05 ps from 2.5 ns to 1 ns.
+CONSTRAINT_TAIL = 1.0e-9
 # Report a constraint this far past the passing end of its bracket, because a deck with
 # other offsets in it can find the boundary elsewhere. With a slow clock the glitch peak of
 # dyn_dcvs_nand2_1 grows by only about 5 mV a ps, and the same offset read about 1.3 mV
@@ -283,6 +284,48 @@ def run_leakage(cell, corner, netlist, header, folder):
 
 # Falling-edge setup and hold of a data input to the rising clock edge
 
+def constraint_timing(offsets, data_ramp, clock_ramp):
+    """Middle of the clock edge and stop time of a transient with the given data offsets."""
+    clock_middle = START + max(clock_ramp / 2, data_ramp / 2 - min(offsets))
+    stop = clock_middle + max(clock_ramp / 2, max(offsets) + data_ramp / 2) + CONSTRAINT_TAIL
+    return clock_middle, stop
+
+
+def constraint_waves(cell, pin, state, offsets, data_ramp, clock_ramp, vdd):
+    """Waveforms of the clock and of the data input of each copy, the side levels and the stop."""
+    clock_middle, stop = constraint_timing(offsets, data_ramp, clock_ramp)
+    clock = Waveform(0.0)
+    clock.edge(clock_middle - clock_ramp / 2, clock_ramp, vdd)
+    sides = {name: vdd if state[name] else 0.0 for name in cell.pins
+             if name not in (cell.clocks[0], pin)}
+    data = []
+    for offset in offsets:
+        wave = Waveform(vdd)
+        wave.edge(clock_middle + offset - data_ramp / 2, data_ramp, 0.0)
+        data.append(wave)
+    return clock, sides, data, stop
+
+
+def pwl_source(name, wave):
+    return f"v{name} {name} 0 pwl({' '.join(f'{t:.6e} {v:.6g}' for t, v in wave.points)})"
+
+
+def constraint_copies(cell, pin, count):
+    """Instance and load lines of count copies, each with its own data input."""
+    lines = []
+    pins = {name: node(name) for name in cell.pins if name != pin}
+    for index in range(count):
+        suffix = f"_{index}"
+        lines.append(instance_lines(cell, suffix, pin_nodes=pins))
+        for output in cell.outputs:
+            lines.append(f"cload{suffix}_{node(output)} {node(output)}{suffix} 0 {CONSTRAINT_LOAD}")
+    return lines
+
+
+def output_vectors(cell, count):
+    return [f"v({node(output)}_{index})" for index in range(count) for output in cell.outputs]
+
+
 def constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp, clock_ramp,
                     preamble=None):
     """One transient of a copy of the cell for each offset of the falling data edge.
@@ -290,33 +333,55 @@ def constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp, clock
     preamble replaces the title, models and netlist lines of the deck."""
     vdd = corner["vdd"]
     clock = cell.clocks[0]
-    clock_middle = START + max(clock_ramp / 2, data_ramp / 2 - min(offsets))
-    stop = clock_middle + max(clock_ramp / 2, max(offsets) + data_ramp / 2) + CONSTRAINT_TAIL
+    clock_wave, sides, data, stop = constraint_waves(cell, pin, state, offsets, data_ramp,
+                                                     clock_ramp, vdd)
     title = f"{cell.name} {pin} falling around {clock} rising at {corner['name']}"
     lines = [preamble or spice.header(title, corner, netlist)]
     lines.append(f"vvdd vdd 0 {vdd}")
-    clock_wave = Waveform(0.0)
-    clock_wave.edge(clock_middle - clock_ramp / 2, clock_ramp, vdd)
-    lines.append(f"v{node(clock)} {node(clock)} 0 pwl"
-                 f"({' '.join(f'{t:.6e} {v:.6g}' for t, v in clock_wave.points)})")
-    for name in cell.pins:
-        if name not in (clock, pin):
-            level = vdd if state[name] else 0.0
-            lines.append(f"v{node(name)} {node(name)} 0 {level}")
-    vectors = []
-    for index, offset in enumerate(offsets):
-        suffix = f"_{index}"
-        wave = Waveform(vdd)
-        wave.edge(clock_middle + offset - data_ramp / 2, data_ramp, 0.0)
-        lines.append(f"v{node(pin)}{suffix} {node(pin)}{suffix} 0 pwl"
-                     f"({' '.join(f'{t:.6e} {v:.6g}' for t, v in wave.points)})")
-        pins = {name: node(name) for name in cell.pins if name != pin}
-        lines.append(instance_lines(cell, suffix, pin_nodes=pins))
-        for output in cell.outputs:
-            lines.append(f"cload{suffix}_{node(output)} {node(output)}{suffix} 0 {CONSTRAINT_LOAD}")
-            vectors.append(f"v({node(output)}{suffix})")
-    body = transient(stop, "sweep.txt", vectors)
+    lines.append(pwl_source(node(clock), clock_wave))
+    for name, level in sides.items():
+        lines.append(f"v{node(name)} {node(name)} 0 {level}")
+    copies = constraint_copies(cell, pin, len(offsets))
+    per_copy = len(copies) // len(offsets)
+    for index, wave in enumerate(data):
+        lines.append(pwl_source(f"{node(pin)}_{index}", wave))
+        lines += copies[index * per_copy:(index + 1) * per_copy]
+    body = transient(stop, "sweep.txt", output_vectors(cell, len(offsets)))
     return "\n".join(lines) + "\n" + control(body)
+
+
+def constraint_circuit(cell, corner, pin, netlist, count):
+    """Deck of count copies for a session, whose sources each sweep sets with alter."""
+    vdd = corner["vdd"]
+    clock = cell.clocks[0]
+    title = (f"{cell.name} {pin} falling around {clock} rising at {corner['name']}, "
+             f"{count} copies")
+    lines = [spice.header(title, corner, netlist), f"vvdd vdd 0 {vdd}"]
+    for name in cell.pins:
+        if name != pin:
+            lines.append(f"v{node(name)} {node(name)} 0 pwl(0 0 1000 0)")
+    for index in range(count):
+        lines.append(f"v{node(pin)}_{index} {node(pin)}_{index} 0 pwl(0 {vdd} 1000 {vdd})")
+    lines += constraint_copies(cell, pin, count)
+    return "\n".join(lines) + "\n.end\n"
+
+
+def constraint_commands(cell, corner, pin, state, offsets, data_ramp, clock_ramp, count, path):
+    """Commands of one sweep on a loaded circuit of count copies, writing the outputs to path.
+
+    Copies past the offsets repeat the last offset, which adds no edge of its own."""
+    if not 0 < len(offsets) <= count:
+        raise ValueError(f"{len(offsets)} offsets for a circuit of {count} copies")
+    vdd = corner["vdd"]
+    filled = list(offsets) + [offsets[-1]] * (count - len(offsets))
+    clock_wave, sides, data, stop = constraint_waves(cell, pin, state, filled, data_ramp,
+                                                     clock_ramp, vdd)
+    lines = [f"alter @v{node(cell.clocks[0])}[pwl] = {clock_wave.text()}"]
+    for name, level in sides.items():
+        lines.append(f"alter @v{node(name)}[pwl] = {Waveform(level).text()}")
+    for index, wave in enumerate(data):
+        lines.append(f"alter @v{node(pin)}_{index}[pwl] = {wave.text()}")
+    return lines + transient(stop, path, output_vectors(cell, len(offsets)))
 
 
 def outcomes(data, output, count, vdd):
@@ -344,33 +409,27 @@ def constraint_window(data_ramp, clock_ramp):
     return -reach, reach + 1e-9
 
 
-def widest(found):
-    """The largest setup and the largest hold of the searches of several side states."""
-    if not found:
-        raise measure.MeasureError("no side state to search")
-    setup = max(found, key=lambda result: result["setup"])
-    hold = max(found, key=lambda result: result["hold"])
-    return {"setup": setup["setup"], "hold": hold["hold"], "setup_bracket": setup["setup_bracket"],
-            "hold_bracket": hold["hold_bracket"],
-            "transients": sum(result["transients"] for result in found)}
-
-
 def reported(setup_bracket, hold_bracket):
-    """Setup and hold from their brackets of (passing offset, failing offset).
+    """Setup and hold from their brackets of (passing offset, failing offset)."""
+    return {"setup": reported_limit("setup", setup_bracket),
+            "hold": reported_limit("hold", hold_bracket)}
+
+
+def reported_limit(name, bracket):
+    """A setup or hold from its bracket of (passing offset, failing offset).
 
     The setup is how long before the clock the data must fall, the hold how long after,
     each taken beyond the passing end, away from the failing one, by CONSTRAINT_GUARD or
     by GUARD_SHARE of the passing offset where that is less."""
-    for name, (passing, failing) in (("setup", setup_bracket), ("hold", hold_bracket)):
-        if passing == failing:
-            raise measure.MeasureError(f"the {name} bracket {passing * 1e12:.3f} ps is empty")
-    setup_passing, setup_failing = setup_bracket
-    hold_passing, hold_failing = hold_bracket
-    if setup_passing > setup_failing or hold_passing < hold_failing:
+    passing, failing = bracket
+    if passing == failing:
+        raise measure.MeasureError(f"the {name} bracket {passing * 1e12:.3f} ps is empty")
+    if (passing > failing) if name == "setup" else (passing < failing):
         raise measure.MeasureError("a setup must pass at the earlier offset and a hold at the "
                                    "later one")
-    return {"setup": -(setup_passing - guard(setup_passing)),
-            "hold": hold_passing + guard(hold_passing)}
+    if name == "setup":
+        return -(passing - guard(passing))
+    return passing + guard(passing)
 
 
 def guard(passing):

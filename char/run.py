@@ -156,8 +156,9 @@ def characterise(cells, corners, header, workers):
                 for other in tasks:
                     other.cancel()
                 raise CharacterisationError(str(error)) from error
+            copies = (f" of {outcome['copies']} copies" if "copies" in outcome else "")
             print(f"[char] {done}/{total} {cell_name} {corner_name} {name}: "
-                  f"{outcome['transients']} transients in {outcome['seconds']:.1f} s",
+                  f"{outcome['transients']} transients{copies} in {outcome['seconds']:.1f} s",
                   flush=True)
     outcomes = {}
     records = []
@@ -165,7 +166,8 @@ def characterise(cells, corners, header, workers):
         outcome = future.result()
         outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
         records.append({"corner": corner_name, "cell": cell_name, "name": name, "key": key,
-                        "transients": outcome["transients"], "seconds": outcome["seconds"]})
+                        "transients": outcome["transients"], "seconds": outcome["seconds"],
+                        "copies": outcome.get("copies", outcome["transients"])})
     return outcomes, records
 
 
@@ -222,16 +224,19 @@ def summary(records, workers):
         else:
             continue
         entry = groups.setdefault(label, {})
-        count, seconds = entry.get(record["corner"], (0, 0.0))
-        entry[record["corner"]] = (count + record["transients"], seconds + record["seconds"])
+        count, copies, seconds = entry.get(record["corner"], (0, 0, 0.0))
+        entry[record["corner"]] = (count + record["transients"], copies + record["copies"],
+                                   seconds + record["seconds"])
     lines = []
     for label, entry in groups.items():
-        parts = [f"{corner} {count} transients in {seconds:.1f} s"
-                 for corner, (count, seconds) in entry.items()]
+        parts = [f"{corner} {count} transients of {copies} copies in {seconds:.1f} s"
+                 for corner, (count, copies, seconds) in entry.items()]
         count = sum(value[0] for value in entry.values())
-        seconds = sum(value[1] for value in entry.values())
-        lines.append(f"{label}: {', '.join(parts)}; together {count} transients in "
-                     f"{seconds:.1f} s, {seconds / workers:.1f} s over {workers} workers")
+        copies = sum(value[1] for value in entry.values())
+        seconds = sum(value[2] for value in entry.values())
+        lines.append(f"{label}: {', '.join(parts)}; together {count} transients of {copies} "
+                     f"copies in {seconds:.1f} s, {seconds / workers:.1f} s over {workers} "
+                     f"workers")
     return lines
 
 

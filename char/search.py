@@ -16,9 +16,14 @@ SNAPPED = 0.2            # a final level below this share has fallen back to VSS
 GROWTH = 4               # widening factor between the offsets of a widening sweep
 SPREAD = 0.25            # spacing around a predicted limit, as a share of its size or shift
 LEAST_SPREAD = 2e-12     # and at least this
-NEAR = 0.15              # nearest share of the way to an end at which a narrowing offset lies
-FAR = 0.6                # and farthest
 SEPARATION = 1e-16       # offsets closer than this are one offset
+LIMITS = ("setup", "hold")
+COPIES = (2, 4, 6, 8)    # copy counts of the circuits of a search session
+FIRST = 8                # offsets of a first sweep from the ramps of both edges
+SHARED = 6               # offsets inside a bracket that both limits share
+AROUND = 2               # offsets for each limit around its prediction
+WIDEN = 2                # for each limit past the tested offsets
+SPLIT = 2                # for each limit inside a bracket without an estimate
 
 
 class Limit:
@@ -75,38 +80,47 @@ class Limit:
         return self.threshold - level if level >= SNAPPED else None
 
     def estimate(self):
-        """Offset of the change, interpolated from the levels at the ends of the bracket.
+        """Offset of the change inside the bracket, from the levels tested so far.
 
-        The answer is None where an end's level is flat, because the output there has
-        saturated or, for a hold, fallen back. An end kept by several sweeps in a row
-        counts half as far from the threshold for each, so that the estimate does not
-        stay on one side of a curved level."""
+        The line through the two levels nearest the threshold gives it where it falls
+        inside the bracket, which takes the local slope of a curved level. Otherwise it is
+        interpolated between the ends, and an end kept by several sweeps in a row counts
+        half as far from the threshold for each, so that the estimate does not stay on one
+        side of the curve. The answer is None where an end's level is flat, because the
+        output there has saturated or, for a hold, fallen back."""
         passing, failing = self.bracket()
         low, high = self.gap(passing), self.gap(failing)
         if low is None or high is None or high <= 0.0 or low > 0.0:
             return None
-        # Fit the offset as a parabola of the gap through the ends and the nearest third point
-        others = sorted((offset for offset in self.levels if offset not in (passing, failing)
-                         and self.gap(offset) is not None),
-                        key=lambda offset: abs(offset - passing))
-        if others:
-            third = others[0]
-            points = [(low, passing), (high, failing), (self.gap(third), third)]
-            if len({gap for gap, _ in points}) == 3:
-                found = 0.0
-                for index, (gap, offset) in enumerate(points):
-                    term = offset
-                    for other, (other_gap, _) in enumerate(points):
-                        if other != index:
-                            term *= other_gap / (other_gap - gap)
-                    found += term
-                inner_low, inner_high = sorted((passing, failing))
-                if inner_low < found < inner_high:
-                    return found
+        inner_low, inner_high = sorted((passing, failing))
+        found = self.secant()
+        if found is not None and inner_low < found < inner_high:
+            return found
         kept = self.kept.get(passing, 0), self.kept.get(failing, 0)
         low, high = low * 0.5 ** max(kept[0] - 1, 0), high * 0.5 ** max(kept[1] - 1, 0)
         fraction = min(max(-low / (high - low), 0.02), 0.98)
         return passing + fraction * (failing - passing)
+
+    def secant(self):
+        """Offset at which the line through the two tested levels nearest the threshold
+        crosses it, or None where there are not two distinct ones."""
+        usable = sorted((offset for offset in self.levels if self.gap(offset) is not None),
+                        key=lambda offset: (abs(self.gap(offset)), offset))
+        if len(usable) < 2:
+            return None
+        first, second = usable[:2]
+        rise = self.gap(second) - self.gap(first)
+        if rise == 0.0:
+            return None
+        return first - self.gap(first) * (second - first) / rise
+
+    def extrapolate(self, extreme, direction):
+        """Offset past extreme, in direction, at which the line through the two tested
+        levels nearest the threshold crosses it, or None where they give no such line."""
+        crossing = self.secant()
+        if crossing is None or (crossing - extreme) * direction <= 0:
+            return None
+        return crossing
 
     def settle(self):
         """Count for each end of the bracket how many sweeps in a row have kept it."""
@@ -131,39 +145,25 @@ def target_width(offset):
     return 0.5 * min(RESOLUTION, SHARE * abs(offset))
 
 
-def geometric(first, last, count):
-    if count <= 0:
-        return []
-    if count == 1 or last <= first:
-        return [first]
-    return [first * (last / first) ** (index / (count - 1)) for index in range(count)]
-
-
-def narrowing(limit, count):
-    """Offsets inside a bracket: around the estimate where there is one, else evenly."""
+def narrowing(limit):
+    """Offsets inside a bracket: a pair straddling the estimate where there is one, so
+    that an estimate within half the pair's width resolves the limit, else evenly."""
     passing, failing = limit.bracket()
     low, high = sorted((passing, failing))
     estimate = limit.estimate()
-    if estimate is None or count < 2:
-        return jobs.inner((low, high), count)
+    if estimate is None:
+        return jobs.inner((low, high), SPLIT)
     width = max(target_width(estimate), 2 * SEPARATION)
     found = [estimate - width / 2, estimate + width / 2]
-    # Put the rest on both sides, spaced geometrically out toward the ends
-    below = (count - 2) // 2
-    above = count - 2 - below
-    if estimate - low > high - estimate:
-        below, above = above, below
-    found += [estimate - distance
-              for distance in geometric(max(1.5 * width, NEAR * (estimate - low)),
-                                        FAR * (estimate - low), below)]
-    found += [estimate + distance
-              for distance in geometric(max(1.5 * width, NEAR * (high - estimate)),
-                                        FAR * (high - estimate), above)]
     return [offset for offset in found if low + SEPARATION < offset < high - SEPARATION]
 
 
 def widening(limit, count, window, spread):
-    """Offsets past the tested ones, toward the side on which the change must lie."""
+    """Offsets past the tested ones, toward the side on which the change must lie.
+
+    Where the two tested levels nearest the threshold give a slope whose crossing lies
+    within the widest geometric step, the offsets straddle that crossing. Otherwise they
+    widen geometrically."""
     passing, failing = limit.ends()
     low, high = window
     if failing is None:
@@ -181,9 +181,18 @@ def widening(limit, count, window, spread):
         if extreme == end:
             raise measure.MeasureError(f"the offset {end * 1e12:.1f} ps, which must pass the "
                                        f"{limit.name}, fails")
+    crossing = limit.extrapolate(extreme, direction)
+    if crossing is not None and abs(crossing - extreme) > spread * GROWTH ** (count - 1):
+        crossing = None
+    if crossing is not None:
+        step = max(LEAST_SPREAD, SPREAD * abs(crossing - extreme))
+        factors = [-0.5, 0.5] + [GROWTH ** index for index in range(1, count - 1)]
+        distances = [abs(crossing - extreme) + step * factor for factor in factors[:count]]
+    else:
+        distances = [spread * GROWTH ** index for index in range(count)]
     found = []
-    for index in range(count):
-        offset = extreme + direction * spread * GROWTH ** index
+    for distance in distances:
+        offset = extreme + direction * max(distance, SEPARATION * 10)
         if (offset - end) * direction >= 0:
             found.append(end)
             break
@@ -197,32 +206,32 @@ def around(guess, spread, count):
 
 
 def plan_offsets(limits, guesses, window, sweep):
-    """Offsets of the next sweep of one point and side state, or none once both are resolved."""
+    """Offsets of the next sweep of one point and side state, or none once every limit is
+    resolved."""
     low, high = window
     open_limits = [limit for limit in limits.values() if not limit.resolved()]
     if not open_limits:
         return []
     if sweep == 0 and guesses is None:
-        return [low + (high - low) * index / (jobs.INSTANCES - 1)
-                for index in range(jobs.INSTANCES)]
+        return [low + (high - low) * index / (FIRST - 1) for index in range(FIRST)]
     brackets = [limit.bracket() for limit in open_limits]
     # Share the sweep where both brackets are one and neither has an estimate
     if (len(open_limits) == 2 and None not in brackets
             and sorted(brackets[0]) == sorted(brackets[1])
             and all(limit.estimate() is None for limit in open_limits)):
-        return jobs.inner(brackets[0], jobs.INSTANCES)
-    count = jobs.INSTANCES // len(open_limits)
+        return jobs.inner(brackets[0], SHARED)
     found = []
     for limit in open_limits:
         guess, spread = guesses[limit.name] if guesses else (None, None)
         if sweep == 0:
-            found += around(guess, spread, count)
+            found += around(guess, spread, AROUND)
         elif limit.bracket() is not None:
-            found += narrowing(limit, count)
+            found += narrowing(limit)
         else:
+            # Widen by at least half the tested span, so that misses grow geometrically
             tested = sorted(limit.passes)
-            spread = spread or (tested[-1] - tested[0]) / 2
-            found += widening(limit, count, window, spread)
+            spread = max(spread or 0.0, (tested[-1] - tested[0]) / 2, LEAST_SPREAD)
+            found += widening(limit, WIDEN, window, spread)
     unique = []
     for offset in sorted(found):
         offset = min(max(offset, low), high)
@@ -241,29 +250,73 @@ def levels(data, output, count, vdd):
     return peaks, finals
 
 
-def search_point(cell, corner, pin, output, state, data_ramp, clock_ramp, netlist, folder,
-                 guesses=None):
-    """Setup and hold brackets of one point in one side state.
+class Sweeper:
+    """Constraint sweeps of one data pin in one ngspice session.
 
-    guesses maps setup and hold to a predicted offset and the half-width around it, or is
+    The session holds circuits of several copy counts, loaded as first needed, and each
+    sweep runs on the smallest that has a copy for every offset, because every copy costs
+    its transistor evaluations whether its edge is needed or not."""
+
+    def __init__(self, cell, corner, pin, netlist, folder):
+        self.cell, self.corner, self.pin, self.netlist = cell, corner, pin, netlist
+        self.folder = Path(folder)
+        self.session = spice.Session(self.folder, "window")
+        self.session.command(["set wr_singlescale", "set wr_vecnames"])
+        self.current = None
+        self.transients = 0
+        self.copies = 0
+
+    def sweep(self, state, offsets, data_ramp, clock_ramp):
+        """Waveforms of the outputs of one copy for each offset, in one transient."""
+        count = min(size for size in COPIES if size >= len(offsets))
+        name = f"copies{count}"
+        if name not in self.session.circuits:
+            self.session.load(jobs.constraint_circuit(self.cell, self.corner, self.pin,
+                                                      self.netlist, count), name)
+            self.current = name
+        if self.current != name:
+            self.session.select(name)
+            self.current = name
+        self.transients += 1
+        self.copies += count
+        path = f"sweep{self.transients}.txt"
+        self.session.command(jobs.constraint_commands(self.cell, self.corner, self.pin, state,
+                                                      offsets, data_ramp, clock_ramp, count,
+                                                      path))
+        return spice.read_wrdata(self.folder / path)
+
+    def close(self, failed=False):
+        self.session.close(kill=failed)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close(exception[0] is not None)
+
+
+def search_point(cell, corner, pin, output, state, data_ramp, clock_ramp, sweeper,
+                 guesses=None, names=LIMITS):
+    """Brackets of the named limits of one point in one side state.
+
+    guesses maps each limit to a predicted offset and the half-width around it, or is
     None for a search from the ramps of both edges."""
     vdd = corner["vdd"]
     window = jobs.constraint_window(data_ramp, clock_ramp)
-    limits = {"setup": Limit("setup"), "hold": Limit("hold")}
+    limits = {name: Limit(name) for name in names}
     sweeps = 0
     for sweep in range(SWEEP_LIMIT):
         offsets = plan_offsets(limits, guesses, window, sweep)
         if not offsets:
             break
-        run_folder = Path(folder) / f"sweep{sweep + 1}"
-        spice.run(jobs.constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp,
-                                       clock_ramp), run_folder, "sweep")
-        data = spice.read_wrdata(run_folder / "sweep.txt")
+        data = sweeper.sweep(state, offsets, data_ramp, clock_ramp)
         quiet, evaluated = jobs.outcomes(data, output, len(offsets), vdd)
         peaks, finals = levels(data, output, len(offsets), vdd)
         for index, offset in enumerate(offsets):
-            limits["setup"].record(offset, quiet[index], peaks[index])
-            limits["hold"].record(offset, evaluated[index], finals[index])
+            if "setup" in limits:
+                limits["setup"].record(offset, quiet[index], peaks[index])
+            if "hold" in limits:
+                limits["hold"].record(offset, evaluated[index], finals[index])
         for limit in limits.values():
             limit.settle()
         sweeps += 1
@@ -272,6 +325,22 @@ def search_point(cell, corner, pin, output, state, data_ramp, clock_ramp, netlis
         found[f"{name}_bracket"] = limit.bracket()
         found[f"{name}_resolved"] = limit.resolved()
     return found
+
+
+def confirm(corner, output, state, data_ramp, clock_ramp, sweeper, values):
+    """Whether a side state works with the data falling a guard inside each given setup
+    and hold, in one transient with an edge for each.
+
+    The window bench requires every side state to work at the values. Testing a guard
+    closer to the clock edge keeps the same margin against the deck's shift of the
+    boundary as the state that set the value has."""
+    names = list(values)
+    offsets = [-values[name] + jobs.guard(values[name]) if name == "setup"
+               else values[name] - jobs.guard(values[name]) for name in names]
+    data = sweeper.sweep(state, offsets, data_ramp, clock_ramp)
+    quiet, evaluated = jobs.outcomes(data, output, len(offsets), corner["vdd"])
+    return {name: (quiet if name == "setup" else evaluated)[index]
+            for index, name in enumerate(names)}
 
 
 def predict(solved, point):
@@ -301,8 +370,9 @@ def run_window(cell, corner, pin, netlist, header, folder):
     """Setup and hold tables of one data pin at one corner, its points searched in order.
 
     Every point but the first starts from a bracket around the limit predicted from the
-    points before it, and every side state but the first from its own difference to the
-    first state at the point before."""
+    points before it. The side states are screened at the first point: later points
+    search each limit only in the state that set it there, and confirm every other state
+    at the value found, searching the limit in that state too where it fails."""
     output = cell.output_of(pin)
     states = cell.side_states(pin, output)
     if not states:
@@ -310,48 +380,89 @@ def run_window(cell, corner, pin, netlist, header, folder):
     thresholds = header["thresholds"]
     axis = header["constraint_axis"]
     points = [(row, column) for row in range(len(axis)) for column in range(len(axis))]
-    solved = [{"setup": {}, "hold": {}} for _ in states]
+    solved = [{name: {} for name in LIMITS} for _ in states]
     results = {}
-    transients = 0
-    for point in points:
-        row, column = point
-        data_slew, clock_slew = axis[row] * 1e-9, axis[column] * 1e-9
-        data_ramp = jobs.ramp_time(data_slew, thresholds, "fall")
-        clock_ramp = jobs.ramp_time(clock_slew, thresholds, "rise")
-        found = []
-        for index, state in enumerate(states):
-            guesses = guess_of(solved, index, point)
+    leading = None
+    with Sweeper(cell, corner, pin, netlist, folder) as sweeper:
+        for point in points:
+            row, column = point
+            data_ramp = jobs.ramp_time(axis[row] * 1e-9, thresholds, "fall")
+            clock_ramp = jobs.ramp_time(axis[column] * 1e-9, thresholds, "rise")
             where = (f"{cell.name} {corner['name']} {pin} falling, slew {axis[row]:g} ns, "
-                     f"{cell.clocks[0]} slew {axis[column]:g} ns, side state "
-                     f"{state_text(state, state)}")
-            try:
-                result = search_point(cell, corner, pin, output, state, data_ramp, clock_ramp,
-                                      netlist, Path(folder) / f"point{row}{column}" /
-                                      f"state{index}", guesses)
-            except measure.MeasureError as error:
-                raise measure.MeasureError(f"{where}: {error}") from error
-            transients += result["transients"]
-            for name in ("setup", "hold"):
-                bracket = result[f"{name}_bracket"]
-                if bracket is None:
-                    raise measure.MeasureError(f"{where}: the {name} has no bracket after "
-                                               f"{result['transients']} sweeps")
-                solved[index][name][point] = middle(bracket)
-            found.append(result)
-        results[point] = combine(found)
-    return {"points": results, "transients": transients}
+                     f"{cell.clocks[0]} slew {axis[column]:g} ns")
+
+            def search(index, names):
+                place = f"{where}, side state {state_text(states[index], states[index])}"
+                try:
+                    result = search_point(cell, corner, pin, output, states[index], data_ramp,
+                                          clock_ramp, sweeper, guess_of(solved, index, point),
+                                          names)
+                except measure.MeasureError as error:
+                    raise measure.MeasureError(f"{place}: {error}") from error
+                for name in names:
+                    bracket = result[f"{name}_bracket"]
+                    if bracket is None:
+                        raise measure.MeasureError(f"{place}: the {name} has no bracket after "
+                                                   f"{result['transients']} sweeps")
+                    solved[index][name][point] = middle(bracket)
+                return dict(result, state=index)
+
+            # Search each limit in its leading state, or in every state at the first point
+            before = sweeper.transients
+            plan = {}
+            for name in LIMITS:
+                for index in ([leading[name]] if leading else range(len(states))):
+                    plan.setdefault(index, []).append(name)
+            found = [search(index, tuple(names)) for index, names in sorted(plan.items())]
+            combined = combine(found)
+
+            # Confirm the other states at the values found, and search where one fails
+            confirmed = {}
+            while True:
+                checks = {}
+                for index in range(len(states)):
+                    for name in LIMITS:
+                        searched = any(entry["state"] == index and f"{name}_bracket" in entry
+                                       for entry in found)
+                        if not searched and confirmed.get((index, name)) != combined[name]:
+                            checks.setdefault(index, {})[name] = combined[name]
+                failed = {}
+                for index, values in sorted(checks.items()):
+                    works = confirm(corner, output, states[index], data_ramp, clock_ramp,
+                                    sweeper, values)
+                    for name, value in values.items():
+                        if works[name]:
+                            confirmed[(index, name)] = value
+                        else:
+                            failed.setdefault(index, []).append(name)
+                if not failed:
+                    break
+                found += [search(index, tuple(names)) for index, names in sorted(failed.items())]
+                combined = combine(found)
+            combined["transients"] = sweeper.transients - before
+            combined["confirmed"] = sorted(confirmed)
+            results[point] = combined
+            if leading is None:
+                leading = {name: combined[f"{name}_state"] for name in LIMITS}
+        return {"points": results, "transients": sweeper.transients, "copies": sweeper.copies,
+                "states": len(states), "leading": leading}
 
 
 def guess_of(solved, index, point):
-    """Predicted setup and hold offsets of a point in side state index, with their spreads."""
+    """Predicted setup and hold offsets of a point in side state index, with their spreads.
+
+    A state follows another state already searched at the point, shifted by their
+    difference at the last point that both have, or else its own earlier points."""
     guesses = {}
-    for name in ("setup", "hold"):
+    for name in LIMITS:
         own = solved[index][name]
-        if index and point in solved[0][name]:
-            first = solved[0][name]
-            shared = [other for other in own if other in first]
-            shift = own[shared[-1]] - first[shared[-1]] if shared else 0.0
-            guess = first[point] + shift
+        others = [entry[name] for other, entry in enumerate(solved)
+                  if other != index and point in entry[name]]
+        if others:
+            reference = others[0]
+            shared = [other for other in own if other in reference and other != point]
+            shift = own[shared[-1]] - reference[shared[-1]] if shared else 0.0
+            guess = reference[point] + shift
             spread = max(LEAST_SPREAD, SPREAD * abs(shift))
         else:
             guess = predict(own, point)
@@ -363,12 +474,28 @@ def guess_of(solved, index, point):
 
 
 def combine(found):
-    """The largest setup and hold of the side states of one point, and whether each resolved."""
-    result = jobs.widest([dict(jobs.reported(entry["setup_bracket"], entry["hold_bracket"]),
-                               setup_bracket=entry["setup_bracket"],
-                               hold_bracket=entry["hold_bracket"], transients=entry["transients"])
-                          for entry in found])
-    result["unresolved"] = [(index, name) for index, entry in enumerate(found)
-                            for name in ("setup", "hold") if not entry[f"{name}_resolved"]]
-    result["brackets"] = [(entry["setup_bracket"], entry["hold_bracket"]) for entry in found]
+    """The largest setup and hold of the side states searched at one point, the states that
+    set them, and whether each limit resolved, by side state.
+
+    Each entry of found holds the brackets of the limits searched in its state."""
+    result = {"transients": sum(entry["transients"] for entry in found), "unresolved": [],
+              "brackets": {}}
+    for name in LIMITS:
+        searched = [(index, entry) for index, entry in enumerate(found)
+                    if entry.get(f"{name}_bracket") is not None]
+        if not searched:
+            raise measure.MeasureError(f"no side state has a bracket of the {name}")
+        values = [jobs.reported_limit(name, entry[f"{name}_bracket"]) for _, entry in searched]
+        best = max(range(len(values)), key=lambda position: values[position])
+        index, entry = searched[best]
+        result[name] = values[best]
+        result[f"{name}_bracket"] = entry[f"{name}_bracket"]
+        result[f"{name}_state"] = entry.get("state", index)
+        for index, entry in searched:
+            state = entry.get("state", index)
+            brackets = result["brackets"].setdefault(state, [None, None])
+            brackets[LIMITS.index(name)] = entry[f"{name}_bracket"]
+            if not entry[f"{name}_resolved"]:
+                result["unresolved"].append((state, name))
+    result["unresolved"].sort()
     return result

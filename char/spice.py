@@ -1,7 +1,10 @@
 """ngspice runs of the characteriser."""
 
 import os
+import queue
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -79,11 +82,128 @@ def run(deck, folder, name="deck", ngspice="ngspice", timeout=900):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with {result.returncode}, see {name}.log")
+    found = problem(log)
+    if found:
+        raise SimulationError(f"{path}: ngspice reported '{found}'")
+    return log
+
+
+def problem(log):
+    """The first line of a log that reports an ngspice error, or None."""
     for line in log.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-            raise SimulationError(f"{path}: ngspice reported '{line.strip()}'")
-    return log
+            return line.strip()
+    return None
+
+
+class Session:
+    """One ngspice process in pipe mode, whose circuits stay loaded between runs.
+
+    Every command is followed by an echoed marker, and the reply is read up to it, so a
+    run that dies, stalls or reports an error fails at the command that caused it."""
+
+    def __init__(self, folder, name="session", ngspice="ngspice", timeout=900):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit())
+        self.log = self.folder / f"{name}.log"
+        self.log.write_text("")
+        self.timeout = timeout
+        self.count = 0
+        self.circuits = []
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen([ngspice, "-p"], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            raise SimulationError(f"ngspice cannot be started: {error}") from error
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self.follow, daemon=True)
+        self.reader.start()
+
+    def follow(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, lines):
+        """Send lines to ngspice and return what it printed up to their marker."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        text = "\n".join(list(lines) + [f"echo {marker}"]) + "\n"
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (OSError, ValueError) as error:
+            raise SimulationError(f"{self.folder}: ngspice stopped taking commands "
+                                  f"({error}), see {self.log.name}") from error
+        deadline = time.monotonic() + self.timeout
+        reply = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0.0))
+            except queue.Empty:
+                self.close(kill=True)
+                raise SimulationError(f"{self.folder}: ngspice did not answer within "
+                                      f"{self.timeout} s, see {self.log.name}") from None
+            if line is None:
+                self.record(text, reply)
+                raise SimulationError(f"{self.folder}: ngspice ended before it answered, "
+                                      f"see {self.log.name}")
+            if line.strip() == marker:
+                break
+            reply.append(line)
+        self.record(text, reply)
+        found = problem("".join(reply))
+        if found:
+            raise SimulationError(f"{self.folder}: ngspice reported '{found}'")
+        return "".join(reply)
+
+    def record(self, sent, reply):
+        with self.log.open("a") as handle:
+            handle.write(sent)
+            handle.write("".join(reply))
+
+    def load(self, deck, name):
+        """Load a deck without a control section as a further circuit, and make it current.
+
+        ngspice numbers its circuits from the newest, so the number of a circuit grows
+        by one with each circuit loaded after it."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.command([f"source {path.name}"])
+        self.circuits.append(name)
+        return name
+
+    def select(self, name):
+        """Make a loaded circuit the current one."""
+        if name not in self.circuits:
+            raise SimulationError(f"{self.folder}: no circuit {name} is loaded")
+        self.command([f"setcirc {len(self.circuits) - self.circuits.index(name)}"])
+
+    def close(self, kill=False):
+        if self.process.poll() is None:
+            if kill:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.close()
+                except (OSError, ValueError):
+                    pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close(kill=exception[0] is not None)
 
 
 class Waves(dict):

@@ -223,6 +223,90 @@ def test_ngspice_that_cannot_start_is_refused(tmp_path, fake_kit, executable):
         spice.run("* probe\n.end\n", tmp_path / "run", "probe", ngspice=ngspice)
 
 
+# Keep circuits loaded in one ngspice process
+
+RC_CIRCUIT = """* RC stage of {capacitance}
+vin in 0 pwl(0 0 100p 0 110p {vdd} 1000 {vdd})
+rin in out 10k
+cout out 0 {capacitance}
+.end
+"""
+
+
+def session_delay(session, folder, name, start):
+    session.select(name)
+    session.command([f"alter @vin[pwl] = [ 0 0 {start} 0 {start + 10e-12} {VDD} 1000 {VDD} ]",
+                     *jobs.transient(1.5e-9, f"{name}.txt", ["v(in)", "v(out)"], 1e-12)])
+    data = spice.read_wrdata(folder / f"{name}.txt")
+    return measure.delay(data["time"], data["v(in)"], data["v(out)"], VDD, "rise", "rise",
+                         THRESHOLDS)
+
+
+def test_a_session_keeps_its_circuits_and_agrees_with_a_fresh_run(tmp_path):
+    folder = tmp_path / "session"
+    with spice.Session(folder) as session:
+        session.command(["set wr_singlescale", "set wr_vecnames"])
+        for name, capacitance in (("small", "10f"), ("large", "20f")):
+            session.load(RC_CIRCUIT.format(capacitance=capacitance, vdd=VDD), name)
+        large = session_delay(session, folder, "large", 300e-12)
+        small = session_delay(session, folder, "small", 200e-12)
+        again = session_delay(session, folder, "large", 200e-12)
+
+    # Run the large stage with the later edge in a process of its own
+    deck = RC_CIRCUIT.format(capacitance="20f", vdd=VDD).replace(
+        "100p 0 110p", "300p 0 310p").replace(".end\n", "")
+    spice.run(deck + jobs.control(jobs.transient(1.5e-9, "fresh.txt", ["v(in)", "v(out)"],
+                                                 1e-12)), tmp_path / "fresh", "fresh")
+    data = spice.read_wrdata(tmp_path / "fresh" / "fresh.txt")
+    fresh = measure.delay(data["time"], data["v(in)"], data["v(out)"], VDD, "rise", "rise",
+                          THRESHOLDS)
+    print(f"delays: small {small * 1e12:.3f} ps, large {large * 1e12:.3f} ps and "
+          f"{again * 1e12:.3f} ps, fresh run {fresh * 1e12:.3f} ps")
+    assert small == pytest.approx(rc_delay(10e3 * 10e-15, 10e-12), rel=0.03)
+    assert large == pytest.approx(rc_delay(10e3 * 20e-15, 10e-12), rel=0.03)
+    assert large == pytest.approx(fresh, rel=1e-6) and again == pytest.approx(large, rel=1e-6)
+    assert "source large.sp" in (folder / "session.log").read_text()
+
+
+PIPE = """while read line; do
+  case "$line" in
+    echo*) echo "${line#echo }" ;;
+    *boom*) echo "Error: no such vector boom" ;;
+    *stall*) exec sleep 10 ;;
+    *end*) exit 0 ;;
+  esac
+done"""
+
+
+@pytest.mark.parametrize("command, words", [
+    ("print boom", "reported 'Error: no such vector boom'"),
+    ("end", "ended before it answered"),
+])
+def test_a_session_that_fails_a_command_is_refused(tmp_path, fake_kit, command, words):
+    ngspice = write_script(tmp_path, "ngspice", PIPE)
+    with spice.Session(tmp_path / "run", ngspice=ngspice) as session:
+        assert session.command(["echo ready"]).strip() == "ready"
+        with pytest.raises(spice.SimulationError, match=words):
+            session.command([command])
+    assert command in (tmp_path / "run" / "session.log").read_text()
+
+
+def test_a_session_that_does_not_answer_is_refused(tmp_path, fake_kit):
+    ngspice = write_script(tmp_path, "ngspice", PIPE)
+    with spice.Session(tmp_path / "run", ngspice=ngspice, timeout=0.5) as session:
+        with pytest.raises(spice.SimulationError, match="did not answer within 0.5 s"):
+            session.command(["stall"])
+
+
+def test_a_session_that_cannot_start_or_has_no_such_circuit_is_refused(tmp_path, fake_kit):
+    with pytest.raises(spice.SimulationError, match="cannot be started"):
+        spice.Session(tmp_path / "run", ngspice=str(tmp_path / "absent"))
+    ngspice = write_script(tmp_path, "ngspice", PIPE)
+    with spice.Session(tmp_path / "run", ngspice=ngspice) as session:
+        with pytest.raises(spice.SimulationError, match="no circuit absent is loaded"):
+            session.select("absent")
+
+
 def test_missing_kit_is_refused(tmp_path, fake_kit, monkeypatch):
     corner = {"process": "tt", "temp": 25, "vdd": VDD}
     assert f".lib {fake_kit / 'models' / 'cornerMOSlv.lib'} mos_tt" in \
@@ -726,10 +810,3 @@ def test_falling_capacitance_holds_the_side_state_of_each_pin_output(fake_kit):
     assert "vb_1 b_1 0 0.0" in deck and "va_1 a_1 0 0.0" in deck
     assert f"vb_n_2 b_n_2 0 0.0" in deck and f"va_2 a_2 0 {VDD}" in deck
     assert "vclk_3 clk_3 0 0.0" in deck
-
-
-# Take the widest window over the side states of a pin
-
-def test_a_pin_without_a_side_state_has_no_window():
-    with pytest.raises(measure.MeasureError, match="no side state"):
-        jobs.widest([])

@@ -42,64 +42,75 @@ def copy_levels(offset, setup, hold):
     return peak, max(final, 0.0)
 
 
-def deck_offsets(deck):
-    """Offsets of the data edges of a constraint deck after the middle of its clock edge."""
-    clock = re.search(r"^vclk clk 0 pwl\(([^)]*)\)", deck, re.M).group(1).split()
-    clock_middle = (float(clock[2]) + float(clock[4])) / 2
-    found = []
-    for match in re.finditer(r"^v(\w+?)_(\d+) \S+ 0 pwl\(([^)]*)\)", deck, re.M):
-        fields = match.group(3).split()
-        found.append((match.group(1), (float(fields[2]) + float(fields[4])) / 2 - clock_middle,
-                      float(fields[4]) - float(fields[2])))
-    levels = {name: float(level) for name, level in
-              re.findall(r"^v(\w+) \w+ 0 ([0-9.]+)$", deck, re.M) if name != "vdd"}
-    return found, levels, float(clock[4]) - float(clock[2])
+class FakeSweeper:
+    """Sweeps of copies that follow limits_of, in place of an ngspice session."""
 
-
-class FakeSpice:
-    """ngspice in place: each run sleeps a little and leaves waveforms to be read."""
-
-    def __init__(self, cell, sleeps=False):
-        self.cell = cell
+    def __init__(self, cell, pin, sleeps=False, limits=None):
+        self.cell, self.pin = cell, pin
+        self.output = cell.output_of(pin)
         self.sleeps = sleeps
-        self.decks = {}
-        self.runs = []
+        self.limits = limits or limits_of
+        self.sweeps = []
+        self.transients = 0
+        self.copies = 0
 
-    def run(self, deck, folder, name="deck"):
-        folder = Path(folder)
-        self.decks[folder] = deck
-        self.runs.append(folder)
+    def sweep(self, state, offsets, data_ramp, clock_ramp):
+        self.sweeps.append({"state": dict(state), "offsets": list(offsets),
+                            "data_ramp": data_ramp, "clock_ramp": clock_ramp})
+        self.transients += 1
+        self.copies += min(size for size in search.COPIES if size >= len(offsets))
         if self.sleeps:
-            # Sleep for a time set by the folder, so that jobs finish out of order
-            time.sleep((zlib.crc32(str(folder.name).encode()) % 7) * 0.002)
-        return ""
-
-    def read(self, path):
-        path = Path(path)
-        deck = self.decks[path.parent]
-        edges, levels, clock_ramp = deck_offsets(deck)
+            # Sleep for a time set by the pin and sweep, so that jobs finish out of order
+            time.sleep((zlib.crc32(f"{self.pin}{self.transients}".encode()) % 7) * 0.002)
+        pin = self.pin
+        levels = dict(state)
+        levels[self.cell.clocks[0]] = True
+        setup, hold = self.limits(pin, levels, data_ramp, clock_ramp)
         columns = {"time": np.array([0.0, 1e-9, 2e-9])}
-        for index, (pin_node, offset, data_ramp) in enumerate(edges):
-            pin = next(name for name in self.cell.pins if name.lower() == pin_node)
-            state = {name: levels.get(name.lower(), 0.0) > VDD / 2 for name in self.cell.pins
-                     if name not in (pin, self.cell.clocks[0])}
-            state[self.cell.clocks[0]] = True
-            setup, hold = limits_of(pin, state, data_ramp, clock_ramp)
+        for index, offset in enumerate(offsets):
             peak, final = copy_levels(offset, setup, hold)
             for output in self.cell.outputs:
-                if output == self.cell.output_of(pin):
+                if output == self.output:
                     wave = [0.0, max(peak, final) * VDD, final * VDD]
                 else:
                     wave = [0.0, 0.0, 0.0]
                 columns[f"v({output.lower()}_{index})"] = np.array(wave)
-        return spice.Waves(path, columns)
+        return spice.Waves(Path("fake.txt"), columns)
+
+    def close(self, failed=False):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
 
 
-def use_fake(monkeypatch, cell, sleeps=False):
-    fake = FakeSpice(cell, sleeps)
-    monkeypatch.setattr(spice, "run", fake.run)
-    monkeypatch.setattr(spice, "read_wrdata", fake.read)
-    return fake
+class RecordedRuns(list):
+    """ngspice batch runs in place, which record their folders and write nothing."""
+
+    def run(self, deck, folder, name="deck"):
+        self.append(Path(folder))
+        return ""
+
+
+def record_runs(monkeypatch):
+    runs = RecordedRuns()
+    monkeypatch.setattr(spice, "run", runs.run)
+    return runs
+
+
+def use_fake(monkeypatch, sleeps=False, limits=None):
+    """Put fake sweepers in place of ngspice sessions, and return the list of them."""
+    made = []
+
+    def make(cell, corner, pin, netlist, folder):
+        made.append(FakeSweeper(cell, pin, sleeps, limits))
+        return made[-1]
+
+    monkeypatch.setattr(search, "Sweeper", make)
+    return made
 
 
 def true_limits(cell, pin, state, row, column):
@@ -162,124 +173,281 @@ def test_an_outcome_that_changes_twice_is_refused(name, passes):
 
 # Search one point
 
-def search_point(cell, pin, state, row, column, folder, guesses=None):
+def search_point(cell, pin, state, row, column, sweeper, guesses=None):
     axis = KIT["constraint_axis"]
     return search.search_point(
         cell, CORNER, pin, cell.output_of(pin), state,
         jobs.ramp_time(axis[row] * 1e-9, KIT["thresholds"], "fall"),
-        jobs.ramp_time(axis[column] * 1e-9, KIT["thresholds"], "rise"), NETLIST, folder, guesses)
+        jobs.ramp_time(axis[column] * 1e-9, KIT["thresholds"], "rise"), sweeper, guesses)
 
 
 @pytest.mark.parametrize("pin", ["A", "A_N", "B_N"])
-def test_search_from_the_ramps_finds_both_limits_on_the_output_of_the_pin(
-        tmp_path, fake_kit, monkeypatch, pin):
+def test_search_from_the_ramps_finds_both_limits_on_the_output_of_the_pin(pin):
     cell = Cell(DCVS)
-    use_fake(monkeypatch, cell)
+    sweeper = FakeSweeper(cell, pin)
     state = cell.side_states(pin, cell.output_of(pin))[0]
-    found = search_point(cell, pin, state, 0, 0, tmp_path)
+    found = search_point(cell, pin, state, 0, 0, sweeper)
     setup, hold = true_limits(cell, pin, state, 0, 0)
-    print(f"{pin}: {found['transients']} sweeps, setup {found['setup_bracket']}, "
-          f"hold {found['hold_bracket']}")
+    print(f"{pin}: {found['transients']} sweeps of {sweeper.copies} copies, setup "
+          f"{found['setup_bracket']}, hold {found['hold_bracket']}")
     assert found["setup_resolved"] and found["hold_resolved"]
     passing, failing = found["setup_bracket"]
     assert passing <= setup <= failing and failing - passing < search.RESOLUTION
     passing, failing = found["hold_bracket"]
     assert failing <= hold <= passing and passing - failing < search.RESOLUTION
-    assert found["transients"] <= 6
+    assert found["transients"] <= 6 and sweeper.copies <= 28
+
+
+@pytest.mark.parametrize("name", ["setup", "hold"])
+def test_one_limit_is_searched_alone(name):
+    cell = Cell(DCVS)
+    sweeper = FakeSweeper(cell, "A")
+    state = cell.side_states("A", "X")[0]
+    setup, hold = true_limits(cell, "A", state, 0, 0)
+    guesses = {"setup": (setup + 3 * PS, 2 * PS), "hold": (hold - 3 * PS, 2 * PS)}
+    axis = KIT["constraint_axis"]
+    found = search.search_point(cell, CORNER, "A", "X", state,
+                                jobs.ramp_time(axis[0] * 1e-9, KIT["thresholds"], "fall"),
+                                jobs.ramp_time(axis[0] * 1e-9, KIT["thresholds"], "rise"),
+                                sweeper, guesses, (name,))
+    print(f"{name} alone: {found}")
+    assert found[f"{name}_resolved"]
+    other = "hold" if name == "setup" else "setup"
+    assert f"{other}_bracket" not in found
+    assert all(len(sweep["offsets"]) <= search.AROUND for sweep in sweeper.sweeps)
 
 
 @pytest.mark.parametrize("miss", [-120 * PS, 90 * PS])
-def test_a_prediction_that_misses_its_bracket_is_widened(tmp_path, fake_kit, monkeypatch, miss):
+def test_a_prediction_that_misses_its_bracket_is_widened(miss):
     cell = Cell(DCVS)
-    fake = use_fake(monkeypatch, cell)
+    sweeper = FakeSweeper(cell, "A")
     state = cell.side_states("A", "X")[0]
     setup, hold = true_limits(cell, "A", state, 0, 0)
     guesses = {"setup": (setup + miss, 2 * PS), "hold": (hold + miss, 2 * PS)}
-    found = search_point(cell, "A", state, 0, 0, tmp_path, guesses)
-    first, _, _ = deck_offsets(fake.decks[fake.runs[0]])
-    second, _, _ = deck_offsets(fake.decks[fake.runs[1]])
-    print(f"miss {miss / PS:.0f} ps: first sweep {[round(edge[1] / PS, 1) for edge in first]}, "
-          f"second {[round(edge[1] / PS, 1) for edge in second]}")
+    found = search_point(cell, "A", state, 0, 0, sweeper, guesses)
+    first, second = (sweep["offsets"] for sweep in sweeper.sweeps[:2])
+    print(f"miss {miss / PS:.0f} ps: first sweep {[round(offset / PS, 1) for offset in first]}, "
+          f"second {[round(offset / PS, 1) for offset in second]}")
     # Check that the second sweep looks past the first, toward the limits
-    spread = max(edge[1] for edge in first) - min(edge[1] for edge in first)
-    assert max(abs(edge[1] - setup - miss) for edge in second) > spread
+    spread = max(first) - min(first)
+    assert max(abs(offset - setup - miss) for offset in second) > spread
     assert found["setup_bracket"][0] <= setup <= found["setup_bracket"][1]
     assert found["hold_bracket"][1] <= hold <= found["hold_bracket"][0]
     assert found["setup_resolved"] and found["hold_resolved"]
 
 
-def test_a_limit_not_resolved_within_the_sweep_count_is_marked(tmp_path, fake_kit, monkeypatch):
+def test_a_limit_not_resolved_within_the_sweep_count_is_marked(monkeypatch):
     cell = Cell(DCVS)
-    use_fake(monkeypatch, cell)
     monkeypatch.setattr(search, "SWEEP_LIMIT", 2)
     state = cell.side_states("A", "X")[0]
-    found = search_point(cell, "A", state, 0, 0, tmp_path)
+    found = search_point(cell, "A", state, 0, 0, FakeSweeper(cell, "A"))
     print(f"after 2 sweeps: setup {found['setup_bracket']}, hold {found['hold_bracket']}")
     assert found["transients"] == 2
     assert not found["setup_resolved"] and not found["hold_resolved"]
 
 
+class WrittenSession:
+    """An ngspice session in place, which writes fixed text as every waveform file."""
+
+    def __init__(self, folder, name="session", text=""):
+        self.folder, self.text = Path(folder), text
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.circuits = []
+        self.commands = []
+
+    def command(self, lines):
+        self.commands += lines
+        for line in lines:
+            if line.startswith("wrdata "):
+                (self.folder / line.split()[1]).write_text(self.text)
+        return ""
+
+    def load(self, deck, name):
+        self.circuits.append(name)
+
+    def select(self, name):
+        self.commands.append(f"setcirc {name}")
+
+    def close(self, kill=False):
+        pass
+
+
 @pytest.mark.parametrize("text, words", [
-    ("time v(x_0)\n0 0\n1e-12 abc\n2e-12 1\n", "unreadable number"),
+    ("time v(x_0) v(y_0)\n0 0 0\n1e-12 abc 0\n2e-12 1 0\n", "unreadable number"),
     ("time v(y_0)\n0 0\n1e-12 0\n2e-12 0\n", "no vector v\\(x_0\\)"),
     ("", "empty"),
 ])
 def test_a_garbled_sweep_fails(tmp_path, fake_kit, monkeypatch, text, words):
     cell = Cell(DCVS)
-
-    def garbled(deck, folder, name):
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "sweep.txt").write_text(text)
-
-    monkeypatch.setattr(spice, "run", garbled)
+    monkeypatch.setattr(spice, "Session", lambda folder, name: WrittenSession(folder, name, text))
     state = cell.side_states("A", "X")[0]
-    with pytest.raises(spice.SimulationError, match=words):
-        search_point(cell, "A", state, 0, 0, tmp_path)
+    with search.Sweeper(cell, CORNER, "A", NETLIST, tmp_path) as sweeper:
+        with pytest.raises(spice.SimulationError, match=words):
+            search_point(cell, "A", state, 0, 0, sweeper)
 
 
-def test_a_window_end_that_fails_is_refused(tmp_path, fake_kit, monkeypatch):
+def test_a_sweep_runs_on_the_smallest_circuit_that_holds_its_offsets(tmp_path, fake_kit,
+                                                                     monkeypatch):
     cell = Cell(DCVS)
-    use_fake(monkeypatch, cell)
+    sessions = []
+
+    def session(folder, name):
+        sessions.append(WrittenSession(folder, name, "time v(x_0) v(x_1) v(x_2)\n"
+                                       "0 0 0 0\n1e-12 0 0 0\n2e-12 0 0 0\n"))
+        return sessions[-1]
+
+    monkeypatch.setattr(spice, "Session", session)
+    state = cell.side_states("A", "X")[0]
+    with search.Sweeper(cell, CORNER, "A", NETLIST, tmp_path) as sweeper:
+        for offsets in ([1e-12, 2e-12, 3e-12], [1e-12], [1e-12, 2e-12, 3e-12]):
+            sweeper.sweep(state, offsets, 30e-12, 30e-12)
+    print(f"circuits {sessions[0].circuits}, copies {sweeper.copies}")
+    assert sessions[0].circuits == ["copies4", "copies2"]
+    assert sweeper.transients == 3 and sweeper.copies == 10
+    assert [line for line in sessions[0].commands if line.startswith("setcirc")] == \
+        ["setcirc copies4"]
+    too_many = list(range(max(search.COPIES) + 1))
+    with pytest.raises(ValueError):
+        sweeper.sweep(state, too_many, 30e-12, 30e-12)
+
+
+def pwl_points(text):
+    return [float(value) for value in text.replace("[", " ").replace("]", " ").split()]
+
+
+def test_a_session_sweep_drives_the_copies_as_the_window_bench_deck_does(fake_kit):
+    cell = Cell(DCVS)
+    state = cell.side_states("A_N", "Y")[-1]
+    offsets = [-20 * PS, 5 * PS, 40 * PS]
+    deck = jobs.constraint_deck(cell, CORNER, "A_N", state, NETLIST, offsets, 30 * PS,
+                                300 * PS)
+    circuit = jobs.constraint_circuit(cell, CORNER, "A_N", NETLIST, 4)
+    commands = jobs.constraint_commands(cell, CORNER, "A_N", state, offsets, 30 * PS,
+                                        300 * PS, 4, "sweep1.txt")
+    print("\n".join(commands))
+
+    # Compare each source of the deck with the wave that the commands give it
+    sources = {match.group(1): pwl_points(match.group(2))
+               for match in re.finditer(r"^v(\w+) \S+ 0 pwl\(([^)]*)\)", deck, re.M)}
+    levels = {match.group(1): float(match.group(2))
+              for match in re.finditer(r"^v(\w+) \S+ 0 ([0-9.]+)$", deck, re.M)}
+    altered = {match.group(1): pwl_points(match.group(2))
+               for command in commands
+               for match in [re.match(r"alter @v(\w+)\[pwl\] = (.*)", command)] if match}
+    for name, points in sources.items():
+        assert altered[name][:len(points)] == pytest.approx(points, abs=1e-18), name
+    assert altered["a_n_3"] == altered["a_n_2"]
+    for name, level in levels.items():
+        if name != "vdd":
+            assert altered[name] == pytest.approx([0.0, level, 1000.0, level]), name
+    assert next(line for line in deck.splitlines() if line.startswith("tran ")) in commands
+    assert "wrdata sweep1.txt v(x_0) v(y_0) v(x_1) v(y_1) v(x_2) v(y_2)" in commands
+
+    # Check that the circuit holds four copies with sources of the names altered
+    assert len(re.findall(r"^xdut_\d ", circuit, re.M)) == 4
+    assert ".control" not in circuit
+    for name in altered:
+        assert re.search(rf"^v{name} {name} 0 pwl\(", circuit, re.M), name
+
+
+def test_a_window_end_that_fails_is_refused(monkeypatch):
+    cell = Cell(DCVS)
     monkeypatch.setattr(jobs, "constraint_window", lambda data_ramp, clock_ramp: (60 * PS, 1e-9))
     state = cell.side_states("A", "X")[0]
     with pytest.raises(measure.MeasureError, match="must pass the setup, fails"):
-        search_point(cell, "A", state, 0, 0, tmp_path)
+        search_point(cell, "A", state, 0, 0, FakeSweeper(cell, "A"))
 
 
 # Search every point of a pin in one job
 
-@pytest.mark.parametrize("pin", ["A", "B_N"])
-def test_a_pin_reports_the_widest_window_of_its_side_states(tmp_path, fake_kit, monkeypatch,
-                                                             pin):
-    cell = Cell(DCVS)
-    use_fake(monkeypatch, cell)
-    found = search.run_window(cell, CORNER, pin, NETLIST, KIT, tmp_path)
+def check_widest(cell, pin, found, limits=limits_of):
     states = cell.side_states(pin, cell.output_of(pin))
-    per_point = found["transients"] / len(found["points"]) / len(states)
-    print(f"{pin}: {found['transients']} transients, {per_point:.1f} a point and state")
     for (row, column), point in found["points"].items():
-        limits = [true_limits(cell, pin, state, row, column) for state in states]
-        setup = max(-limit[0] for limit in limits)
-        hold = max(limit[1] for limit in limits)
+        axis = KIT["constraint_axis"]
+        ramps = (jobs.ramp_time(axis[row] * 1e-9, KIT["thresholds"], "fall"),
+                 jobs.ramp_time(axis[column] * 1e-9, KIT["thresholds"], "rise"))
+        each = [limits(pin, dict(state, CLK=True), *ramps) for state in states]
+        setup = max(-limit[0] for limit in each)
+        hold = max(limit[1] for limit in each)
         assert point["unresolved"] == []
         assert setup + jobs.CONSTRAINT_GUARD <= point["setup"] <= setup + \
             jobs.CONSTRAINT_GUARD + search.RESOLUTION
         assert hold + jobs.CONSTRAINT_GUARD <= point["hold"] <= hold + \
             jobs.CONSTRAINT_GUARD + search.RESOLUTION
-    assert per_point <= 6
+
+
+@pytest.mark.parametrize("pin", ["A", "B_N"])
+def test_a_pin_reports_the_widest_window_of_its_side_states(tmp_path, monkeypatch, pin):
+    cell = Cell(DCVS)
+    made = use_fake(monkeypatch)
+    found = search.run_window(cell, CORNER, pin, NETLIST, KIT, tmp_path)
+    states = cell.side_states(pin, cell.output_of(pin))
+    per_point = found["copies"] / len(found["points"])
+    print(f"{pin}: {found['transients']} transients of {found['copies']} copies, "
+          f"{per_point:.1f} copies a point, leading states {found['leading']}")
+    check_widest(cell, pin, found)
+    assert len(made) == 1 and per_point <= 24 + 12 * (len(states) - 1)
+
+
+def leader_changes(pin, state, data_ramp, clock_ramp):
+    """Limits whose hold is set by B low at the fastest clock and by B high at a slow one."""
+    setup, hold = limits_of(pin, state, data_ramp, clock_ramp)
+    slow = clock_ramp > 1e-9
+    if state.get("B") == slow:
+        hold += 4 * PS
+    return setup, hold
+
+
+def test_a_state_that_leads_only_at_a_later_point_is_searched_there(tmp_path, monkeypatch):
+    cell = Cell(DCVS)
+    made = use_fake(monkeypatch, limits=leader_changes)
+    found = search.run_window(cell, CORNER, "A_N", NETLIST, KIT, tmp_path)
+    states = cell.side_states("A_N", "Y")
+    print(f"leading states {found['leading']}, confirmed "
+          f"{[point['confirmed'] for point in found['points'].values()]}")
+    check_widest(cell, "A_N", found, leader_changes)
+    first = states.index(next(state for state in states if not state["B"]))
+    assert found["leading"]["hold"] == first
+    # Check that the slow-clock points searched the hold in the other state too
+    for (row, column), point in found["points"].items():
+        assert point["hold_state"] == (1 - first if column else first)
+    searched = {(sweep["state"]["B"], tuple(sorted(sweep["offsets"]))) for sweep in made[0].sweeps}
+    assert any(high for high, _ in searched)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_the_largest_setup_and_hold_come_from_their_own_states(order):
     found = [{"setup_bracket": (-21e-12, -19e-12), "hold_bracket": (21e-12, 19e-12),
-              "setup_resolved": True, "hold_resolved": True, "transients": 4},
+              "setup_resolved": True, "hold_resolved": True, "transients": 4, "state": 0},
              {"setup_bracket": (-11e-12, -9e-12), "hold_bracket": (31e-12, 29e-12),
-              "setup_resolved": True, "hold_resolved": False, "transients": 3}]
+              "setup_resolved": True, "hold_resolved": False, "transients": 3, "state": 1}]
     combined = search.combine([found[index] for index in order])
-    assert combined["setup"] == pytest.approx(21.25e-12)
-    assert combined["hold"] == pytest.approx(31.25e-12)
+    print(f"order {order}: setup {combined['setup']}, hold {combined['hold']}")
+    assert combined["setup"] == pytest.approx(21.75e-12, abs=1e-18)
+    assert combined["hold"] == pytest.approx(31.75e-12, abs=1e-18)
+    assert (combined["setup_state"], combined["hold_state"]) == (0, 1)
     assert combined["transients"] == 7
-    assert combined["unresolved"] == [(order.index(1), "hold")]
+    assert combined["unresolved"] == [(1, "hold")]
+    assert combined["brackets"][1] == [(-11e-12, -9e-12), (31e-12, 29e-12)]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_limit_searched_in_one_state_only_is_combined_with_the_others(order):
+    found = [{"setup_bracket": (-21e-12, -19e-12), "setup_resolved": True, "transients": 2,
+              "state": 0},
+             {"hold_bracket": (31e-12, 29e-12), "hold_resolved": True, "transients": 2,
+              "state": 1}]
+    combined = search.combine([found[index] for index in order])
+    assert (combined["setup_state"], combined["hold_state"]) == (0, 1)
+    assert combined["brackets"] == {0: [(-21e-12, -19e-12), None], 1: [None, (31e-12, 29e-12)]}
+
+
+def test_a_limit_that_no_state_searched_is_refused():
+    with pytest.raises(measure.MeasureError, match="no side state has a bracket of the hold"):
+        search.combine([{"setup_bracket": (-21e-12, -19e-12), "setup_resolved": True,
+                         "transients": 2, "state": 0}])
+    with pytest.raises(measure.MeasureError, match="no side state has a bracket of the setup"):
+        search.combine([])
 
 
 # Predict a point from the points before it in the same job
@@ -371,26 +539,52 @@ def test_an_arc_runs_its_grid_in_the_slowest_state_only(tmp_path, fake_kit, monk
     cell = Cell(dict(DCVS, liberty_function={"X": "CLK & (A | B)", "Y": "CLK & (A_N | B_N)"},
                      legal="!(A & A_N) & !(B & B_N) & !(A & B) & !(A_N & B_N)"))
     states = cell.side_states("CLK", "X")
-    fake = use_fake(monkeypatch, cell)
+    runs = record_runs(monkeypatch)
     monkeypatch.setattr(jobs, "measure_point", fake_point(slower))
     arc = {"pin": "CLK", "in_edge": "rise", "out_edge": "rise", "output": "X"}
     found = jobs.run_arc_states(cell, CORNER, arc, states, NETLIST, KIT, tmp_path)
     print(f"{slower} slower: state {states[found['state']]}, {found['transients']} transients")
     assert states[found["state"]][slower]
     assert found["transients"] == 4 * len(states) + 4
-    assert [folder.name for folder in fake.runs] == ["screen", "grid"]
+    assert [folder.name for folder in runs] == ["screen", "grid"]
     np.testing.assert_allclose(found["tables"]["capacitance"], np.full((2, 2), 1.1e-15))
 
 
 def test_an_arc_of_one_state_is_not_screened(tmp_path, fake_kit, monkeypatch):
     cell = Cell(DCVS)
-    fake = use_fake(monkeypatch, cell)
+    runs = record_runs(monkeypatch)
     monkeypatch.setattr(jobs, "measure_point", fake_point("B"))
     arc = {"pin": "A", "in_edge": "rise", "out_edge": "rise", "output": "X"}
     found = jobs.run_arc_states(cell, CORNER, arc, cell.side_states("A", "X"), NETLIST, KIT,
                                 tmp_path)
     assert found["transients"] == 4 and found["state"] == 0
-    assert fake.runs == [tmp_path]
+    assert runs == [tmp_path]
+
+
+def just_past(pin, state, data_ramp, clock_ramp):
+    """Limits whose hold with B high lies 0.3 ps past the hold with B low at a slow clock,
+    which is closer than the guard, and far inside it at the fastest."""
+    setup, hold = limits_of(pin, {name: level for name, level in state.items()
+                                  if name != "B"}, data_ramp, clock_ramp)
+    if state.get("B"):
+        hold += 0.3 * PS if clock_ramp > 1e-9 else -5 * PS
+    return setup, hold
+
+
+def test_a_state_within_a_guard_of_the_value_found_is_searched_too(tmp_path, monkeypatch):
+    cell = Cell(DCVS)
+    use_fake(monkeypatch, limits=just_past)
+    found = search.run_window(cell, CORNER, "A_N", NETLIST, KIT, tmp_path)
+    states = cell.side_states("A_N", "Y")
+    high = states.index(next(state for state in states if state["B"]))
+    assert found["leading"]["hold"] == 1 - high
+    for (row, column), point in found["points"].items():
+        holds = [state for state, brackets in point["brackets"].items() if brackets[1]]
+        print(f"point {row}{column}: hold searched in states {holds}, set by "
+              f"{point['hold_state']}")
+        assert (high in holds) == ((row, column) == (0, 0) or column == 1)
+        assert point["hold_state"] == (high if column == 1 else 1 - high)
+    check_widest(cell, "A_N", found, just_past)
 
 
 # Write the same Liberty on any number of workers
@@ -406,7 +600,8 @@ def fake_fall_capacitance(cell, corner, netlist, header, folder, slew):
 
 def liberty_text(tmp_path, monkeypatch, workers):
     cell = Cell(DCVS)
-    use_fake(monkeypatch, cell, sleeps=True)
+    use_fake(monkeypatch, sleeps=True)
+    record_runs(monkeypatch)
     monkeypatch.setattr(jobs, "measure_point", fake_point("B"))
     monkeypatch.setattr(jobs, "run_leakage", fake_leakage)
     monkeypatch.setattr(jobs, "run_fall_capacitance", fake_fall_capacitance)

@@ -33,7 +33,7 @@ module dyn_dcvs_nand2_1 (X, Y, A, A_N, B, B_N, CLK);
     $setuphold(posedge CLK, negedge A, -0.043, 0.063);
     $setuphold(posedge CLK, negedge A_N, -0.045, 0.065);
     $setuphold(posedge CLK, negedge B, -0.041, 0.060);
-    $setuphold(posedge CLK, negedge B_N, -0.045, 0.063);
+    $setuphold(posedge CLK, negedge B_N, -0.046, 0.063);
   endspecify
 endmodule
 `endcelldefine

@@ -32,6 +32,8 @@ A domino cell is worth placing only where it beats the kit's static gate beside 
 | `benches/xc_nand2_keeper.sp` | `dyn_xc_nand2_1_keeper_dy_evaluated`, `_keeper_y_evaluated`, `_keeper_dx_evaluated`, `_keeper_x_evaluated` | The same limits on the node that did not evaluate, once the other node has discharged and its cross-coupled keeper has turned on |
 | `benches/and4_sharing.sp`, `benches/dcvs_nand2_sharing.sp`, `benches/xc_nand2_sharing.sp` | `CELL_sharing_x` | Stretch rows, printed until the charge-sharing deck judges the cells |
 
+The keeper benches hold the cell for 100 us with a largest time step of 20 ns. The print step alone would cap every step at 1 ns, and the larger step gave the same shares within 0.00002 in `signoff sim` on the extracted netlists at tt and ss.
+
 `signoff` takes the figures of these benches as the decks print them, so test stage 4 checks each kind once more after the sign-off run. `python -m char.speed_check` compares the delays of every speed bench with the Liberty tables at the same point. `python -m char.keeper_check` runs an operating point of every held state of the keeper benches on the same extracted netlist, with the held node set near VDD, and requires each node and output figure to lie within 5% of VDD of it, which a figure read from the wrong node, output or rail would miss by most of VDD. Note that the two nodes of a dual-rail cell are both at VDD with every rail low, so a bench that read one for the other there would agree, and the faults that remove each keeper on its own cover that case. The sizing note of each cell (`cells/CELL/sizing.md`) gives the figures of these benches and the runs that set the sizes.
 
 ## Cells
@@ -91,7 +93,7 @@ The row template (rails, taps, wells, pSD and the routing tracks) is measured fr
 
 ## Characterisation
 
-`char/run.py` characterises every cell at every corner of the specification on the netlist that `signoff extract` writes, with the kit's device models of that corner. It writes one ngspice deck per cell, corner and arc, loops over the grid inside that one ngspice process, and runs as many processes at once as there are cores, each with one thread in its own folder under `build/char/`. It prints each job as it ends, and then the transient count and the time of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. Because every job's points run in a fixed order and the outcomes are gathered in the order of the plan, the Liberty is the same whatever the number of workers.
+`char/run.py` characterises every cell at every corner of the specification on the netlist that `signoff extract` writes, with the kit's device models of that corner. It writes one ngspice deck per cell, corner and arc, loops over the grid inside that one ngspice process, and runs as many processes at once as there are cores, each with one thread in its own folder under `build/char/`. The window search of each pin and corner also runs in one ngspice process, as described below. It prints each job as it ends, and then the transient count, the copies of the cell that the transients simulated and the time of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. Because every job's points run in a fixed order and the outcomes are gathered in the order of the plan, the Liberty is the same whatever the number of workers.
 
 The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units of the kit's typ Liberty header. An input is a straight ramp whose 20% to 80% time is the table's slew.
 
@@ -101,13 +103,13 @@ The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units 
 | Internal energy | Supply energy from the input edge to the end of the run, less the final leakage over that time and less the load's C V squared where the supply charges the load |
 | Pin capacitance | Charge delivered by the input's source over the swing, at 174 ps and 1 fF, rising in the state of its arc and falling (data inputs) while CLK is low. The `capacitance` is the larger of the two. |
 | Leakage | Power of all sources after each declared state has been driven by a transient and held for 100 us, so that floating internal nodes settle. `cell_leakage_power` is the mean of the states. |
-| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Eight copies of the cell in one transient see the data input fall at eight offsets around the rising CLK edge. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input. Each pin and corner is one job that searches its four points in a fixed order. The first point starts from the ramps of both edges, and every later point from a narrow bracket around the limit predicted from the points before it in the same job, widened only when the bracket does not hold the change. A bracket is narrowed until it is below 0.25 ps and below a tenth of its limit, or until 12 sweeps have run. A limit that is not resolved then fails the characterisation, unless `signoff/pending` lists it as `project:char:CELL/PIN/CORNER`. Each limit is reported beyond the passing end of its bracket by 0.75 ps, or by a tenth of the limit where that is less, because a deck with other offsets in it can find the boundary up to about 0.4 ps away, and the limit cut 30% short must still lie past the boundary. An input with several side states is searched in each, and the larger setup and the larger hold are reported, because the states move the window. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
+| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Copies of the cell in one transient see the data input fall at different offsets around the rising CLK edge, and each evaluates for 1 ns after the later edge. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input. Each pin and corner is one job, which runs in one ngspice process in pipe mode. The process keeps circuits of 2, 4, 6 and 8 copies loaded, sets their sources with `alter` before each transient, and runs each transient on the smallest circuit that has a copy for every offset, because every copy costs its transistor evaluations whether its edge is needed or not. The job searches its four points in a fixed order. The first point starts from the ramps of both edges with eight offsets. Every later point starts from two offsets around each limit predicted from the points before it in the same job, and a prediction that misses is widened past the tested offsets, toward the crossing that the two levels nearest the threshold predict where they give one. Inside a bracket, two offsets straddle the crossing that the levels predict. A bracket is narrowed until it is below 0.25 ps and below a tenth of its limit, or until 12 sweeps have run. A limit that is not resolved then fails the characterisation, unless `signoff/pending` lists it as `project:char:CELL/PIN/CORNER`. Each limit is reported beyond the passing end of its bracket by 0.75 ps, or by a tenth of the limit where that is less, because a deck with other offsets in it can find the boundary up to about 0.4 ps away, and the limit cut 30% short must still lie past the boundary. An input with several side states is searched in each at the first point, and the larger setup and the larger hold are reported, because the states move the window. At the later points each limit is searched in the state that set it at the first point, and every other state is run once with the data edge a guard closer to the clock edge than each value found. A state that fails there is searched too, and the larger value is reported, so every state works at every reported value with the same margin, as the window bench requires. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
 
 The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 fF, and its window limits at 174 ps on both pins.
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, its ngspice session in pipe mode, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the comparison of two Liberty files (`char/compare.py`, whose limits are tried just inside and past each), the largest step of 20 ns of every keeper bench with every keeper fault run on the schematic at ss with that step, where it must fail the row that its `[[fault]]` entry names, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 
@@ -115,6 +117,7 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 | --- | --- |
 | `doc/template.md` | Row template measured from the kit |
 | `doc/design_review.rst` | Every finding of the design reviews, with its severity, its fix and the test or run that covers it |
+| `doc/liberty_comparison.md` | Both Liberty files before and after the last change of the characteriser, compared by `char/compare.py`: every delay and slew within 0.5%, every window limit within 0.75 ps |
 | `cells/CELL/sizing.md` | Device sizes of the cell, the reasons for them and the bench runs that set them |
 | `cells/CELL/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of the cell at tt and ss |
 | `blocks/showcase/timing.md` | Worst setup and hold slack of the routed showcase block and the time borrowed through each latch, at tt and ss |

@@ -64,7 +64,7 @@ A data input that falls later than the setup time before the rising CLK edge, an
 | --- | --- | --- |
 | Setup of A falling to CLK rising | -64 | -108 |
 | Hold of A falling to CLK rising | 87 | 138 |
-| Setup of B falling to CLK rising | -62 | -105 |
+| Setup of B falling to CLK rising | -62 | -106 |
 | Hold of B falling to CLK rising | 83 | 133 |
 | Setup of C falling to CLK rising | -55 | -95 |
 | Hold of C falling to CLK rising | 74 | 119 |

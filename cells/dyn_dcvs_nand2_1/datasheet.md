@@ -76,7 +76,7 @@ A data input that falls later than the setup time before the rising CLK edge, an
 | Hold of A_N falling to CLK rising | 65 | 100 |
 | Setup of B falling to CLK rising | -41 | -71 |
 | Hold of B falling to CLK rising | 60 | 97 |
-| Setup of B_N falling to CLK rising | -45 | -74 |
+| Setup of B_N falling to CLK rising | -46 | -74 |
 | Hold of B_N falling to CLK rising | 63 | 98 |
 
 ## Capacitance and leakage

@@ -73,7 +73,7 @@ A data input that falls later than the setup time before the rising CLK edge, an
 | Setup of A falling to CLK rising | -51 | -87 |
 | Hold of A falling to CLK rising | 75 | 120 |
 | Setup of A_N falling to CLK rising | -53 | -87 |
-| Hold of A_N falling to CLK rising | 77 | 120 |
+| Hold of A_N falling to CLK rising | 77 | 119 |
 | Setup of B falling to CLK rising | -49 | -84 |
 | Hold of B falling to CLK rising | 71 | 114 |
 | Setup of B_N falling to CLK rising | -54 | -88 |
