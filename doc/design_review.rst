@@ -1,14 +1,14 @@
 Design review
 =============
 
-Four reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, and M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
+Five reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized, and N1 to N5 in the review of the plan's budget change after dyn_xc_nand2_1 landed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
 
-A check named in the table is part of ``signoff run signoff/dyn.toml``, which judges dyn_and4_1, dyn_dcvs_nand2_1 and the routed showcase block.
+A check named in the table is part of ``signoff run signoff/dyn.toml``, which judges dyn_and4_1, dyn_dcvs_nand2_1, dyn_xc_nand2_1 and the routed showcase block.
 
 Severity
 --------
 
-The reviews of the latch-clocking change and of the changes after the resize gave their own severities, which L1 to L5 and M1 to M5 keep. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
+The reviews of the latch-clocking change, of the changes after the resize and of the budget change gave their own severities, which L1 to L5, M1 to M5 and N1 to N5 keep. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
 
 .. list-table::
    :header-rows: 1
@@ -174,12 +174,37 @@ Findings
      - At the measured seven transients a point, the window constraints of 28 dynamic inputs alone take about 19 minutes of stage 3 on 2 cores, and dyn_or8_1 with eight inputs passes a per-cell bound even at four a point.
      - high
      - A budget for each dynamic input (20 s at both corners on 2 cores), for the delay arcs of each cell (40 s) and for each flip-flop (120 s), printed by the characteriser.
-     - The characteriser prints the time and transient count of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. The budget is not met yet, which is pending row ``project:budget:window`` with the figures of the last clean-clone CI run.
+     - The characteriser prints the time, transient count and simulated copies of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. The budget is not met yet, which is pending row ``project:budget:window`` with the figures of a run of ``python -m char.run --jobs 2`` on two cores.
    * - M5
      - The row names ``and4_speed_ratio`` and ``dcvs_keeper_node`` each fit two planned cells (dyn_hs_and4_1 and dyn_dcvsu_nand2_1).
      - medium
      - Every spec row's name begins with the full cell name, and names its node where there is one.
      - ``signoff run`` with every spec row of dyn_and4_1, dyn_dcvs_nand2_1 and dyn_xc_nand2_1 named in that form (``dyn_and4_1_keeper_dyn``, ``dyn_dcvs_nand2_1_keeper_dx``, ``dyn_xc_nand2_1_keeper_dy_evaluated``).
+   * - N1
+     - The window bench judges setup and hold together at each table point, so scalars taken from different points fail there. For A of dyn_and4_1 at tt, the setup of -2.2 ps cut 30% short is still quiet at the slowest slews, where the true setup is -250 ps.
+     - high
+     - Scalar windows are withdrawn. The 2 x 2 tables stay, and the window bench is unchanged.
+     - The window bench judges every point of the 2 x 2 tables of every dynamic input in each ``signoff run``, spec rows ``dyn_and4_1_window_failures``, ``dyn_dcvs_nand2_1_window_failures`` and ``dyn_xc_nand2_1_window_failures``.
+   * - N2
+     - Setup and hold share each sweep of a point, so three scalar limits on three of four points save a quarter of the work, not five eighths.
+     - high
+     - Withdrawn with N1. The budget is met by cutting the work per limit and the time per transient instead: one ngspice process for each search, side states screened at the first point, the fewest copies each sweep needs, and a largest step on every long bench.
+     - ``char/search.py`` runs each pin and corner in one ngspice session (``char/spice.py``) and screens the side states at the first point, with unit tests of the circuit choice, of a garbled sweep and of a state that leads only at a later point. The characteriser prints the transients, copies and time of every pin's window jobs. ``doc/liberty_comparison.md`` compares the Liberty files before and after the change.
+   * - N3
+     - The restated budgets contradicted the measurement beside them, the sum of 28 x 20 s, 6 x 40 s and 3 x 120 s was given as 21 minutes, and the measured ranges put CI between 56 and 97 minutes for nine cells.
+     - high
+     - The budget states the measured job times and sums the job budgets to about 1,160 s of stage 3 on 2 cores. The project's benches under ``signoff`` get 4 minutes of stage 4, the keeper benches take a largest step of 20 ns, and the characteriser cuts its work until its jobs fit.
+     - The characteriser's printed job times and the stage times of each clean-clone CI run. ``tests/test_keeper_step.py`` requires the 20 ns step in every keeper bench and runs every keeper fault on the schematic with it at ss, where each must fail the row that its ``[[fault]]`` entry names. What is still over its budget is pending row ``project:budget:window``.
+   * - N4
+     - A change that compares window limits within 0.5 ps refuses correct searches, because a resolved bracket is up to 0.25 ps wide and another deck's offsets can move the boundary by about 0.4 ps.
+     - medium
+     - Window limits are compared within 0.75 ps, the bracket plus that shift, and delays and slews within 0.5%.
+     - ``char/compare.py``, with unit tests just inside and past each limit, and its report ``doc/liberty_comparison.md`` of the characteriser change that brought the one-process search.
+   * - N5
+     - After the scalars landed, the committed Liberty would hold no 2 x 2 table for the rule's test to read, and no later run would check the rule again.
+     - medium
+     - Withdrawn with N1.
+     - None needed. Both Liberty files keep the 2 x 2 tables, which the window bench reads in each ``signoff run``.
 
 Late-fall run
 -------------
