@@ -84,7 +84,7 @@ Findings
      - Setup and hold bisection on the kit grids needs 12,544 transients, about two hours of characterisation on two cores.
      - high
      - One transient for every bit, bisection bracketed by the neighbouring point, and a printed transient count for each cell.
-     - The characteriser finds each window point with three transients of eight copies of the cell and prints its transient count. Stage 3 prints its wall time and count. One transient for all bits of dyn_dff2_1 is not built yet (step 5, pending row ``project:cell:dyn_dff2_1``).
+     - The characteriser searches the window points of each pin and corner in one ngspice session, with transients of two to eight copies of the cell, and prints the transients and copies of every pin's search. Stage 3 prints its wall time and transient count. One transient for all bits of dyn_dff2_1 is not built yet (step 5, pending row ``project:cell:dyn_dff2_1``).
    * - R11
      - Routing and sign-off wait for the characterisation, the longest stage.
      - medium

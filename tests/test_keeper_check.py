@@ -1,7 +1,6 @@
 """Tests of the keeper bench check against an operating point."""
 
 import re
-import shutil
 import tomllib
 from pathlib import Path
 

@@ -62,10 +62,9 @@ class FakeSweeper:
         if self.sleeps:
             # Sleep for a time set by the pin and sweep, so that jobs finish out of order
             time.sleep((zlib.crc32(f"{self.pin}{self.transients}".encode()) % 7) * 0.002)
-        pin = self.pin
         levels = dict(state)
         levels[self.cell.clocks[0]] = True
-        setup, hold = self.limits(pin, levels, data_ramp, clock_ramp)
+        setup, hold = self.limits(self.pin, levels, data_ramp, clock_ramp)
         columns = {"time": np.array([0.0, 1e-9, 2e-9])}
         for index, offset in enumerate(offsets):
             peak, final = copy_levels(offset, setup, hold)

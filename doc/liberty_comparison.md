@@ -4,15 +4,15 @@
 
 Delays and output transitions must agree within 0.5% of the value before, setup and hold limits within 0.75 ps. Each difference is the largest of its cell, at pin, related pin, timing type, table and zero-based [row][column].
 
-The files before are the committed Liberty files of commit 3b909d7, written by the characteriser that ran one ngspice process for each sweep of a window search. The files after were written by `python -m char.run --jobs 2` on two cores with the characteriser that runs each window search in one ngspice session, screens the side states at the first point and lets every copy evaluate for 1 ns after the later edge. The delay arcs were not changed, so their tables agree exactly.
+The files before are the committed Liberty files of commit 3b909d7, written by the characteriser that ran one ngspice process for each sweep of a window search. The files after were written by `python -m char.run` with the characteriser that runs each window search in one ngspice session, screens the side states at the first point and lets every copy evaluate for 1 ns after the later edge, once with 6 workers and once with 2, which gave the same files. The delay arcs were not changed, so their tables agree exactly.
 
 ## build/before/dyn_tt_1p20V_25C.lib against lib/dyn_tt_1p20V_25C.lib
 
 | cell | largest delay difference | largest slew difference | largest window difference | verdict |
 |---|---|---|---|---|
-| dyn_and4_1 | +0.000% at X, related CLK, positive_unate combinational, cell_rise [0][0] | +0.000% at X, related CLK, positive_unate combinational, rise_transition [0][0] | -0.259 ps at C, related CLK, setup_rising, fall_constraint [0][1] | agrees |
-| dyn_dcvs_nand2_1 | +0.000% at X, related CLK, positive_unate combinational, cell_rise [0][0] | +0.000% at X, related CLK, positive_unate combinational, rise_transition [0][0] | +0.505 ps at A, related CLK, setup_rising, fall_constraint [0][1] | agrees |
-| dyn_xc_nand2_1 | +0.000% at X, related CLK, positive_unate combinational, cell_rise [0][0] | +0.000% at X, related CLK, positive_unate combinational, rise_transition [0][0] | +0.307 ps at A, related CLK, setup_rising, fall_constraint [0][1] | agrees |
+| dyn_and4_1 | +0.000% at X, related CLK, positive_unate combinational, cell_rise [0][0] | +0.000% at X, related CLK, positive_unate combinational, rise_transition [0][0] | -0.260 ps at C, related CLK, setup_rising, fall_constraint [0][1] | agrees |
+| dyn_dcvs_nand2_1 | +0.000% at X, related CLK, positive_unate combinational, cell_rise [0][0] | +0.000% at X, related CLK, positive_unate combinational, rise_transition [0][0] | +0.449 ps at A, related CLK, setup_rising, fall_constraint [0][1] | agrees |
+| dyn_xc_nand2_1 | +0.000% at X, related CLK, positive_unate combinational, cell_rise [0][0] | +0.000% at X, related CLK, positive_unate combinational, rise_transition [0][0] | +0.420 ps at A, related CLK, setup_rising, fall_constraint [0][1] | agrees |
 
 ## build/before/dyn_ss_1p08V_125C.lib against lib/dyn_ss_1p08V_125C.lib
 
