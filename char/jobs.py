@@ -409,12 +409,6 @@ def constraint_window(data_ramp, clock_ramp):
     return -reach, reach + 1e-9
 
 
-def reported(setup_bracket, hold_bracket):
-    """Setup and hold from their brackets of (passing offset, failing offset)."""
-    return {"setup": reported_limit("setup", setup_bracket),
-            "hold": reported_limit("hold", hold_bracket)}
-
-
 def reported_limit(name, bracket):
     """A setup or hold from its bracket of (passing offset, failing offset).
 

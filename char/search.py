@@ -262,7 +262,6 @@ class Sweeper:
         self.folder = Path(folder)
         self.session = spice.Session(self.folder, "window")
         self.session.command(["set wr_singlescale", "set wr_vecnames"])
-        self.current = None
         self.transients = 0
         self.copies = 0
 
@@ -273,10 +272,7 @@ class Sweeper:
         if name not in self.session.circuits:
             self.session.load(jobs.constraint_circuit(self.cell, self.corner, self.pin,
                                                       self.netlist, count), name)
-            self.current = name
-        if self.current != name:
-            self.session.select(name)
-            self.current = name
+        self.session.select(name)
         self.transients += 1
         self.copies += count
         path = f"sweep{self.transients}.txt"

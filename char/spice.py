@@ -112,6 +112,7 @@ class Session:
         self.timeout = timeout
         self.count = 0
         self.circuits = []
+        self.current = None
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             self.process = subprocess.Popen([ngspice, "-p"], cwd=self.folder, env=environment,
@@ -175,13 +176,16 @@ class Session:
         path.write_text(deck)
         self.command([f"source {path.name}"])
         self.circuits.append(name)
+        self.current = name
         return name
 
     def select(self, name):
         """Make a loaded circuit the current one."""
         if name not in self.circuits:
             raise SimulationError(f"{self.folder}: no circuit {name} is loaded")
-        self.command([f"setcirc {len(self.circuits) - self.circuits.index(name)}"])
+        if name != self.current:
+            self.command([f"setcirc {len(self.circuits) - self.circuits.index(name)}"])
+            self.current = name
 
     def close(self, kill=False):
         if self.process.poll() is None:

@@ -407,9 +407,8 @@ def side_state_tables(delay, tag):
 def test_constraints_are_reported_past_the_passing_end(setup_bracket, hold_bracket, setup, hold):
     # Take the guard of 0.75 ps, or a tenth of the passing offset below 7.5 ps
     print(f"setup bracket {setup_bracket}, hold bracket {hold_bracket}")
-    found = jobs.reported(setup_bracket, hold_bracket)
-    assert found["setup"] == pytest.approx(setup, abs=1e-18)
-    assert found["hold"] == pytest.approx(hold, abs=1e-18)
+    assert jobs.reported_limit("setup", setup_bracket) == pytest.approx(setup, abs=1e-18)
+    assert jobs.reported_limit("hold", hold_bracket) == pytest.approx(hold, abs=1e-18)
 
 
 @pytest.mark.parametrize("passing, expected", [
@@ -420,15 +419,15 @@ def test_guard_is_a_tenth_of_a_small_limit(passing, expected):
     assert jobs.guard(passing) == pytest.approx(expected, abs=1e-18)
 
 
-@pytest.mark.parametrize("setup_bracket, hold_bracket, words", [
-    ((-29e-12, -30e-12), (40e-12, 39e-12), "earlier offset"),
-    ((-30e-12, -29e-12), (39e-12, 40e-12), "later one"),
-    ((1e-12, 1e-12), (40e-12, 39e-12), "setup bracket"),
-    ((-30e-12, -29e-12), (2e-12, 2e-12), "hold bracket"),
+@pytest.mark.parametrize("name, bracket, words", [
+    ("setup", (-29e-12, -30e-12), "earlier offset"),
+    ("hold", (39e-12, 40e-12), "later one"),
+    ("setup", (1e-12, 1e-12), "setup bracket"),
+    ("hold", (2e-12, 2e-12), "hold bracket"),
 ])
-def test_reversed_or_empty_brackets_are_refused(setup_bracket, hold_bracket, words):
+def test_reversed_or_empty_brackets_are_refused(name, bracket, words):
     with pytest.raises(measure.MeasureError, match=words):
-        jobs.reported(setup_bracket, hold_bracket)
+        jobs.reported_limit(name, bracket)
 
 
 HEADER = {"units": {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"],

@@ -252,6 +252,7 @@ class WrittenSession:
         self.folder, self.text = Path(folder), text
         self.folder.mkdir(parents=True, exist_ok=True)
         self.circuits = []
+        self.current = None
         self.commands = []
 
     def command(self, lines):
@@ -263,9 +264,12 @@ class WrittenSession:
 
     def load(self, deck, name):
         self.circuits.append(name)
+        self.current = name
 
     def select(self, name):
-        self.commands.append(f"setcirc {name}")
+        if name != self.current:
+            self.commands.append(f"setcirc {name}")
+            self.current = name
 
     def close(self, kill=False):
         pass
