@@ -17,13 +17,14 @@ TESTBENCH = ROOT / "blocks" / "showcase" / "showcase_tb.v"
 NETLISTS = {"structural": ROOT / "blocks" / "showcase" / "showcase.v",
             "routed": ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "showcase" / "base"
             / "6_final.v"}
-MODELS = ("dyn_and4_1", "dyn_dcvs_nand2_1", "dyn_xc_nand2_1")
+MODELS = ("dyn_and4_1", "dyn_dcvs_nand2_1", "dyn_xc_nand2_1", "dyn_dff_1", "dyn_dff2_1")
 KIT_VERILOG = "libs.ref/sg13g2_stdcell/verilog"
-OUTPUTS = 8
+# Outputs that the testbench checks: the block's q and the input register's Q
+CHECKED = tuple(f"q{index}" for index in range(8)) + ("input_register",)
 # Cycles with q[0] expected high, so that a capture that misses them is certain to show
 LEAST_Q0_ONES = 100
 TOTAL_LINE = re.compile(r"result cycles (\d+) mismatches (\d+)")
-OUTPUT_LINE = re.compile(r"result q(\d+) ones (\d+) zeros (\d+)")
+OUTPUT_LINE = re.compile(r"result (\w+) ones (\d+) zeros (\d+)")
 
 
 class SimulationError(RuntimeError):
@@ -38,9 +39,9 @@ def parse_line(line):
     if found:
         return {"cycles": int(found.group(1)), "mismatches": int(found.group(2))}
     found = OUTPUT_LINE.fullmatch(line)
-    if found:
-        index = int(found.group(1))
-        return {f"q{index}_ones": int(found.group(2)), f"q{index}_zeros": int(found.group(3))}
+    if found and found.group(1) in CHECKED:
+        name = found.group(1)
+        return {f"{name}_ones": int(found.group(2)), f"{name}_zeros": int(found.group(3))}
     raise SimulationError(f"the testbench printed a result line that cannot be read: {line!r}")
 
 
@@ -53,7 +54,7 @@ def parse_output(text):
             figures.update(found)
     if not figures:
         raise SimulationError("the testbench printed no result line")
-    expected = ["cycles", "mismatches"] + [f"q{index}_{kind}" for index in range(OUTPUTS)
+    expected = ["cycles", "mismatches"] + [f"{name}_{kind}" for name in CHECKED
                                            for kind in ("ones", "zeros")]
     missing = [name for name in expected if name not in figures]
     if missing:

@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RESULT = re.compile(r"^(borrow|limit) (\S+) (\S+)$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)$")
 GROUP = re.compile(r"^checks (max|min)$")
+FLOP = re.compile(r"^flop (\S+) (\S+) (\S+)$")
+# Slack that OpenSTA gives a pin on no constrained path
+UNCONSTRAINED = 1e20
 ENDPOINT = re.compile(r"^(\S+) \(\S+\)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)$")
 CHECKS = {"max": "setup", "min": "hold"}
 
@@ -37,7 +40,7 @@ def script(block, folder, libraries):
     lines = [f"read_liberty {path}" for path in libraries]
     lines += [f"read_verilog {folder / '6_final.v'}", f"link_design {block}",
               f"read_spef {folder / '6_final.spef'}", f"read_sdc {folder / '6_final.sdc'}",
-              "report_worst_slack -max -digits 3", "report_worst_slack -min -digits 3"]
+              "report_worst_slack -max -digits 6", "report_worst_slack -min -digits 6"]
 
     # Worst path of each check in every path group
     lines += ["foreach kind {max min} {", '  puts "checks $kind"',
@@ -60,18 +63,30 @@ def script(block, folder, libraries):
         "    }",
         "  }",
         "}"]
+
+    # Setup and hold slack of every flip-flop data pin and output
+    lines += [
+        "foreach pin [concat [all_registers -edge_triggered -data_pins] "
+        "[all_registers -edge_triggered -output_pins]] {",
+        '  puts "flop [get_full_name $pin] [get_property $pin slack_max] '
+        '[get_property $pin slack_min]"',
+        "}"]
     return "\n".join(lines) + "\n"
 
 
 def parse(text):
     """Worst slacks with their endpoints and the borrow of each latch, refusing a missing figure."""
-    figures = {"setup": {}, "hold": {}, "borrow": {}, "limit": {}}
+    figures = {"setup": {}, "hold": {}, "borrow": {}, "limit": {}, "flop": {}}
     endpoints = {"setup": [], "hold": []}
     group = None
     for line in text.splitlines():
         line = line.strip()
         found = RESULT.match(line)
         worst = WORST.match(line)
+        flop = FLOP.match(line)
+        if flop:
+            figures["flop"][flop.group(1)] = flop_slacks(*flop.groups())
+            continue
         if GROUP.match(line):
             group = CHECKS[GROUP.match(line).group(1)]
             continue
@@ -105,6 +120,19 @@ def parse(text):
     if set(figures["borrow"]) != set(figures["limit"]):
         raise TimingError("the latches with a borrowed time and with a borrow limit differ")
     return figures
+
+
+def flop_slacks(pin, setup, hold):
+    """Setup and hold slack of one flip-flop pin, refusing an unread or unconstrained one."""
+    slacks = {}
+    for kind, value in (("setup", setup), ("hold", hold)):
+        try:
+            slacks[kind] = float(value)
+        except ValueError:
+            raise TimingError(f"unread {kind} slack of {pin}: {value!r}") from None
+        if not abs(slacks[kind]) < UNCONSTRAINED:
+            raise TimingError(f"{pin} is on no constrained {kind} path")
+    return slacks
 
 
 def analyse(block, corner):
@@ -156,7 +184,32 @@ def report(block, results, run):
             cells.append(f"{results[name]['borrow'][pin]:.2f} of "
                          f"{results[name]['limit'][pin]:.2f}")
         lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    lines += flop_table(results, names)
     return "\n".join(lines) + "\n"
+
+
+def flop_table(results, names):
+    """Report lines of the flip-flops' slacks, or none for a block without flip-flops."""
+    pins = sorted(results[names[0]]["flop"])
+    for name in names:
+        differing = sorted(set(pins) ^ set(results[name]["flop"]))
+        if differing:
+            raise TimingError(f"the flip-flop pins {', '.join(differing)} are reported at one "
+                              f"of {names[0]} and {name} only")
+    if not pins:
+        return []
+    lines = ["", "Setup and hold slack of each flip-flop pin, the worst of the paths that end at "
+             "a data pin or start at an output:", "",
+             "| flip-flop pin | " + " | ".join(f"setup at {name} | hold at {name}"
+                                               for name in names) + " |",
+             "|---|" + "---|---|" * len(names)]
+    for pin in pins:
+        cells = []
+        for name in names:
+            slacks = results[name]["flop"][pin]
+            cells += [f"{slacks['setup']:.2f}", f"{slacks['hold']:.2f}"]
+        lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def violations(results):

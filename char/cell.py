@@ -86,31 +86,78 @@ class Cell:
             self.outputs = list(data["outputs"])
             self.ports = list(data["ports"])
             self.sites = int(data["sites"])
-            functions = data["liberty_function"]
         except KeyError as error:
             raise DeclarationError(f"the declaration lacks {error.args[0]!r}") from error
+        self.pins = self.clocks + self.inputs
+        self.flops = self.read_flops(data.get("flop", []))
+        if self.flops:
+            if "liberty_function" in data:
+                raise DeclarationError(f"{self.name}: a flip-flop takes its outputs from its "
+                                       "flop entries, not from liberty_function")
+            self.functions = {}
+        else:
+            self.functions = self.read_functions(data.get("liberty_function"))
+        self.legal = Expression(data["legal"]) if data.get("legal") else None
+        self.leakage = []
+        # A flip-flop's states name its outputs too, because its inputs do not set them
+        named = self.pins + self.outputs if self.flops else self.pins
+        for entry in data.get("leakage", []):
+            levels = parse_state(entry["when"], named)
+            self.leakage.append({"name": entry["name"], "when": entry["when"].replace(" ", ""),
+                                 "levels": levels})
+        conditions = [tuple(entry["levels"][pin] for pin in named) for entry in self.leakage]
+        if len(set(conditions)) != len(conditions):
+            raise DeclarationError(f"{self.name}: two leakage states share one condition")
+        self.data = data
+
+    def read_functions(self, functions):
+        if functions is None:
+            raise DeclarationError(f"{self.name}: the declaration lacks 'liberty_function'")
         if isinstance(functions, str):
             functions = {self.outputs[0]: functions}
         if sorted(functions) != sorted(self.outputs):
             raise DeclarationError(f"{self.name}: liberty_function gives "
                                    f"{', '.join(sorted(functions)) or 'no output'}, not the "
                                    f"outputs {', '.join(self.outputs)}")
-        self.functions = {output: Expression(text) for output, text in functions.items()}
-        self.legal = Expression(data["legal"]) if data.get("legal") else None
-        self.pins = self.clocks + self.inputs
-        for output, function in self.functions.items():
+        found = {output: Expression(text) for output, text in functions.items()}
+        for output, function in found.items():
             unknown = function.names() - set(self.pins)
             if unknown:
                 raise DeclarationError(f"{output} names pins that are no inputs: {sorted(unknown)}")
-        self.leakage = []
-        for entry in data.get("leakage", []):
-            levels = parse_state(entry["when"], self.pins)
-            self.leakage.append({"name": entry["name"], "when": entry["when"].replace(" ", ""),
-                                 "levels": levels})
-        conditions = [tuple(entry["levels"][pin] for pin in self.pins) for entry in self.leakage]
-        if len(set(conditions)) != len(conditions):
-            raise DeclarationError(f"{self.name}: two leakage states share one condition")
-        self.data = data
+        return found
+
+    def read_flops(self, entries):
+        """Flip-flops of the cell, each storing one data input at a clock's rising edge."""
+        flops = []
+        for entry in entries:
+            missing = [key for key in ("state", "output", "next_state", "clocked_on")
+                       if key not in entry]
+            if missing:
+                raise DeclarationError(f"{self.name}: a flop entry lacks {', '.join(missing)}")
+            if entry["output"] not in self.outputs:
+                raise DeclarationError(f"{self.name}: flop output {entry['output']} is no output")
+            if entry["next_state"] not in self.inputs:
+                raise DeclarationError(f"{self.name}: flop next_state {entry['next_state']} "
+                                       "is no data input")
+            if entry["clocked_on"] not in self.clocks:
+                raise DeclarationError(f"{self.name}: flop clocked_on {entry['clocked_on']} "
+                                       "is no clock pin")
+            flops.append({key: entry[key] for key in ("state", "output", "next_state",
+                                                      "clocked_on", "slave") if key in entry})
+        for key in ("state", "output", "next_state"):
+            names = [flop[key] for flop in flops]
+            if len(set(names)) != len(names):
+                raise DeclarationError(f"{self.name}: two flop entries share one {key}")
+        if flops and sorted(flop["output"] for flop in flops) != sorted(self.outputs):
+            raise DeclarationError(f"{self.name}: every output must be a flop's")
+        return flops
+
+    def flop_of(self, pin):
+        """The flop entry whose data input or output is pin."""
+        for flop in self.flops:
+            if pin in (flop["next_state"], flop["output"]):
+                return flop
+        raise DeclarationError(f"{self.name}: no flop has the pin {pin}")
 
     @classmethod
     def load(cls, name):

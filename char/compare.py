@@ -17,7 +17,7 @@ TAG = "compare"
 DELAY_TABLES = ("cell_rise", "cell_fall")
 SLEW_TABLES = ("rise_transition", "fall_transition")
 WINDOW_TYPES = ("setup_rising", "hold_rising")
-WINDOW_TABLE = "fall_constraint"
+WINDOW_TABLES = ("rise_constraint", "fall_constraint")
 KINDS = ("delay", "slew", "window")
 LIMITS = {"delay": DELAY_SHARE, "slew": DELAY_SHARE, "window": WINDOW_PS}
 TIME_VARIABLES = point.SLEW_VARIABLES | point.CONSTRAINT_VARIABLES
@@ -38,7 +38,7 @@ def table_kind(timing_type, name, where):
         return "delay"
     if name in SLEW_TABLES:
         return "slew"
-    if name == WINDOW_TABLE and timing_type in WINDOW_TYPES:
+    if name in WINDOW_TABLES and timing_type in WINDOW_TYPES:
         return "window"
     raise tables.LibertyError(f"{where}: a {timing_type} group holds a {name} table, "
                               "which the comparison cannot judge")
@@ -87,8 +87,9 @@ def read_group(library, timing, key, scales, where):
         found[name] = read_table(library, group, scales, place)
     if not found:
         raise tables.LibertyError(f"{where}: the timing group holds no table")
-    if key[2] in WINDOW_TYPES and WINDOW_TABLE not in found:
-        raise tables.LibertyError(f"{where}: the {key[2]} group has no {WINDOW_TABLE}")
+    if key[2] in WINDOW_TYPES and not any(name in found for name in WINDOW_TABLES):
+        raise tables.LibertyError(f"{where}: the {key[2]} group has no rise_constraint or "
+                                  "fall_constraint")
     return found
 
 

@@ -16,6 +16,7 @@ BUILD = ROOT / "build"
 GENERATOR = "char/datasheet.py"
 SUPPLIES = {"primary_power": "power supply", "primary_ground": "ground supply"}
 SHORTEST_EVALUATE_NS = 100
+DOMINO_KEYS = {"precharge_input_rule", "footing", "longest_evaluate_ns", "precharged"}
 
 
 class DatasheetError(RuntimeError):
@@ -69,15 +70,46 @@ def corner_figures(library, declaration, corner, where):
         value = tables.number(pin, "capacitance", f"{where}, pin {name}")
         capacitance[name] = value * scales["capacitance"]
     states, mean = leakage(cell, declaration, scales, where)
-    return {"comment": comment,
-            "area": tables.number(cell, "area", where),
-            "dont_use": tables.text(cell, "dont_use", where, default="false") == "true",
-            "arcs": point.arcs(library, cell, declaration, scales, where),
-            "windows": point.windows(library, cell, declaration, scales, where),
-            "capacitance": capacitance,
-            "leakage": states,
-            "mean": mean,
-            "ports": port_rows(declaration, cell, where)}
+    found = {"comment": comment,
+             "area": tables.number(cell, "area", where),
+             "dont_use": tables.text(cell, "dont_use", where, default="false") == "true"}
+    if declaration.get("flop"):
+        check_flops(cell, declaration, where)
+        found["arcs"] = point.flop_arcs(library, cell, declaration, scales, where)
+        found["constraints"] = point.constraints(library, cell, declaration, scales, where)
+    else:
+        found["arcs"] = point.arcs(library, cell, declaration, scales, where)
+        found["windows"] = point.windows(library, cell, declaration, scales, where)
+    return dict(found, capacitance=capacitance, leakage=states, mean=mean,
+                ports=port_rows(declaration, cell, where))
+
+
+def check_flops(cell, declaration, where):
+    """Check that the ff groups and output functions are the declared flip-flops."""
+    groups = {}
+    for group in cell.get_groups("ff"):
+        state = tables.name_of(group)
+        place = f"{where}, ff {state}"
+        if state in groups:
+            raise DatasheetError(f"{where}: ff {state} is given twice")
+        groups[state] = (tables.text(group, "clocked_on", place),
+                         tables.text(group, "next_state", place))
+    for flop in declaration["flop"]:
+        state = flop["state"]
+        expected = (flop["clocked_on"], flop["next_state"])
+        if state not in groups:
+            raise DatasheetError(f"{where}: no ff group {state}")
+        if groups.pop(state) != expected:
+            raise DatasheetError(f"{where}: ff {state} is not clocked on {expected[0]} with "
+                                 f"next_state {expected[1]}")
+        pin = tables.find(cell, "pin", flop["output"], where)
+        function = tables.text(pin, "function", f"{where}, pin {flop['output']}")
+        if function.strip() != state:
+            raise DatasheetError(f"{where}: the function of {flop['output']} is {function}, "
+                                 f"not {state}")
+    if groups:
+        raise DatasheetError(f"{where}: ff groups that the declaration does not name: "
+                             f"{', '.join(groups)}")
 
 
 def port_rows(declaration, cell, where):
@@ -136,12 +168,18 @@ def markdown_table(heading, rows):
 
 
 def check_declaration(declaration):
+    flop = bool(declaration.get("flop"))
     for key in ("name", "function", "input_rule", "precharge_input_rule", "style", "footing",
                 "sites", "longest_evaluate_ns", "ports", "inputs", "clock_pins", "outputs",
                 "precharged", "leakage"):
+        if flop and key in DOMINO_KEYS:
+            continue
         if key not in declaration or declaration[key] in ("", [], None):
             raise DatasheetError(f"the declaration of {declaration.get('name', 'the cell')} "
                                  f"gives no {key}")
+    if flop:
+        Cell(declaration)
+        return
     evaluate = declaration["longest_evaluate_ns"]
     if isinstance(evaluate, bool) or not isinstance(evaluate, (int, float)) \
             or evaluate < SHORTEST_EVALUATE_NS:
@@ -177,17 +215,20 @@ def driven_outputs(declaration):
 def render(declaration, corners, libraries, figures):
     """The datasheet page from the declaration and the figures of every corner."""
     name = declaration["name"]
+    flop = bool(declaration.get("flop"))
     headings = [corner_heading(corner) for corner in corners]
     first = figures[0]
 
     # Check that the corners agree on what the rows name
+    clocks = "constraints" if flop else "windows"
     for corner, found in zip(corners, figures):
         agree = {"area": math.isclose(found["area"], first["area"], rel_tol=1e-9),
                  "ports": found["ports"] == first["ports"],
                  "dont_use attributes": found["dont_use"] == first["dont_use"],
                  "arcs": list(found["arcs"]) == list(first["arcs"]),
-                 "window clocks": [window["clock"] for window in found["windows"].values()]
-                 == [window["clock"] for window in first["windows"].values()]}
+                 f"{'setup and hold' if flop else 'window'} clocks":
+                 [window["clock"] for window in found[clocks].values()]
+                 == [window["clock"] for window in first[clocks].values()]}
         for item, same in agree.items():
             if not same:
                 raise DatasheetError(f"the {item} of {name} differ between {corners[0]['name']} "
@@ -196,13 +237,8 @@ def render(declaration, corners, libraries, figures):
     sources = [f"cells/{name}/cell.toml", *libraries]
     lines = [f"<!-- Generated by {GENERATOR} from {', '.join(sources[:-1])} and {sources[-1]}; "
              "do not edit. -->",
-             "", f"# {name}", "",
-             f"{name} is a {declaration['footing']} {declaration['style']} cell. "
-             f"Its function is {declaration['function']}."
-             + (" The Liberty marks it dont_use, so synthesis never maps logic onto it, and "
-                "you place it by name." if first["dont_use"] else ""), "",
-             f"The data inputs must be {declaration['input_rule']}. "
-             f"The input rule in precharge is {declaration['precharge_input_rule']}.", ""]
+             "", f"# {name}", ""]
+    lines += flop_opening(declaration, first) if flop else domino_opening(declaration, first)
 
     # Describe ports and declaration
     lines += ["## Ports", ""]
@@ -212,22 +248,7 @@ def render(declaration, corners, libraries, figures):
               f"The table repeats what cells/{name}/cell.toml declares. "
               f"The cell is {sites} sites ({sites * template.SITE_WIDTH:.2f} um) wide, "
               f"and its area is {first['area']:.2f} um2.", ""]
-    rows = [("Style", declaration["style"]), ("Footing", declaration["footing"])]
-    several = len(declaration["precharged"]) > 1
-    for entry in declaration["precharged"]:
-        suffix = f" of {entry['node']}" if several else ""
-        drives = f", drives {entry['output']}" if several and entry.get("output") else ""
-        rows += [("Precharged node", f"{entry['node']}, clocked by {entry['clock']}{drives}"),
-                 (f"Keeper{'s' if len(entry['keepers']) > 1 else ''}{suffix}",
-                  keeper_text(entry["keepers"])),
-                 (f"Footer{suffix}", f"gated by {entry['footer']}")]
-    evaluate = duration(float(declaration["longest_evaluate_ns"]))
-    rows.append(("Longest evaluate phase", evaluate))
-    lines += markdown_table(["Item", "Declared"], rows)
-    lines += ["", f"The keeper must hold every precharged node through the longest evaluate "
-              f"phase of {evaluate}, with CLK held high and the inputs that leave the node "
-              "charged. The keeper rows of signoff/dyn.toml simulate that phase on the extracted "
-              "netlist at every corner."]
+    lines += flop_declaration(declaration) if flop else domino_declaration(declaration)
 
     # Tabulate delays and transitions
     slew, load = figure(point.SLEW * 1e12, 0), figure(point.LOAD * 1e15, 0)
@@ -241,25 +262,11 @@ def render(declaration, corners, libraries, figures):
                 for label in first["arcs"]]
         lines += markdown_table(["Arc", *headings], rows) + [""]
 
-    # Tabulate the falling-input windows
-    clocks = sorted({first["windows"][pin]["clock"] for pin in first["windows"]})
-    edge = f"the rising {clocks[0]} edge" if len(clocks) == 1 else "the rising edge of its clock"
-    outputs = declaration["outputs"][0]
-    if len(declaration["outputs"]) > 1:
-        outputs = f"the output that it drives ({driven_outputs(declaration)})"
-    lines += ["## Input window", "",
-              f"A data input that falls later than the setup time before {edge}, and earlier "
-              f"than the hold time after it, can leave {outputs} wrong or glitching. A negative "
-              "setup time means that the input may fall that long after the edge. The times are "
-              f"interpolated in the fall_constraint tables at a slew of {slew} ps on both pins and "
-              "are given in ps.", ""]
-    rows = []
-    for pin in declaration["inputs"]:
-        clock = first["windows"][pin]["clock"]
-        for kind, title in (("setup", "Setup"), ("hold", "Hold")):
-            rows.append((f"{title} of {pin} falling to {clock} rising",
-                         *(figure(found["windows"][pin][kind], 0) for found in figures)))
-    lines += markdown_table(["Constraint", *headings], rows)
+    # Tabulate setup and hold, or the input windows
+    if flop:
+        lines += flop_constraints(declaration, headings, figures, slew)
+    else:
+        lines += domino_windows(declaration, headings, figures, slew)
 
     # Tabulate capacitance and leakage
     lines += ["", "## Capacitance and leakage", "",
@@ -283,6 +290,115 @@ def render(declaration, corners, libraries, figures):
             f"`{comment}` at {corner['name']}" for corner, comment in zip(corners, comments)) + "."
     lines += ["", source]
     return "\n".join(lines) + "\n"
+
+
+def dont_use_text(first):
+    return (" The Liberty marks it dont_use, so synthesis never maps logic onto it, and "
+            "you place it by name." if first["dont_use"] else "")
+
+
+def sentence(text):
+    """A declared phrase as a sentence of its own."""
+    text = str(text).strip()
+    return text[:1].upper() + text[1:] + ("" if text.endswith(".") else ".")
+
+
+def domino_opening(declaration, first):
+    name = declaration["name"]
+    return [f"{name} is a {declaration['footing']} {declaration['style']} cell. "
+            f"Its function is {declaration['function']}." + dont_use_text(first), "",
+            f"The data inputs must be {declaration['input_rule']}. "
+            f"The input rule in precharge is {declaration['precharge_input_rule']}.", ""]
+
+
+def flop_opening(declaration, first):
+    count = len(declaration["flop"])
+    bits = {1: "one bit", 2: "two bits", 3: "three bits", 4: "four bits"}.get(count,
+                                                                             f"{count} bits")
+    return [f"{declaration['name']} is a flip-flop cell that stores {bits}. "
+            f"Its style is {declaration['style']}. {sentence(declaration['function'])}"
+            + dont_use_text(first), "",
+            sentence(declaration["input_rule"]), ""]
+
+
+def domino_declaration(declaration):
+    rows = [("Style", declaration["style"]), ("Footing", declaration["footing"])]
+    several = len(declaration["precharged"]) > 1
+    for entry in declaration["precharged"]:
+        suffix = f" of {entry['node']}" if several else ""
+        drives = f", drives {entry['output']}" if several and entry.get("output") else ""
+        rows += [("Precharged node", f"{entry['node']}, clocked by {entry['clock']}{drives}"),
+                 (f"Keeper{'s' if len(entry['keepers']) > 1 else ''}{suffix}",
+                  keeper_text(entry["keepers"])),
+                 (f"Footer{suffix}", f"gated by {entry['footer']}")]
+    evaluate = duration(float(declaration["longest_evaluate_ns"]))
+    rows.append(("Longest evaluate phase", evaluate))
+    return markdown_table(["Item", "Declared"], rows) + [
+        "", f"The keeper must hold every precharged node through the longest evaluate "
+        f"phase of {evaluate}, with CLK held high and the inputs that leave the node "
+        "charged. The keeper rows of signoff/dyn.toml simulate that phase on the extracted "
+        "netlist at every corner."]
+
+
+def flop_declaration(declaration):
+    rows = [("Style", declaration["style"])]
+    for flop in declaration["flop"]:
+        rows.append((f"Flip-flop {flop['state']}",
+                     f"takes {flop['next_state']} at the rising {flop['clocked_on']} edge, "
+                     f"drives {flop['output']}"))
+    return markdown_table(["Item", "Declared"], rows)
+
+
+def domino_windows(declaration, headings, figures, slew):
+    """The section of the falling-input windows of a domino cell."""
+    first = figures[0]
+    clocks = sorted({first["windows"][pin]["clock"] for pin in first["windows"]})
+    edge = f"the rising {clocks[0]} edge" if len(clocks) == 1 else "the rising edge of its clock"
+    outputs = declaration["outputs"][0]
+    if len(declaration["outputs"]) > 1:
+        outputs = f"the output that it drives ({driven_outputs(declaration)})"
+    lines = ["## Input window", "",
+             f"A data input that falls later than the setup time before {edge}, and earlier "
+             f"than the hold time after it, can leave {outputs} wrong or glitching. A negative "
+             "setup time means that the input may fall that long after the edge. The times are "
+             f"interpolated in the fall_constraint tables at a slew of {slew} ps on both pins and "
+             "are given in ps.", ""]
+    rows = []
+    for pin in declaration["inputs"]:
+        clock = first["windows"][pin]["clock"]
+        for kind, title in (("setup", "Setup"), ("hold", "Hold")):
+            rows.append((f"{title} of {pin} falling to {clock} rising",
+                         *(figure(found["windows"][pin][kind], 0) for found in figures)))
+    return lines + markdown_table(["Constraint", *headings], rows)
+
+
+def flop_constraints(declaration, headings, figures, slew):
+    """The section of the setup and hold of a flip-flop's data inputs, for both data edges."""
+    first = figures[0]
+    flops = declaration["flop"]
+    clocks = sorted({flop["clocked_on"] for flop in flops})
+    edge = f"the rising {clocks[0]} edge" if len(clocks) == 1 else "the rising edge of its clock"
+    if len(flops) == 1:
+        subject, outputs = flops[0]["next_state"], flops[0]["output"]
+    else:
+        subject = "A data input"
+        outputs = "the output that it drives (" + ", ".join(
+            f"{flop['output']} for {flop['next_state']}" for flop in flops) + ")"
+    lines = ["## Setup and hold", "",
+             f"{subject} must be stable from the setup time before {edge} to the hold time "
+             f"after it, or {outputs} can take a wrong value. A negative hold time means that "
+             "the input may change that long before the edge. The times are interpolated in the "
+             "rise_constraint tables for a rising input and in the fall_constraint tables for a "
+             f"falling input, at a slew of {slew} ps on both pins, and are given in ps.", ""]
+    rows = []
+    for pin in declaration["inputs"]:
+        clock = first["constraints"][pin]["clock"]
+        for kind, title in (("setup", "Setup"), ("hold", "Hold")):
+            for data_edge, word in (("rise", "rising"), ("fall", "falling")):
+                rows.append((f"{title} of {pin} {word} to {clock} rising",
+                             *(figure(found["constraints"][pin][kind][data_edge], 0)
+                               for found in figures)))
+    return lines + markdown_table(["Constraint", *headings], rows)
 
 
 def datasheet(declaration, corners, folder):

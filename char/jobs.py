@@ -237,19 +237,29 @@ def run_arc_states(cell, corner, arc, states, netlist, header, folder):
 
 # Leakage of every declared state, each driven by a transient and then held
 
-def leakage_deck(cell, corner, netlist, fastest_ramp):
+def precharge_waves(cell, state, fastest_ramp, vdd):
+    """Sources that drive a domino cell into a leakage state: data inputs rise in precharge,
+    and the clock after them."""
+    waves = {}
+    for name in cell.pins:
+        wave = Waveform(0.0)
+        if state["levels"][name]:
+            start = 1e-9 if name in cell.clocks else START
+            wave.edge(start, fastest_ramp, vdd)
+        waves[name] = wave
+    return waves
+
+
+def leakage_deck(cell, corner, netlist, fastest_ramp, waves=precharge_waves, hold=HOLD,
+                 step=HOLD_STEP):
+    """One copy of the cell for each leakage state, driven by waves and held until hold."""
     vdd = corner["vdd"]
     lines = [spice.header(f"{cell.name} leakage states at {corner['name']}", corner, netlist)]
     vectors = []
     for index, state in enumerate(cell.leakage):
         suffix = f"_{index}"
         lines.append(f"vvdd{suffix} vdd{suffix} 0 {vdd}")
-        for name in cell.pins:
-            wave = Waveform(0.0)
-            if state["levels"][name]:
-                # Data inputs rise in precharge, and the clock after them
-                start = 1e-9 if name in cell.clocks else START
-                wave.edge(start, fastest_ramp, vdd)
+        for name, wave in waves(cell, state, fastest_ramp, vdd).items():
             lines.append(f"v{node(name)}{suffix} {node(name)}{suffix} 0 pwl"
                          f"({' '.join(f'{t:.6e} {v:.6g}' for t, v in wave.points)})")
             vectors.append(f"i(v{node(name)}{suffix})")
@@ -257,19 +267,29 @@ def leakage_deck(cell, corner, netlist, fastest_ramp):
         vectors.append(f"i(vvdd{suffix})")
         for output in cell.outputs:
             lines.append(f"cload{suffix}_{node(output)} {node(output)}{suffix} 0 1e-15")
-    body = transient(HOLD, "leakage.txt", vectors, HOLD_STEP)
+            vectors.append(f"v({node(output)}{suffix})")
+    body = transient(hold, "leakage.txt", vectors, step)
     return "\n".join(lines) + "\n" + control(body)
 
 
-def run_leakage(cell, corner, netlist, header, folder):
+def run_leakage(cell, corner, netlist, header, folder, waves=precharge_waves, hold=HOLD,
+                step=HOLD_STEP, held=False):
+    """Leakage power of every declared state; with held, a state whose outputs do not end
+    at the levels that it names is refused."""
     vdd = corner["vdd"]
     fastest = ramp_time(header["delay_axes"][0][0] * 1e-9, header["thresholds"], "rise")
-    spice.run(leakage_deck(cell, corner, netlist, fastest), folder, "leakage")
+    spice.run(leakage_deck(cell, corner, netlist, fastest, waves, hold, step), folder, "leakage")
     data = spice.read_wrdata(Path(folder) / "leakage.txt")
     time = data["time"]
     powers = {}
     for index, state in enumerate(cell.leakage):
         suffix = f"_{index}"
+        where = f"{cell.name} {corner['name']} leakage in {state['when']}"
+        for output in cell.outputs if held else []:
+            level = vdd if state["levels"][output] else 0.0
+            final = data[f"v({node(output)}{suffix})"][-1]
+            if abs(final - level) > 0.1 * vdd:
+                raise measure.MeasureError(f"{where}: {output} ends at {final:.3g} V")
         total = -vdd * data[f"i(vvdd{suffix})"]
         for name in cell.pins:
             level = vdd if state["levels"][name] else 0.0
@@ -277,8 +297,7 @@ def run_leakage(cell, corner, netlist, header, folder):
         try:
             powers[state["when"]] = measure.static_power(time, total)
         except measure.MeasureError as error:
-            raise measure.MeasureError(f"{cell.name} {corner['name']} leakage in "
-                                       f"{state['when']}: {error}") from error
+            raise measure.MeasureError(f"{where}: {error}") from error
     return {"powers": powers, "transients": 1}
 
 

@@ -71,6 +71,7 @@ def read_header(path=None):
     header["delay_axes"] = template_axes(library, "lu_table_template", DELAY_TEMPLATE, path)
     slews, _ = template_axes(library, "lu_table_template", CONSTRAINT_TEMPLATE, path)
     header["constraint_axis"] = [slews[0], slews[-1]]
+    header["constraint_axis_full"] = slews
     return header
 
 

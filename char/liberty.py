@@ -6,6 +6,8 @@ from layout import template
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 CONSTRAINT_TEMPLATE = "constraint_2x2"
+FLOP_CONSTRAINT_TEMPLATE = "constraint_4x4"
+PIN_ENERGY_TEMPLATE = "energy_7"
 
 
 def numbers(values, digits=5):
@@ -23,7 +25,7 @@ def table(kind, template, axes, rows, indent):
     return lines
 
 
-def header_lines(name, corner, kit, generator, run):
+def header_lines(name, corner, kit, generator, run, cells=()):
     units = kit["units"]
     thresholds = kit["thresholds"]
     slews, loads = kit["delay_axes"]
@@ -71,36 +73,116 @@ def header_lines(name, corner, kit, generator, run):
               f'    index_1 ("{numbers(constraint)}");',
               f'    index_2 ("{numbers(constraint)}");',
               "  }"]
+    if any(cell.flops for cell in cells):
+        full = kit["constraint_axis_full"]
+        lines += [f"  lu_table_template ({FLOP_CONSTRAINT_TEMPLATE}) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{numbers(full)}");',
+                  f'    index_2 ("{numbers(full)}");',
+                  "  }",
+                  f"  power_lut_template ({PIN_ENERGY_TEMPLATE}) {{",
+                  "    variable_1 : input_transition_time;",
+                  f'    index_1 ("{numbers(slews)}");',
+                  "  }"]
     return lines
 
 
-def cell_lines(cell, result, kit):
-    """The cell group from a characterisation result in library units."""
-    slews, loads = kit["delay_axes"]
-    constraint = kit["constraint_axis"]
+def opening_lines(cell, result, dont_use):
+    """Area, leakage and supply pins that open a cell group."""
     area = cell.sites * template.SITE_WIDTH * template.ROW_HEIGHT
     leakage = result["leakage"]
-    # Keep synthesis from mapping static logic onto a clocked cell
-    lines = [f"  cell ({cell.name}) {{",
-             f"    area : {area:.4f};",
-             "    dont_use : true;",
-             f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.5g};"]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {area:.4f};"]
+    if dont_use:
+        lines.append("    dont_use : true;")
+    lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.5g};")
     for when, value in leakage.items():
         lines += ["    leakage_power () {", f"      value : {value:.5g};",
                   f'      when : "{when}";', "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;",
               "    }", "    pg_pin (VSS) {", "      pg_type : primary_ground;",
               "      voltage_name : VSS;", "    }"]
+    return lines
+
+
+def input_pin_lines(pin, capacitance, clock, slews):
+    lines = [f"    pin ({pin}) {{", "      direction : input;"]
+    if clock:
+        lines.append("      clock : true;")
+    return lines + ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                    f"      max_transition : {slews[-1]:g};",
+                    f"      capacitance : {capacitance['capacitance']:.5g};",
+                    f"      rise_capacitance : {capacitance['rise']:.5g};",
+                    f"      fall_capacitance : {capacitance['fall']:.5g};"]
+
+
+def pin_energy_lines(energy, slews):
+    """Internal energy of an input pin's own edges, by its slew."""
+    lines = ["      internal_power () {"]
+    for edge in ("rise", "fall"):
+        lines += table(f"{edge}_power", PIN_ENERGY_TEMPLATE, [slews], [energy[edge]], 8)
+    return lines + ["      }"]
+
+
+def flop_cell_lines(cell, result, kit):
+    """The cell group of a flip-flop, with a ff group for each bit."""
+    slews, loads = kit["delay_axes"]
+    full = kit["constraint_axis_full"]
+    clock = cell.clocks[0]
+    lines = opening_lines(cell, result, dont_use=False)
+    for flop in cell.flops:
+        lines += [f"    ff ({flop['state']}, {flop['state']}N) {{",
+                  f'      clocked_on : "{flop["clocked_on"]}";',
+                  f'      next_state : "{flop["next_state"]}";', "    }"]
+    lines += input_pin_lines(clock, result["capacitance"][clock], True, slews)
+    lines += pin_energy_lines(result["clock_energy"], slews)
+    lines.append("    }")
+    for pin in cell.inputs:
+        lines += input_pin_lines(pin, result["capacitance"][pin], False, slews)
+        for kind in ("setup", "hold"):
+            constraint = result["constraints"][pin][kind]
+            lines += ["      timing () {", f'        related_pin : "{clock}";',
+                      f"        timing_type : {kind}_rising;"]
+            for edge in ("rise", "fall"):
+                lines += table(f"{edge}_constraint", FLOP_CONSTRAINT_TEMPLATE, [full, full],
+                               constraint[edge], 8)
+            lines.append("      }")
+        lines += pin_energy_lines(result["input_energy"][pin], slews)
+        lines.append("    }")
+    for flop in cell.flops:
+        output = flop["output"]
+        arcs = result["arcs"].get(output, {}).get(clock)
+        if not arcs:
+            raise LibertyError(f"{cell.name}: output {output} has no characterised arc")
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{flop["state"]}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {loads[-1]:g};",
+                  "      timing () {", f'        related_pin : "{clock}";',
+                  "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+        for edge in ("rise", "fall"):
+            lines += table(f"cell_{edge}", DELAY_TEMPLATE, [slews, loads], arcs[edge]["delay"], 8)
+            lines += table(f"{edge}_transition", DELAY_TEMPLATE, [slews, loads],
+                           arcs[edge]["slew"], 8)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+        for edge in ("rise", "fall"):
+            lines += table(f"{edge}_power", ENERGY_TEMPLATE, [slews, loads],
+                           arcs[edge]["energy"], 8)
+        lines += ["      }", "    }"]
+    lines.append("  }")
+    return lines
+
+
+def cell_lines(cell, result, kit):
+    """The cell group from a characterisation result in library units."""
+    if cell.flops:
+        return flop_cell_lines(cell, result, kit)
+    slews, loads = kit["delay_axes"]
+    constraint = kit["constraint_axis"]
+    # Keep synthesis from mapping static logic onto a clocked cell
+    lines = opening_lines(cell, result, dont_use=True)
     for pin in cell.pins:
-        capacitance = result["capacitance"][pin]
-        lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        if pin in cell.clocks:
-            lines.append("      clock : true;")
-        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-                  f"      max_transition : {slews[-1]:g};",
-                  f"      capacitance : {capacitance['capacitance']:.5g};",
-                  f"      rise_capacitance : {capacitance['rise']:.5g};",
-                  f"      fall_capacitance : {capacitance['fall']:.5g};"]
+        lines += input_pin_lines(pin, result["capacitance"][pin], pin in cell.clocks, slews)
         for kind in ("setup", "hold"):
             window = result["constraints"].get(pin, {}).get(kind)
             if window is None:
@@ -149,7 +231,7 @@ def cell_lines(cell, result, kit):
 
 def write(name, corner, kit, cells, generator, run):
     """Library text of cells, a list of (cell, result) pairs, naming the run that made it."""
-    lines = header_lines(name, corner, kit, generator, run)
+    lines = header_lines(name, corner, kit, generator, run, [cell for cell, _ in cells])
     for cell, result in cells:
         lines += cell_lines(cell, result, kit)
     lines.append("}")

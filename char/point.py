@@ -87,6 +87,7 @@ def arcs(library, cell, declaration, scales, where):
                 raise tables.LibertyError(f"{where}: {output} has an arc from {related}, "
                                      "which the declaration does not name")
             when = tables.text(timing, "when", at_pin, "")
+            kind = tables.text(timing, "timing_type", at_pin, "combinational")
             for out_edge in ("rise", "fall"):
                 delay = tables.subgroup(timing, f"cell_{out_edge}", at_pin)
                 transition = tables.subgroup(timing, f"{out_edge}_transition", at_pin)
@@ -104,6 +105,7 @@ def arcs(library, cell, declaration, scales, where):
                        0 if out_edge == "rise" else 1)
                 found[label] = (key, {
                     "output": output, "related": related, "out_edge": out_edge, "when": when,
+                    "timing_type": kind,
                     "delay": lookup(library, delay, slew, load, f"{place}, cell_{out_edge}")
                     * scales["time"],
                     "transition": lookup(library, transition, slew, load,
@@ -114,29 +116,84 @@ def arcs(library, cell, declaration, scales, where):
     return {label: figures for label, (_, figures) in ordered}
 
 
-def windows(library, cell, declaration, scales, where):
-    """Falling-input setup and hold of every data input to its clock's rising edge, in ps."""
+def constraint_timing(pin, name, kind, where):
+    """The one timing group of a data pin to its clock's rising edge, with its clock."""
+    timings = [timing for timing in pin.get_groups("timing")
+               if tables.text(timing, "timing_type", where, "") == f"{kind}_rising"]
+    if len(timings) != 1:
+        raise tables.LibertyError(f"{where}: pin {name} has {len(timings)} {kind}_rising "
+                                  "groups, not one")
+    place = f"{where}, pin {name} {kind}_rising"
+    return timings[0], tables.text(timings[0], "related_pin", place), place
+
+
+def data_constraints(library, cell, declaration, scales, edges, where):
+    """Setup and hold of every data input for the given input edges, in ps, with the clock."""
     slew = SLEW / (scales["time"] * 1e-12)
     found = {}
     for name in declaration["inputs"]:
         pin = tables.find(cell, "pin", name, where)
         figures = {}
         for kind in ("setup", "hold"):
-            timings = [timing for timing in pin.get_groups("timing")
-                       if tables.text(timing, "timing_type", where, "") == f"{kind}_rising"]
-            if len(timings) != 1:
-                raise tables.LibertyError(f"{where}: pin {name} has {len(timings)} {kind}_rising "
-                                     "groups, not one")
-            place = f"{where}, pin {name} {kind}_rising"
-            related = tables.text(timings[0], "related_pin", place)
-            constraint = tables.subgroup(timings[0], "fall_constraint", place)
-            if constraint is None:
-                raise tables.LibertyError(f"{place}: needs one fall_constraint table")
-            value = window(library, constraint, slew, f"{place} fall_constraint")
-            figures[kind] = value * scales["time"]
+            timing, related, place = constraint_timing(pin, name, kind, where)
+            figures[kind] = {}
+            for edge in edges:
+                constraint = tables.subgroup(timing, f"{edge}_constraint", place)
+                if constraint is None:
+                    raise tables.LibertyError(f"{place}: needs one {edge}_constraint table")
+                value = window(library, constraint, slew, f"{place} {edge}_constraint")
+                figures[kind][edge] = value * scales["time"]
             figures.setdefault("clock", related)
             if figures["clock"] != related:
                 raise tables.LibertyError(f"{where}: pin {name} has setup and hold to "
                                           "different pins")
         found[name] = figures
+    return found
+
+
+def windows(library, cell, declaration, scales, where):
+    """Falling-input setup and hold of every data input to its clock's rising edge, in ps."""
+    found = data_constraints(library, cell, declaration, scales, ("fall",), where)
+    return {name: {"setup": figures["setup"]["fall"], "hold": figures["hold"]["fall"],
+                   "clock": figures["clock"]} for name, figures in found.items()}
+
+
+def flop_arcs(library, cell, declaration, scales, where):
+    """Clock-to-output arcs of a flip-flop at the stated point in ps, by label.
+
+    Every output must have a rising and a falling arc from the rising edge of its flop's
+    clock, and no other arc."""
+    found = arcs(library, cell, declaration, scales, where)
+    clocks = {flop["output"]: flop["clocked_on"] for flop in declaration.get("flop", [])}
+    for label, arc in found.items():
+        clock = clocks.get(arc["output"])
+        if arc["timing_type"] != "rising_edge" or arc["related"] != clock:
+            raise tables.LibertyError(f"{where}: {arc['output']} has the {arc['timing_type']} "
+                                      f"arc {label}, and a flip-flop output has only a "
+                                      f"rising_edge arc from {clock}")
+    for output, clock in clocks.items():
+        edges = [arc["out_edge"] for arc in found.values() if arc["output"] == output]
+        if not edges:
+            raise tables.LibertyError(f"{where}: {output} has no rising_edge arc from {clock}")
+        for edge in ("rise", "fall"):
+            if edge not in edges:
+                raise tables.LibertyError(f"{where}: the rising_edge arc from {clock} to "
+                                          f"{output} has no cell_{edge} table")
+    return found
+
+
+def constraints(library, cell, declaration, scales, where):
+    """Setup and hold of every data input of a flip-flop to its clock's rising edge, in ps.
+
+    Each pin gives {"clock": pin, "setup": {"rise": ps, "fall": ps}, "hold": {...}}, the
+    edge being that of the data input."""
+    clocks = {flop["next_state"]: flop["clocked_on"] for flop in declaration.get("flop", [])}
+    found = data_constraints(library, cell, declaration, scales, ("rise", "fall"), where)
+    for name, figures in found.items():
+        if name not in clocks:
+            raise tables.LibertyError(f"{where}: pin {name} is the data input of no flip-flop")
+        if figures["clock"] != clocks[name]:
+            raise tables.LibertyError(f"{where}: pin {name} has setup and hold to "
+                                      f"{figures['clock']}, and its flip-flop is clocked on "
+                                      f"{clocks[name]}")
     return found

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from char import jobs, kit, liberty, measure, search, spice
+from char import flop, jobs, kit, liberty, measure, search, spice
 from char.cell import Cell, DeclarationError
 from char.tables import LibertyError, unit_sizes
 
@@ -45,8 +45,21 @@ def library_scales(header):
         raise CharacterisationError(str(error)) from error
 
 
+def flop_plan(cell, corner, header, netlist, folder):
+    """The jobs of a flip-flop at one corner, the constraint search first as the longest."""
+    return [("constraints", ("constraints",),
+             lambda: flop.run_constraints(cell, corner, netlist, header, folder / "constraints")),
+            ("clock_arcs", ("clock_arcs",),
+             lambda: flop.run_arcs(cell, corner, netlist, header, folder / "clock_arcs",
+                                   CAPACITANCE_POINT[0])),
+            ("leakage", ("leakage",),
+             lambda: flop.run_leakage(cell, corner, netlist, header, folder / "leakage"))]
+
+
 def plan(cell, corner, header, netlist, folder):
     """Every job of one cell at one corner, as (name, key, function) triples."""
+    if cell.flops:
+        return flop_plan(cell, corner, header, netlist, folder)
     found = []
     for output in cell.outputs:
         for pin in cell.pins:
@@ -77,8 +90,39 @@ def plan(cell, corner, header, netlist, folder):
     return found
 
 
+def assemble_flop(cell, header, outcomes):
+    """Library values of a flip-flop at one corner from the outcomes of its jobs."""
+    scales = library_scales(header)
+    time_scale, capacitance_scale = scales["time"], scales["capacitance"]
+    energy_scale = capacitance_scale  # C V^2 with the voltage unit of 1 V
+    arcs = outcomes[("clock_arcs",)]
+    clock = cell.clocks[0]
+    result = {"arcs": {}, "capacitance": {}, "constraints": {}, "leakage": {},
+              "clock_energy": {edge: values / energy_scale
+                               for edge, values in arcs["clock_energy"].items()},
+              "input_energy": {pin: {edge: values / energy_scale
+                                     for edge, values in edges.items()}
+                               for pin, edges in arcs["input_energy"].items()}}
+    for output, edges in arcs["outputs"].items():
+        result["arcs"][output] = {clock: {edge: {
+            "delay": tables["delay"] / time_scale, "slew": tables["slew"] / time_scale,
+            "energy": tables["energy"] / energy_scale} for edge, tables in edges.items()}}
+    for pin, found in arcs["capacitance"].items():
+        rise, fall = found["rise"] / capacitance_scale, found["fall"] / capacitance_scale
+        result["capacitance"][pin] = {"rise": rise, "fall": fall, "capacitance": max(rise, fall)}
+    for pin, kinds in outcomes[("constraints",)]["tables"].items():
+        result["constraints"][pin] = {kind: {edge: table / time_scale
+                                             for edge, table in edges.items()}
+                                      for kind, edges in kinds.items()}
+    for when, power in outcomes[("leakage",)]["powers"].items():
+        result["leakage"][when] = power / scales["power"]
+    return result
+
+
 def assemble(cell, header, outcomes):
     """Library values of one cell at one corner from the outcomes of its jobs."""
+    if cell.flops:
+        return assemble_flop(cell, header, outcomes)
     scales = library_scales(header)
     time_scale, capacitance_scale = scales["time"], scales["capacitance"]
     energy_scale = capacitance_scale  # C V^2 with the voltage unit of 1 V
@@ -136,6 +180,7 @@ def characterise(cells, corners, header, workers):
 
     The outcomes are gathered in the order of the plan, whatever order the jobs finish in."""
     tasks = {}
+    planned = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for corner in corners:
             for cell in cells:
@@ -146,7 +191,13 @@ def characterise(cells, corners, header, workers):
                 folder = BUILD / "char" / cell.name / corner["name"]
                 shutil.rmtree(folder, ignore_errors=True)
                 for name, key, job in plan(cell, corner, header, netlist, folder):
-                    tasks[pool.submit(timed, job)] = (corner["name"], cell.name, name, key)
+                    planned.append((job, (corner["name"], cell.name, name, key)))
+        # Start the flip-flops' constraint searches first, as the longest jobs, and gather
+        # the outcomes in the order of the plan
+        order = {label: index for index, (_, label) in enumerate(planned)}
+        planned.sort(key=lambda entry: entry[1][3] != ("constraints",))
+        for job, label in planned:
+            tasks[pool.submit(timed, job)] = label
         total = len(tasks)
         for done, future in enumerate(as_completed(tasks), start=1):
             corner_name, cell_name, name, _ = tasks[future]
@@ -162,7 +213,8 @@ def characterise(cells, corners, header, workers):
                   flush=True)
     outcomes = {}
     records = []
-    for future, (corner_name, cell_name, name, key) in tasks.items():
+    for future, (corner_name, cell_name, name, key) in sorted(tasks.items(),
+                                                               key=lambda item: order[item[1]]):
         outcome = future.result()
         outcomes.setdefault((corner_name, cell_name), {})[key] = outcome
         records.append({"corner": corner_name, "cell": cell_name, "name": name, "key": key,
@@ -189,23 +241,35 @@ def check_unmet(outcomes, header, listed):
     one that now resolves; print each listed limit that is unmet."""
     axis = header["constraint_axis"]
     for (corner_name, cell_name), found in outcomes.items():
+        unmet_by_pin = {}
         for key, outcome in found.items():
-            if key[0] != "window":
-                continue
-            pin = key[1]
+            if key[0] == "window":
+                pin = key[1]
+                unmet = unmet_by_pin.setdefault(pin, [])
+                for (data_index, clock_index), point in sorted(outcome["points"].items()):
+                    for state, kind in point["unresolved"]:
+                        bracket = point["brackets"][state][0 if kind == "setup" else 1]
+                        unmet.append(f"{cell_name} {corner_name} {pin}: the {kind} at data slew "
+                                     f"{axis[data_index]:g} ns and clock slew "
+                                     f"{axis[clock_index]:g} ns, side state {state}, is not "
+                                     f"resolved ({bracket_text(bracket)})")
+            elif key[0] == "constraints":
+                full = header["constraint_axis_full"]
+                for pin in outcome["pins"]:
+                    unmet_by_pin.setdefault(pin, [])
+                for pin, kind, edge, (data_index, clock_index), (low, high) in \
+                        outcome["unresolved"]:
+                    unmet_by_pin[pin].append(
+                        f"{cell_name} {corner_name} {pin}: the {kind} of a {edge} data edge at "
+                        f"data slew {full[data_index]:g} ns and clock slew "
+                        f"{full[clock_index]:g} ns is not resolved (failing at "
+                        f"{low * 1e12:.3f} ps, passing at {high * 1e12:.3f} ps)")
+        for pin, unmet in unmet_by_pin.items():
             row = f"project:char:{cell_name}/{pin}/{corner_name}"
-            unmet = []
-            for (data_index, clock_index), point in sorted(outcome["points"].items()):
-                for state, kind in point["unresolved"]:
-                    bracket = point["brackets"][state][0 if kind == "setup" else 1]
-                    unmet.append(f"{cell_name} {corner_name} {pin}: the {kind} at data slew "
-                                 f"{axis[data_index]:g} ns and clock slew {axis[clock_index]:g} "
-                                 f"ns, side state {state}, is not resolved "
-                                 f"({bracket_text(bracket)})")
             if unmet and row not in listed:
                 raise CharacterisationError("; ".join(unmet))
             if not unmet and row in listed:
-                raise CharacterisationError(f"{cell_name} {corner_name} {pin}: every window "
+                raise CharacterisationError(f"{cell_name} {corner_name} {pin}: every constraint "
                                             f"limit resolves, but signoff/pending still lists "
                                             f"{row}")
             for text in unmet:
@@ -221,6 +285,9 @@ def summary(records, workers):
             label = f"{record['cell']} {record['key'][1]} window"
         elif kind == "arc":
             label = f"{record['cell']} delay arcs"
+        elif kind in ("constraints", "clock_arcs", "leakage") and \
+                Cell.load(record["cell"]).flops:
+            label = f"{record['cell']} flip-flop"
         else:
             continue
         entry = groups.setdefault(label, {})

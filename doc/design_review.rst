@@ -3,7 +3,7 @@ Design review
 
 Five reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized, and N1 to N5 in the review of the plan's budget change after dyn_xc_nand2_1 landed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
 
-A check named in the table is part of ``signoff run signoff/dyn.toml``, which judges dyn_and4_1, dyn_dcvs_nand2_1, dyn_xc_nand2_1 and the routed showcase block.
+A check named in the table is part of ``signoff run signoff/dyn.toml``, which judges dyn_and4_1, dyn_dcvs_nand2_1, dyn_xc_nand2_1, dyn_dff_1, dyn_dff2_1 and the routed showcase block.
 
 Severity
 --------
@@ -84,7 +84,7 @@ Findings
      - Setup and hold bisection on the kit grids needs 12,544 transients, about two hours of characterisation on two cores.
      - high
      - One transient for every bit, bisection bracketed by the neighbouring point, and a printed transient count for each cell.
-     - The characteriser searches the window points of each pin and corner in one ngspice session, with transients of two to eight copies of the cell, and prints the transients and copies of every pin's search. Stage 3 prints its wall time and transient count. One transient for all bits of dyn_dff2_1 is not built yet (step 5, pending row ``project:cell:dyn_dff2_1``).
+     - The characteriser searches the window points of each pin and corner in one ngspice session, with transients of two to eight copies of the cell, and prints the transients and copies of every pin's search. The flip-flop search (``char/flop.py``) runs each cell and corner in one ngspice session, with copies that each test a rising and a falling data edge over four clock edges, and both bits of dyn_dff2_1 in the same copies with their own offsets. Stage 3 prints its wall time and transient count.
    * - R11
      - Routing and sign-off wait for the characterisation, the longest stage.
      - medium
@@ -169,12 +169,12 @@ Findings
      - A flip-flop limit under about 0.8 ps, reported 0.25 ps past its bracket, is not upset when the value is cut 30% short, so a sound cell fails the arcs check.
      - high
      - Each bracket narrows to below 0.25 ps and a tenth of its limit, or a fixed sweep count runs out. A limit that is not resolved is an unmet figure in ``signoff/pending``.
-     - The window search stops a bracket below 0.25 ps and a tenth of its limit, or after 12 sweeps, and fails on an unresolved limit unless ``signoff/pending`` lists it, with unit tests just inside and past both bounds. The flip-flop search and the arcs check of dyn_dff_1 are not built yet (step 5), pending row ``project:cell:dyn_dff_1``.
+     - The window search stops a bracket below 0.25 ps and a tenth of its limit, or after 12 sweeps, and fails on an unresolved limit unless ``signoff/pending`` lists it, with unit tests just inside and past both bounds. The flip-flop search (``char/flop.py``) uses the same stop rule with its own tests just inside and past both bounds, and fails on an unresolved limit unless ``signoff/pending`` lists it. The arcs check of ``signoff run`` simulates the setup and hold of dyn_dff_1 and dyn_dff2_1 at one grid point at tt and ss.
    * - M4
      - At the measured seven transients a point, the window constraints of 28 dynamic inputs alone take about 19 minutes of stage 3 on 2 cores, and dyn_or8_1 with eight inputs passes a per-cell bound even at four a point.
      - high
      - A budget for each dynamic input (20 s at both corners on 2 cores), for the delay arcs of each cell (40 s) and for each flip-flop (120 s), printed by the characteriser.
-     - The characteriser prints the time, transient count and simulated copies of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. The budget is not met yet, which is pending row ``project:budget:window`` with the figures of a run of ``python -m char.run --jobs 2`` on two cores.
+     - The characteriser prints the time, transient count and simulated copies of the window constraints of every pin and of the delay arcs of every cell, at each corner and over both. The budget is not met yet, which is pending row ``project:budget:window`` with the figures of a run of ``python -m char.run --jobs 2`` on two cores. The characteriser prints the same for each flip-flop, whose budget is not met either, pending row ``project:budget:flop``.
    * - M5
      - The row names ``and4_speed_ratio`` and ``dcvs_keeper_node`` each fit two planned cells (dyn_hs_and4_1 and dyn_dcvsu_nand2_1).
      - medium

@@ -67,3 +67,13 @@ def spice_number(text):
     if not found:
         raise ValueError(f"{text!r} is no plain SPICE number")
     return float(found.group(1)) * SUFFIXES[found.group(2)]
+
+
+def drop_group(text, opening, which=0):
+    """The text without one group, found by its opening lines."""
+    starts = [index for index in range(len(text)) if text.startswith(opening, index)]
+    assert starts, f"{opening!r} is not in the written Liberty"
+    start = starts[which]
+    indent = len(opening) - len(opening.lstrip(" "))
+    end = text.index("\n" + " " * indent + "}\n", start) + indent + 3
+    return text[:start] + text[end:]

@@ -170,3 +170,50 @@ def test_a_missing_library_liberty_or_unknown_process_fails():
         timing.liberty_files(corner)
     with pytest.raises(speed_check.SpeedError, match="process ff"):
         timing.liberty_files(dict(corner, process="ff"))
+
+
+FLOPS = HOLD_GROUPS.format(worst=0.05, first="output_register/D0", first_slack=0.05,
+                           second="launch_7/RESET_B", second_slack=0.32) + """\
+flop input_register/D 3.327062 0.412922
+flop output_register/D0 3.503878 0.052464
+flop output_register/D1 3.553976 0.052464
+flop input_register/Q 1.695000 0.177219
+flop output_register/Q0 3.195000 0.600000
+flop output_register/Q1 3.185000 0.610000
+"""
+
+
+def test_the_flip_flop_slacks_are_read_and_reported():
+    figures = timing.parse(FLOPS)
+    print(figures["flop"])
+    assert len(figures["flop"]) == 6
+    assert figures["flop"]["input_register/Q"] == pytest.approx({"setup": 1.695, "hold": 0.177219})
+    assert figures["hold"]["endpoint"] == "output_register/D0"
+    text = timing.report("showcase", {"tt": figures, "ss": figures}, "a test")
+    assert "| flip-flop pin | setup at tt | hold at tt | setup at ss | hold at ss |" in text
+    assert "| output_register/D0 | 3.50 | 0.05 | 3.50 | 0.05 |" in text
+    assert text.count("| input_register/") == 2
+
+
+def test_a_block_without_flip_flops_has_no_flip_flop_table():
+    text = timing.report("showcase", {"tt": timing.parse(STA_TT), "ss": timing.parse(STA_TT)},
+                         "a test")
+    assert "flip-flop" not in text
+
+
+@pytest.mark.parametrize("value, message", [
+    ("INF", "no constrained setup"), ("1e+30", "no constrained setup"),
+    ("-1e+30", "no constrained setup"), ("nan%", "unread setup")])
+def test_an_unread_or_unconstrained_flip_flop_slack_fails(value, message):
+    text = FLOPS.replace("flop input_register/Q 1.695000", f"flop input_register/Q {value}")
+    with pytest.raises(timing.TimingError, match=message) as caught:
+        timing.parse(text)
+    print(caught.value)
+    assert "input_register/Q" in str(caught.value)
+
+
+def test_a_flip_flop_pin_missing_at_one_corner_fails():
+    ss = timing.parse(FLOPS)
+    del ss["flop"]["output_register/Q1"]
+    with pytest.raises(timing.TimingError, match="output_register/Q1"):
+        timing.report("showcase", {"tt": timing.parse(FLOPS), "ss": ss}, "a test")

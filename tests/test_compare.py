@@ -299,10 +299,35 @@ def test_table_with_other_axes_fails(tmp_path, capsys):
 
 
 def test_table_the_comparison_cannot_judge_fails(tmp_path, capsys):
-    text = library_text().replace("fall_constraint", "rise_constraint", 1)
+    text = library_text().replace("fall_constraint", "rise_power", 1)
     code, output = run_main(tmp_path, [write(tmp_path, "odd.lib", text)] * 2, capsys)
     assert code == 2
-    assert "a setup_rising group holds a rise_constraint table" in output.err
+    assert "a setup_rising group holds a rise_power table" in output.err
+
+
+@pytest.mark.parametrize("change, agrees", [(0.74, True), (0.76, False)])
+def test_a_rising_data_edge_constraint_is_judged_as_a_falling_one(tmp_path, capsys, change,
+                                                                   agrees):
+    # The flip-flops' setup and hold groups hold rise_constraint tables too
+    value = TABLES["setup"][0][1] + change
+    before = write(tmp_path, "before.lib",
+                   library_text().replace("fall_constraint", "rise_constraint", 1))
+    after = write(tmp_path, "after.lib", library_text([("setup", 0, 1, value)]).replace(
+        "fall_constraint", "rise_constraint", 1))
+    result = compare.compare(compare.read_figures(before), compare.read_figures(after))
+    window = result["dyn_test"]["window"]
+    assert window["difference"] == pytest.approx(change)
+    assert window["timing_type"] == "setup_rising"
+    assert result["dyn_test"]["agrees"] is agrees
+    code, _ = run_main(tmp_path, [before, after], capsys)
+    assert code == (0 if agrees else 1)
+
+
+def test_a_setup_group_without_a_constraint_table_fails(tmp_path, capsys):
+    text = library_text().replace("fall_constraint", "cell_rise", 1)
+    code, output = run_main(tmp_path, [write(tmp_path, "odd.lib", text)] * 2, capsys)
+    assert code == 2
+    assert "has no rise_constraint or fall_constraint" in output.err
 
 
 def test_unpaired_file_fails(tmp_path, capsys):

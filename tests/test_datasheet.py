@@ -8,6 +8,9 @@ from liberty.parser import parse_liberty
 from char import datasheet, kit, point
 from char.tables import LibertyError, bilinear
 from char.cell import Cell, DeclarationError
+from char.liberty import write as write_liberty
+
+from probes import KIT, drop_group
 
 SLEWS = [0.0186, 0.174, 2.5074]
 LOADS = [0.001, 0.0234, 0.039]
@@ -485,3 +488,245 @@ def test_committed_page_is_rebuilt_from_the_committed_liberty(name):
     print(f"rebuilding the datasheet of {name} from lib/")
     page = datasheet.datasheet(Cell.load(name).data, kit.corners(), datasheet.ROOT / "lib")
     assert page == (datasheet.ROOT / "cells" / name / "datasheet.md").read_text()
+
+
+# Render a two-bit flip-flop from Liberty files that char/liberty.py writes
+
+FLOP = {
+    "name": "dyn_dff2_test",
+    "function": "Q0 takes D0 and Q1 takes D1 at the rising CLK edge",
+    "style": "two static master-slave flip-flops",
+    "footing": "none",
+    "sites": 30,
+    "clock_pins": ["CLK"],
+    "inputs": ["D0", "D1"],
+    "outputs": ["Q0", "Q1"],
+    "ports": ["Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS"],
+    "input_rule": "D0 and D1 may change at any time outside their setup and hold",
+    "flop": [{"state": "IQ0", "output": "Q0", "next_state": "D0", "clocked_on": "CLK"},
+             {"state": "IQ1", "output": "Q1", "next_state": "D1", "clocked_on": "CLK"}],
+    "leakage": [{"name": "low", "when": "!CLK & !D0 & !D1 & !Q0 & !Q1", "inputs": "all low"},
+                {"name": "high", "when": "CLK & D0 & D1 & Q0 & Q1", "inputs": "all high"}],
+}
+FLOP_KIT = dict(KIT, constraint_axis_full=[0.0186, 0.51636, 1.263, 2.5074])
+
+# Give every figure its own value in ns at tt; ss adds 1 ns to each time
+FLOP_FIGURES = {"delay": {"Q0": (0.201, 0.302), "Q1": (0.211, 0.312)},
+                "transition": {"Q0": (0.041, 0.052), "Q1": (0.043, 0.054)},
+                "setup": {"D0": (0.051, 0.072), "D1": (0.055, 0.076)},
+                "hold": {"D0": (-0.013, -0.024), "D1": (-0.017, -0.028)},
+                "capacitance": {"CLK": 0.0031, "D0": 0.0012, "D1": 0.0014},
+                "leakage": (100.0, 120.0)}
+
+
+def flop_table(value, shape):
+    return np.full(shape, value) if np.isscalar(value) else np.array(value)
+
+
+def flop_result(cell, figures, offset):
+    """Characterised figures of the flip-flop in library units, times raised by offset."""
+    arcs = {}
+    for flop in cell.flops:
+        output = flop["output"]
+        arcs[output] = {flop["clocked_on"]: {
+            edge: {"delay": np.full((2, 2), figures["delay"][output][index] + offset),
+                   "slew": np.full((2, 2), figures["transition"][output][index] + offset),
+                   "energy": np.full((2, 2), 0.002)}
+            for index, edge in enumerate(("rise", "fall"))}}
+    return {"arcs": arcs,
+            "capacitance": {pin: {"rise": value, "fall": value, "capacitance": value}
+                            for pin, value in figures["capacitance"].items()},
+            "constraints": {pin: {kind: {edge: flop_table(figures[kind][pin][index], (4, 4))
+                                         + offset
+                                         for index, edge in enumerate(("rise", "fall"))}
+                                  for kind in ("setup", "hold")} for pin in cell.inputs},
+            "clock_energy": {"rise": np.full(2, 0.001), "fall": np.full(2, 0.0008)},
+            "input_energy": {pin: {"rise": np.full(2, 0.0003), "fall": np.full(2, 0.0002)}
+                             for pin in cell.inputs},
+            "leakage": {state["when"]: value + 1000 * offset
+                        for state, value in zip(cell.leakage, figures["leakage"])}}
+
+
+def write_flop_libraries(folder, declaration=FLOP, figures=FLOP_FIGURES, edit=None):
+    """Both corners' Liberty files of the flip-flop, with edit(corner name, text) applied."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = Cell(declaration)
+    for corner, offset in zip(CORNERS, (0.0, 1.0)):
+        text = write_liberty(corner["library"], corner, FLOP_KIT,
+                             [(cell, flop_result(cell, figures, offset))], "a test", RUN)
+        if edit:
+            text = edit(corner["name"], text)
+        path = folder / f"{corner['library']}.lib"
+        print(f"writing {path.name} of {declaration['name']}")
+        path.write_text(text)
+    return folder
+
+
+def test_flop_figures_land_in_their_rows_and_columns(tmp_path):
+    page = render(write_flop_libraries(tmp_path), FLOP)
+    expected = {"Delay from CLK rising to Q0 rising": ("201", "1201"),
+                "Delay from CLK rising to Q0 falling": ("302", "1302"),
+                "Delay from CLK rising to Q1 rising": ("211", "1211"),
+                "Delay from CLK rising to Q1 falling": ("312", "1312"),
+                "Output transition from CLK rising to Q1 falling": ("54", "1054"),
+                "Setup of D0 rising to CLK rising": ("51", "1051"),
+                "Setup of D0 falling to CLK rising": ("72", "1072"),
+                "Hold of D0 rising to CLK rising": ("-13", "987"),
+                "Hold of D0 falling to CLK rising": ("-24", "976"),
+                "Setup of D1 rising to CLK rising": ("55", "1055"),
+                "Hold of D1 falling to CLK rising": ("-28", "972"),
+                "CLK": ("3.10", "3.10"),
+                "D1": ("1.40", "1.40"),
+                "low": ("100.0", "1100.0"),
+                "high": ("120.0", "1120.0"),
+                "mean": ("110.0", "1110.0")}
+    for label, (typical, slow) in expected.items():
+        assert figure(page, label, TT) == typical, label
+        assert figure(page, label, SS) == slow, label
+    assert figure(page, "high", "Condition") == "`CLK&D0&D1&Q0&Q1`"
+
+
+def test_flop_page_follows_the_declaration_without_domino_items(tmp_path):
+    page = render(write_flop_libraries(tmp_path), FLOP)
+    assert page.splitlines()[0] == (
+        "<!-- Generated by char/datasheet.py from cells/dyn_dff2_test/cell.toml, "
+        "dyn_tt_1p20V_25C.lib and dyn_ss_1p08V_125C.lib; do not edit. -->")
+    assert ("dyn_dff2_test is a flip-flop cell that stores two bits. Its style is two static "
+            "master-slave flip-flops. Q0 takes D0 and Q1 takes D1 at the rising CLK edge.\n"
+            in page)
+    assert "D0 and D1 may change at any time outside their setup and hold.\n" in page
+    assert figure(page, "Q1", "Use") == "output"
+    assert figure(page, "D0", "Use") == "data input"
+    assert figure(page, "Flip-flop IQ1", "Declared") == "takes D1 at the rising CLK edge, drives Q1"
+    assert "30 sites (14.40 um) wide" in page
+    assert "the output that it drives (Q0 for D0, Q1 for D1) can take a wrong value" in page
+    constraints = [row[0] for heading, rows in tables(page) if heading[0] == "Constraint"
+                   for row in rows]
+    assert constraints == [f"{kind} of {pin} {edge} to CLK rising" for pin in ("D0", "D1")
+                           for kind in ("Setup", "Hold") for edge in ("rising", "falling")]
+    for word in ("precharge", "keeper", "evaluate", "Footing", "dont_use", "window"):
+        assert word.lower() not in page.lower(), word
+
+
+def test_one_bit_flop_names_its_own_pins(tmp_path):
+    declaration = dict(FLOP, name="dyn_dff_test", inputs=["D"], outputs=["Q"],
+                       ports=["Q", "CLK", "D", "VDD", "VSS"], function="Q takes D",
+                       flop=[{"state": "IQ", "output": "Q", "next_state": "D",
+                              "clocked_on": "CLK"}],
+                       leakage=[{"name": "low", "when": "!CLK & !D & !Q"},
+                                {"name": "high", "when": "CLK & D & Q"}])
+    figures = dict(FLOP_FIGURES, delay={"Q": (0.2, 0.3)}, transition={"Q": (0.04, 0.05)},
+                   setup={"D": (0.05, 0.07)}, hold={"D": (-0.01, -0.02)},
+                   capacitance={"CLK": 0.003, "D": 0.001})
+    page = render(write_flop_libraries(tmp_path, declaration, figures), declaration)
+    assert "that stores one bit" in page
+    assert "D must be stable from the setup time before the rising CLK edge" in page
+    assert "or Q can take a wrong value" in page
+    assert figure(page, "Delay from CLK rising to Q falling", TT) == "300"
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.4), (0.4, 0.2)])
+def test_flop_rise_and_fall_keep_their_places(tmp_path, first, second):
+    print(f"giving rise {first} and fall {second} to every figure of D1 and Q1")
+    figures = dict(FLOP_FIGURES, delay=dict(FLOP_FIGURES["delay"], Q1=(first, second)),
+                   transition=dict(FLOP_FIGURES["transition"], Q1=(first / 2, second / 2)),
+                   setup=dict(FLOP_FIGURES["setup"], D1=(first, second)),
+                   hold=dict(FLOP_FIGURES["hold"], D1=(-first, -second)))
+    page = render(write_flop_libraries(tmp_path, figures=figures), FLOP)
+    rise, fall = f"{first * 1000:.0f}", f"{second * 1000:.0f}"
+    assert figure(page, "Delay from CLK rising to Q1 rising", TT) == rise
+    assert figure(page, "Delay from CLK rising to Q1 falling", TT) == fall
+    assert figure(page, "Output transition from CLK rising to Q1 rising", TT) == \
+        f"{first * 500:.0f}"
+    assert figure(page, "Output transition from CLK rising to Q1 falling", TT) == \
+        f"{second * 500:.0f}"
+    assert figure(page, "Setup of D1 rising to CLK rising", TT) == rise
+    assert figure(page, "Setup of D1 falling to CLK rising", TT) == fall
+    assert figure(page, "Hold of D1 rising to CLK rising", TT) == f"-{rise}"
+    assert figure(page, "Hold of D1 falling to CLK rising", TT) == f"-{fall}"
+
+
+def test_flop_constraint_is_interpolated_at_the_stated_slew(tmp_path):
+    # Make a table linear in both slews, so that bilinear interpolation gives it exactly
+    axis = FLOP_KIT["constraint_axis_full"]
+    rows = [[0.05 + 0.4 * data + 0.2 * clock for clock in axis] for data in axis]
+    figures = dict(FLOP_FIGURES, hold=dict(FLOP_FIGURES["hold"], D1=(-0.017, rows)))
+    page = render(write_flop_libraries(tmp_path, figures=figures), FLOP)
+    # 50 ps + 0.6 * 174 ps = 154.4 ps
+    assert figure(page, "Hold of D1 falling to CLK rising", TT) == "154"
+    assert figure(page, "Hold of D1 rising to CLK rising", TT) == "-17"
+
+
+FLOP_ARC = '      timing () {\n        related_pin : "CLK";\n        timing_sense : non_unate;\n'
+
+
+def on_corner(name, change):
+    return lambda corner, text: change(text) if corner == name else text
+
+
+@pytest.mark.parametrize("edit, message", [
+    (on_corner("ss", lambda text: text.replace("timing_type : setup_rising;",
+                                               "timing_type : setup_falling;", 1)),
+     "pin D0 has 0 setup_rising groups"),
+    (on_corner("tt", lambda text: text.replace("hold_rising;", "hold_falling;").replace(
+        "hold_falling;", "hold_rising;", 1)),
+     "pin D1 has 0 hold_rising groups"),
+    (on_corner("tt", lambda text: text.replace("rise_constraint (", "rise_limit (", 1)),
+     "pin D0 setup_rising: needs one rise_constraint table"),
+    (on_corner("ss", lambda text: text.replace("fall_constraint (", "fall_limit (", 2).replace(
+        "fall_limit (", "fall_constraint (", 1)),
+     "pin D0 hold_rising: needs one fall_constraint table"),
+    (on_corner("tt", lambda text: drop_group(text, FLOP_ARC, 1)),
+     "Q1 has no rising_edge arc from CLK"),
+    (on_corner("ss", lambda text: text.replace("timing_type : rising_edge;",
+                                               "timing_type : falling_edge;", 1)),
+     "Q0 has the falling_edge arc CLK falling to Q0 rising"),
+    (on_corner("tt", lambda text: text.replace("cell_rise (", "cell_rose (", 2).replace(
+        "rise_transition (", "rise_slew (", 2).replace("cell_rose (", "cell_rise (", 1).replace(
+        "rise_slew (", "rise_transition (", 1)),
+     "from CLK to Q1 has no cell_rise table"),
+    (on_corner("tt", lambda text: text.replace('next_state : "D1";', 'next_state : "D0";')),
+     "ff IQ1 is not clocked on CLK with next_state D1"),
+    (on_corner("ss", lambda text: text.replace("ff (IQ0, IQ0N)", "ff (IQ2, IQ2N)")),
+     "no ff group IQ0"),
+    (on_corner("tt", lambda text: text.replace(
+        "ff (IQ0, IQ0N) {", 'ff (IQ2, IQ2N) { clocked_on : "CLK"; next_state : "D0"; }\n'
+        "    ff (IQ0, IQ0N) {")),
+     "ff groups that the declaration does not name: IQ2"),
+    (on_corner("ss", lambda text: text.replace(
+        "ff (IQ1, IQ1N) {", 'ff (IQ0, IQ0N) { clocked_on : "CLK"; next_state : "D0"; }\n'
+        "    ff (IQ1, IQ1N) {")),
+     "ff IQ0 is given twice"),
+    (on_corner("tt", lambda text: text.replace('function : "IQ1";', 'function : "IQ0";')),
+     "the function of Q1 is IQ0, not IQ1"),
+    (on_corner("tt", lambda text: text.replace('clocked_on : "CLK";',
+                                               'clocked_on : "CLK"; clocked_on : "D0";', 1)),
+     "clocked_on is given more than once"),
+    (on_corner("tt", lambda text: text.replace('"0.051, 0.051, 0.051, 0.051"',
+                                               '"0.051, 0.051, 0.051"', 1)),
+     "pin D0 setup_rising rise_constraint: values cannot be read"),
+])
+def test_broken_flop_liberty_fails(tmp_path, edit, message):
+    folder = write_flop_libraries(tmp_path, edit=edit)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        render(folder, FLOP)
+
+
+def test_flop_declaration_needs_no_domino_keys_but_its_own(tmp_path):
+    folder = write_flop_libraries(tmp_path)
+    print("leaving out footing, which only a domino cell needs")
+    render(folder, {key: value for key, value in FLOP.items() if key != "footing"})
+    for key in ("input_rule", "function", "leakage"):
+        print(f"leaving out {key}")
+        with pytest.raises(datasheet.DatasheetError, match=f"gives no {key}"):
+            render(folder, {name: value for name, value in FLOP.items() if name != key})
+    broken = dict(FLOP, flop=[dict(FLOP["flop"][0], next_state="D7"), FLOP["flop"][1]])
+    with pytest.raises(DeclarationError, match="next_state D7 is no data input"):
+        render(folder, broken)
+
+
+@pytest.mark.parametrize("text, expected", [("q takes D", "Q takes D."),
+                                            ("Q takes D.", "Q takes D."),
+                                            (" D may change ", "D may change.")])
+def test_declared_phrase_becomes_a_sentence(text, expected):
+    assert datasheet.sentence(text) == expected

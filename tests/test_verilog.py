@@ -3,6 +3,7 @@
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
@@ -10,7 +11,7 @@ from char import tables, verilog
 from char.liberty import write as write_liberty
 from char.cell import Cell
 
-from probes import CORNER, DCVS, KIT, dcvs_result
+from probes import CORNER, DCVS, KIT, dcvs_result, drop_group
 
 AND2 = {"name": "dyn_and2_test", "inputs": ["A", "B"], "clock_pins": ["CLK"], "outputs": ["X"],
         "ports": ["X", "A", "B", "CLK", "VDD", "VSS"], "sites": 4,
@@ -225,3 +226,156 @@ def test_committed_model_is_rebuilt_from_the_committed_liberty(name):
 def test_model_without_its_liberty_fails(tmp_path):
     with pytest.raises(tables.LibertyError, match="the Liberty file is missing"):
         verilog.module_text("dyn_and4_1", tmp_path / "dyn_tt_1p20V_25C.lib")
+
+
+# Model a two-bit flip-flop from a Liberty that char/liberty.py writes
+
+FLOP = {"name": "dyn_dff2_test", "inputs": ["D0", "D1"], "clock_pins": ["CLK"],
+        "outputs": ["Q0", "Q1"], "ports": ["Q0", "Q1", "CLK", "D0", "D1", "VDD", "VSS"],
+        "sites": 30,
+        "flop": [{"state": "IQ0", "output": "Q0", "next_state": "D0", "clocked_on": "CLK"},
+                 {"state": "IQ1", "output": "Q1", "next_state": "D1", "clocked_on": "CLK"}],
+        "leakage": [{"name": "low", "when": "!CLK & !D0 & !D1 & !Q0 & !Q1"}]}
+FLOP_KIT = dict(KIT, constraint_axis_full=[0.0186, 0.51636, 1.263, 2.5074])
+# Give every figure of each bit its own value in ns: rise and fall delay, then setup and hold
+# of a rising and of a falling data input
+FLOP_FIGURES = {"Q0": (0.201, 0.302), "Q1": (0.211, 0.312),
+                "D0": {"setup": (0.051, 0.072), "hold": (-0.013, -0.024)},
+                "D1": {"setup": (0.055, 0.076), "hold": (-0.017, -0.028)}}
+
+
+def flop_result(cell, figures):
+    """Characterised figures of a flip-flop in library units, a table flat where a value is
+    given as one number."""
+    arcs = {flop["output"]: {flop["clocked_on"]: {
+        edge: {"delay": np.full((2, 2), delay), "slew": np.full((2, 2), 0.05),
+               "energy": np.full((2, 2), 0.002)}
+        for edge, delay in zip(("rise", "fall"), figures[flop["output"]])}}
+        for flop in cell.flops}
+    return {"arcs": arcs,
+            "capacitance": {pin: {"rise": 0.001, "fall": 0.0012, "capacitance": 0.0012}
+                            for pin in cell.pins},
+            "constraints": {pin: {kind: {edge: np.full((4, 4), value) if np.isscalar(value)
+                                         else np.array(value)
+                                         for edge, value in zip(("rise", "fall"),
+                                                                figures[pin][kind])}
+                                  for kind in ("setup", "hold")} for pin in cell.inputs},
+            "clock_energy": {"rise": np.full(2, 0.001), "fall": np.full(2, 0.0008)},
+            "input_energy": {pin: {"rise": np.full(2, 0.0003), "fall": np.full(2, 0.0002)}
+                             for pin in cell.inputs},
+            "leakage": {state["when"]: 100.0 for state in cell.leakage}}
+
+
+def flop_text(figures=FLOP_FIGURES):
+    return write_liberty("dyn_tt_1p20V_25C", CORNER, FLOP_KIT,
+                         [(Cell(FLOP), flop_result(Cell(FLOP), figures))], "a test", "a test run")
+
+
+def flop_values(text=None):
+    library = parse_liberty(text or flop_text())
+    liberty_cell = tables.find(library, "cell", FLOP["name"], "test")
+    return verilog.flop_timing_values(library, liberty_cell, Cell(FLOP), "test")
+
+
+def flop_lines(figures=FLOP_FIGURES):
+    """The specify lines of the flip-flop's model."""
+    model = verilog.flop_model(Cell(FLOP), *flop_values(flop_text(figures)), "a test")
+    start, end = model.index("  specify\n"), model.index("  endspecify\n")
+    return [line.strip() for line in model[start:end].splitlines()[1:]]
+
+
+def test_flop_model_states_each_bit_with_its_own_figures():
+    print("modelling dyn_dff2_test from its Liberty")
+    assert flop_lines() == [
+        "(posedge CLK => (Q0 +: D0)) = (0.201, 0.302);",
+        "$setuphold(posedge CLK, posedge D0, 0.051, -0.013, q0_notifier);",
+        "$setuphold(posedge CLK, negedge D0, 0.072, -0.024, q0_notifier);",
+        "(posedge CLK => (Q1 +: D1)) = (0.211, 0.312);",
+        "$setuphold(posedge CLK, posedge D1, 0.055, -0.017, q1_notifier);",
+        "$setuphold(posedge CLK, negedge D1, 0.076, -0.028, q1_notifier);"]
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.4), (0.4, 0.2)])
+def test_flop_rise_and_fall_keep_their_places(first, second):
+    print(f"giving rise {first} and fall {second} to every figure of D1 and Q1")
+    figures = dict(FLOP_FIGURES, Q1=(first, second),
+                   D1={"setup": (first, second), "hold": (-first, -second)})
+    lines = flop_lines(figures)
+    assert lines[3] == f"(posedge CLK => (Q1 +: D1)) = ({first:.3f}, {second:.3f});"
+    assert lines[4] == (f"$setuphold(posedge CLK, posedge D1, {first:.3f}, {-first:.3f}, "
+                        "q1_notifier);")
+    assert lines[5] == (f"$setuphold(posedge CLK, negedge D1, {second:.3f}, {-second:.3f}, "
+                        "q1_notifier);")
+
+
+def test_flop_constraints_are_interpolated_at_the_stated_slew():
+    # Make a table linear in both slews, so that bilinear interpolation gives it exactly
+    axis = FLOP_KIT["constraint_axis_full"]
+    rows = [[0.05 + 0.1 * data + 0.2 * clock for clock in axis] for data in axis]
+    figures = dict(FLOP_FIGURES, D0={"setup": (rows, 0.072), "hold": (-0.013, -0.024)})
+    _, constraints = flop_values(flop_text(figures))
+    assert constraints["D0"]["setup"]["rise"] == pytest.approx(0.05 + 0.3 * 0.174, abs=1e-5)
+    assert constraints["D0"]["setup"]["fall"] == pytest.approx(0.072)
+
+
+ARC = '      timing () {\n        related_pin : "CLK";\n        timing_sense : non_unate;\n'
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("timing_type : setup_rising;", "timing_type : setup_falling;", 1),
+     "pin D0 has 0 setup_rising groups"),
+    (lambda text: text.replace("timing_type : hold_rising;", "timing_type : hold_falling;")
+     .replace("timing_type : hold_falling;", "timing_type : hold_rising;", 1),
+     "pin D1 has 0 hold_rising groups"),
+    (lambda text: text.replace("rise_constraint (", "rise_limit (", 1),
+     "pin D0 setup_rising: needs one rise_constraint table"),
+    (lambda text: text.replace("fall_constraint (", "fall_limit (", 4).replace(
+        "fall_limit (", "fall_constraint (", 3),
+     "pin D1 hold_rising: needs one fall_constraint table"),
+    (lambda text: drop_group(text, ARC, 1), "Q1 has no rising_edge arc from CLK"),
+    (lambda text: text.replace("timing_type : rising_edge;", "timing_type : falling_edge;", 1),
+     "Q0 has the falling_edge arc CLK falling to Q0 rising"),
+    (lambda text: text.replace("cell_fall (", "cell_fell (").replace(
+        "fall_transition (", "fall_slew ("), "from CLK to Q0 has no cell_fall table"),
+    (lambda text: text.replace('related_pin : "CLK";\n        timing_sense',
+                               'related_pin : "D1";\n        timing_sense', 1),
+     "Q0 has the rising_edge arc D1 rising to Q0 rising"),
+    (lambda text: text.replace('timing_type : hold_rising;',
+                               'timing_type : hold_rising; related_pin : "D0";', 1),
+     "related_pin is given more than once"),
+])
+def test_incomplete_or_garbled_flop_liberty_is_refused(edit, message):
+    print(f"expecting {message!r}")
+    with pytest.raises(tables.LibertyError, match=message):
+        flop_values(edit(flop_text()))
+
+
+def test_flop_liberty_without_any_arc_is_refused():
+    text = drop_group(drop_group(flop_text(), ARC, 1), ARC, 0)
+    with pytest.raises(tables.LibertyError, match="the outputs have no timing arc"):
+        flop_values(text)
+
+
+@pytest.mark.parametrize("table, pin, message", [
+    (0, "Q1", "Q1 has no delay from CLK"), (1, "D1", "D1 has no setup and hold constraints")])
+def test_flop_model_without_the_figures_of_a_bit_is_refused(table, pin, message):
+    values = flop_values()
+    del values[table][pin]
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.flop_model(Cell(FLOP), *values, "a test")
+
+
+def test_flop_arc_with_a_condition_is_refused():
+    text = flop_text().replace("timing_type : rising_edge;",
+                               'timing_type : rising_edge;\n        when : "D0";', 1)
+    with pytest.raises(verilog.VerilogError, match="CLK rising to Q0 rising when D0 holds a when"):
+        flop_values(text)
+
+
+def test_flop_model_compiles_under_icarus(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not on the PATH"
+    model = tmp_path / "model.v"
+    model.write_text(verilog.flop_model(Cell(FLOP), *flop_values(), "a test"))
+    print("compiling the flip-flop model with iverilog -g2012")
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "model.vvp"),
+                    str(model)], check=True, capture_output=True)

@@ -8,9 +8,14 @@ module showcase (clk, rst_n, d, q);
   wire [7:0] a;
   wire a4_n, a5_n, a6_n, a7_n;
   wire and4_x, dcvs_x, dcvs_y, cascade_x, chain_x, chain_y, xc_x, xc_y;
+  wire d0_registered;
+  wire [4:3] captured;
+
+  // Input register of d[0], whose Q changes while launch_0 is closed
+  dyn_dff_1 input_register (.D(d[0]), .CLK(clk), .Q(d0_registered));
 
   // Launch latches, open while clk is low, so that domino inputs are stable while clk is high
-  sg13g2_dllrq_1 launch_0 (.D(d[0]), .GATE_N(clk), .RESET_B(rst_n), .Q(a[0]));
+  sg13g2_dllrq_1 launch_0 (.D(d0_registered), .GATE_N(clk), .RESET_B(rst_n), .Q(a[0]));
   sg13g2_dllrq_1 launch_1 (.D(d[1]), .GATE_N(clk), .RESET_B(rst_n), .Q(a[1]));
   sg13g2_dllrq_1 launch_2 (.D(d[2]), .GATE_N(clk), .RESET_B(rst_n), .Q(a[2]));
   sg13g2_dllrq_1 launch_3 (.D(d[3]), .GATE_N(clk), .RESET_B(rst_n), .Q(a[3]));
@@ -42,9 +47,13 @@ module showcase (clk, rst_n, d, q);
   sg13g2_dlhq_1 capture_0 (.D(and4_x), .GATE(clk), .Q(q[0]));
   sg13g2_dlhq_1 capture_1 (.D(dcvs_x), .GATE(clk), .Q(q[1]));
   sg13g2_dlhq_1 capture_2 (.D(dcvs_y), .GATE(clk), .Q(q[2]));
-  sg13g2_dlhq_1 capture_3 (.D(cascade_x), .GATE(clk), .Q(q[3]));
-  sg13g2_dlhq_1 capture_4 (.D(chain_x), .GATE(clk), .Q(q[4]));
+  sg13g2_dlhq_1 capture_3 (.D(cascade_x), .GATE(clk), .Q(captured[3]));
+  sg13g2_dlhq_1 capture_4 (.D(chain_x), .GATE(clk), .Q(captured[4]));
   sg13g2_dlhq_1 capture_5 (.D(chain_y), .GATE(clk), .Q(q[5]));
   sg13g2_dlhq_1 capture_6 (.D(xc_x), .GATE(clk), .Q(q[6]));
   sg13g2_dlhq_1 capture_7 (.D(xc_y), .GATE(clk), .Q(q[7]));
+
+  // Output register of the second domino stage, which takes the closed capture latches
+  dyn_dff2_1 output_register (.D0(captured[3]), .D1(captured[4]), .CLK(clk),
+                              .Q0(q[3]), .Q1(q[4]));
 endmodule
