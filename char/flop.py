@@ -140,8 +140,8 @@ def test_delay(time, wave, start, middle, end, edge, vdd):
     before = np.interp(start, time, wave)
     start_level = 0.0 if edge == "rise" else vdd
     if abs(before - start_level) > ENDED * vdd:
-        raise measure.MeasureError(f"the output is at {before:.3g} V before the tested edge, "
-                                   "so an earlier edge of the transient went wrong")
+        raise measure.MeasureError(f"the output is at {before:.3g} V when the clock edge "
+                                   "starts, so the initial state of its copy did not hold")
     final = np.interp(end, time, wave)
     if abs(final - (vdd - start_level)) > ENDED * vdd:
         return math.inf
@@ -277,8 +277,8 @@ def resolved(low, high):
 
 
 def first_offsets(limit, prediction):
-    """Offsets of the first sweep of a point, at either end of a predicted (offset, half-width)
-    or across the whole range."""
+    """Offsets of the first sweep of a point, across a predicted (offset, half-width) or
+    across the whole range."""
     low, high = limit.lowest, limit.highest
     if prediction is None:
         limit.step = (high - low) / FIRST_SLOTS
@@ -294,8 +294,8 @@ def next_offsets(limit):
     """Offsets of the next sweep of an unresolved limit.
 
     The push-out grows smoothly as the data edge nears the clock edge, so inside a bracket the
-    two offsets straddle the crossing that the two finite push-outs nearest the change point
-    to, by a margin that shrinks with the bracket."""
+    offsets straddle the crossing that estimate() gives by its doubt, and split the bracket
+    evenly where it gives none."""
     low, high = limit.ends()
     if low is None or high is None:
         # Widen past the tested offsets by steps that grow with each widening sweep

@@ -84,7 +84,7 @@ Findings
      - Setup and hold bisection on the kit grids needs 12,544 transients, about two hours of characterisation on two cores.
      - high
      - One transient for every bit, bisection bracketed by the neighbouring point, and a printed transient count for each cell.
-     - The characteriser searches the window points of each pin and corner in one ngspice session, with transients of two to eight copies of the cell, and prints the transients and copies of every pin's search. The flip-flop search (``char/flop.py``) runs each cell and corner in one ngspice session, with copies that each test a rising and a falling data edge over four clock edges, and both bits of dyn_dff2_1 in the same copies with their own offsets. Stage 3 prints its wall time and transient count.
+     - The characteriser searches the window points of each pin and corner in one ngspice session, with transients of two to eight copies of the cell, and prints the transients and copies of every pin's search. The flip-flop search (``char/flop.py``) runs each cell and corner in one ngspice session, with copies that each test one data edge at one clock edge, and both bits of dyn_dff2_1 in the same copies with their own offsets. Stage 3 prints its wall time and transient count.
    * - R11
      - Routing and sign-off wait for the characterisation, the longest stage.
      - medium

@@ -248,7 +248,7 @@ def test_a_test_delay_is_measured_at_half_swing():
 def test_a_test_from_the_wrong_level_is_refused():
     time = np.linspace(0, 2e-9, 201)
     wave = np.full_like(time, 1.2)
-    with pytest.raises(measure.MeasureError, match="before the tested edge"):
+    with pytest.raises(measure.MeasureError, match="initial state of its copy did not hold"):
         flop.test_delay(time, wave, 0.5e-9, 0.5e-9, 1.5e-9, "rise", 1.2)
 
 
