@@ -578,17 +578,6 @@ def event_energy(data, start, stop, vdd, leakage):
     return energy - leakage * (stop - start)
 
 
-def pin_capacitance(time, current, vdd, start, stop):
-    """Charge that a pin's source delivers over a window, over the swing.
-
-    ngspice gives a source's current from its positive node through the source, so the
-    charge delivered into the pin is the negative integral."""
-    capacitance = abs(measure.integral(time, current, start, stop)) / vdd
-    if capacitance <= 0:
-        raise measure.MeasureError("the pin drew no charge")
-    return capacitance
-
-
 def measure_arc_point(cell, corner, data, slew, load, thresholds):
     """Delays, slews and energies of every output, and the clock's and inputs' own figures."""
     vdd = corner["vdd"]
@@ -601,10 +590,10 @@ def measure_arc_point(cell, corner, data, slew, load, thresholds):
     found["clock_energy"]["fall"] = event_energy(data, rises[-1] + high,
                                                  rises[-1] + high + ramp + ARC_GAP, vdd, leakage)
     idle = rises[-1] + high
+    current = data[f"i(v{node(clock)})"]
     found["capacitance"] = {clock: {
-        "rise": pin_capacitance(time, data[f"i(v{node(clock)})"], vdd, rises[-1], idle),
-        "fall": pin_capacitance(time, data[f"i(v{node(clock)})"], vdd, idle,
-                                idle + ramp + ARC_GAP)}}
+        "rise": measure.charge_capacitance(time, current, vdd, rises[-1], idle),
+        "fall": measure.charge_capacitance(time, current, vdd, idle, idle + ramp + ARC_GAP)}}
     found["input_energy"] = {}
     for bit, flop in enumerate(cell.flops):
         output, pin = flop["output"], flop["next_state"]
@@ -629,7 +618,7 @@ def measure_arc_point(cell, corner, data, slew, load, thresholds):
             # The data edge before this clock edge, with the clock low
             data_start = start - low + ramp + ARC_GAP
             data_end = start - ARC_GAP / 2
-            found["capacitance"].setdefault(pin, {})[edge] = pin_capacitance(
+            found["capacitance"].setdefault(pin, {})[edge] = measure.charge_capacitance(
                 time, data[f"i(v{node(pin)})"], vdd, data_start, data_end)
             found["input_energy"].setdefault(pin, {})[edge] = event_energy(
                 data, data_start, data_end, vdd, leakage)
@@ -637,11 +626,11 @@ def measure_arc_point(cell, corner, data, slew, load, thresholds):
     return found
 
 
-def run_arcs(cell, corner, netlist, header, folder, capacitance_row, cells=None):
+def run_arcs(cell, corner, netlist, header, folder, capacitance_row):
     """CLK to output tables, and the clock's and inputs' capacitance and energy, which are
     taken at the least load and, for the capacitance, at the slew of capacitance_row."""
     slews, loads = header["delay_axes"]
-    cells = cells or [(row, column) for row in range(len(slews)) for column in range(len(loads))]
+    cells = [(row, column) for row in range(len(slews)) for column in range(len(loads))]
     points = [(slews[row] * 1e-9, loads[column] * 1e-12) for row, column in cells]
     thresholds = header["thresholds"]
     spice.run(arc_deck(cell, corner, netlist, points, thresholds), folder, "arcs")

@@ -60,12 +60,13 @@ def integral(time, wave, start, stop=None):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
 
 
-def charge_capacitance(time, current, vdd, start):
-    """Capacitance of a pin as the charge its source delivers over the swing.
+def charge_capacitance(time, current, vdd, start, stop=None):
+    """Capacitance of a pin as the charge its source delivers over the swing, from start to
+    stop (default: the end).
 
     ngspice gives a source's current from its positive node through the source,
     so the charge delivered into the pin is the negative integral."""
-    charge = -integral(time, current, start)
+    charge = -integral(time, current, start, stop)
     capacitance = abs(charge) / vdd
     if capacitance <= 0:
         raise MeasureError("the pin drew no charge")

@@ -11,7 +11,7 @@ import pytest
 REPOSITORY = Path(__file__).resolve().parent.parent
 SCRIPT = REPOSITORY / "benches" / "area_ratio.py"
 DYN_LEF = REPOSITORY / "cells" / "dyn_dff_1" / "dyn_dff_1.lef"
-KIT_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT_LEF = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
            / "lef" / "sg13g2_stdcell.lef")
 
 # Work out the committed figures by hand from SIZE 9.600 BY 3.780 of dyn_dff_1

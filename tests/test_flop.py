@@ -358,3 +358,14 @@ def test_a_listed_unresolved_flop_limit_is_reported(capsys):
 def test_a_listed_flop_limit_that_resolves_fails():
     with pytest.raises(run.CharacterisationError, match="still lists project:char:dff2_probe/D0"):
         run.check_unmet(flop_outcomes(False), HEADER, {"project:char:dff2_probe/D0/ss"})
+
+
+def test_a_pin_capacitance_counts_only_the_charge_inside_its_window():
+    # 1 uA for 1 ns into the pin, then 2 uA for 1 ns: 1 fC and 2 fC over 1 V
+    time = np.linspace(0, 2e-9, 2001)
+    current = -np.where(time < 1e-9, 1e-6, 2e-6)
+    assert measure.charge_capacitance(time, current, 1.0, 0.0, 1e-9) == pytest.approx(
+        1e-15, rel=2e-3)
+    assert measure.charge_capacitance(time, current, 1.0, 0.0) == pytest.approx(3e-15, rel=2e-3)
+    with pytest.raises(measure.MeasureError, match="lies outside the run"):
+        measure.charge_capacitance(time, current, 1.0, 1e-9, 3e-9)
