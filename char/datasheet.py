@@ -361,8 +361,10 @@ def domino_windows(declaration, headings, figures, slew):
              f"A data input that falls later than the setup time before {edge}, and earlier "
              f"than the hold time after it, can leave {outputs} wrong or glitching. A negative "
              "setup time means that the input may fall that long after the edge. The times are "
-             f"interpolated in the fall_constraint tables at a slew of {slew} ps on both pins and "
-             "are given in ps.", ""]
+             f"read from the fall_constraint tables at a slew of {slew} ps on both pins, a point "
+             "of both table axes, and are given in ps. Each hold includes a rise that keeps "
+             "the table's interpolation above the hold that the cell needs at the centre of "
+             "every table cell.", ""]
     rows = []
     for pin in declaration["inputs"]:
         clock = first["windows"][pin]["clock"]
@@ -387,9 +389,10 @@ def flop_constraints(declaration, headings, figures, slew):
     lines = ["## Setup and hold", "",
              f"{subject} must be stable from the setup time before {edge} to the hold time "
              f"after it, or {outputs} can take a wrong value. A negative hold time means that "
-             "the input may change that long before the edge. The times are interpolated in the "
-             "rise_constraint tables for a rising input and in the fall_constraint tables for a "
-             f"falling input, at a slew of {slew} ps on both pins, and are given in ps.", ""]
+             "the input may change that long before the edge. The times are read from the "
+             "rise_constraint tables for a rising input and from the fall_constraint tables for a "
+             f"falling input, at a slew of {slew} ps on both pins, a point of both table axes, "
+             "and are given in ps.", ""]
     rows = []
     for pin in declaration["inputs"]:
         clock = first["constraints"][pin]["clock"]

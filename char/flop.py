@@ -24,6 +24,13 @@ TAIL = 1.5e-9            # settling time after the later of the clock and data e
 STEP = 50e-12
 STEPS_PER_RAMP = 40
 LATE = 0.5e-9            # a data edge this far past both ramps passes surely
+# Every copy's D comes from the opposite level to its old one in a fast edge, and reaches the
+# old level PRIOR before the clock edge or any tested D edge starts, as in a register whose
+# data changes every cycle: after a D edge the stack nodes of the clocked inverters take
+# microseconds to settle, and a start from D held for ever gave holds of dyn_dff_1 3 to 4.5 ps
+# shorter. A longer PRIOR costs every copy its time steps
+PRIOR = 1e-9
+PRIOR_RAMP = 30e-12
 EARLY = 0.2e-9           # a data edge this far on the wrong side of both ramps fails surely
 RAMP_SHARE = 0.1         # a first sweep spreads by this share of the slews' change at least
 DATA_SLOPE = 0.25        # shift of a limit over the change of the data slew, before one is known
@@ -58,7 +65,8 @@ def bit_nodes(copy, flop):
 
 # Constraint transients: one rising clock edge. Every copy tests one kind and data edge in
 # each bit, and starts from the output's old level, which an initial condition on the slave's
-# storage node sets, with the clock low and the master following the data's old level. A
+# storage node sets, with the clock low. Its data starts from the opposite of its old level
+# and reaches the old level PRIOR before the first tested edge, which the master follows. A
 # setup copy's data moves to the new level before the clock edge, and a hold copy's data,
 # which holds the level to be stored, moves away after it.
 
@@ -78,14 +86,16 @@ def old_levels(kind, edge, vdd):
 
 
 def clock_timing(roles, offsets, data_ramp, clock_ramp):
-    """Middle of the clock edge and stop time of a sweep, so that every data edge starts
-    after START and the outputs settle before the stop."""
+    """Middle of the clock edge and stop time of a sweep, so that every tested data edge and
+    the clock edge start PRIOR after the preceding data edge, which runs from START, and the
+    outputs settle before the stop."""
     before = [0.0]
     after = [0.0]
     for (kind, _), bits in zip(roles, offsets):
         for offset in bits:
             (before if kind == "setup" else after).append(offset)
-    middle = jobs.START + data_ramp / 2 + max(max(before), -min(after)) + clock_ramp / 2
+    middle = (jobs.START + PRIOR_RAMP + PRIOR + data_ramp / 2 + max(max(before), -min(after))
+              + clock_ramp / 2)
     stop = middle + max(clock_ramp / 2, max(after) + data_ramp / 2) + TAIL
     return middle, stop
 
@@ -103,7 +113,8 @@ def constraint_circuit(cell, corner, netlist, roles):
         pins = {clock: node(clock)}
         for flop in cell.flops:
             data, output = bit_nodes(copy, flop)
-            lines.append(f"v{data} {data} 0 pwl(0 {data_level:g} 1000 {data_level:g})")
+            start = vdd - data_level
+            lines.append(f"v{data} {data} 0 pwl(0 {start:g} 1000 {start:g})")
             pins[flop["next_state"]] = data
             pins[flop["output"]] = output
             lines.append(f"cload_{output} {output} 0 {jobs.CONSTRAINT_LOAD}")
@@ -125,7 +136,8 @@ def constraint_commands(cell, corner, roles, offsets, data_ramp, clock_ramp, pat
         for flop, offset in zip(cell.flops, bits):
             data, output = bit_nodes(copy, flop)
             centre = middle - offset if kind == "setup" else middle + offset
-            wave = Waveform(data_level)
+            wave = Waveform(vdd - data_level)
+            wave.edge(jobs.START, PRIOR_RAMP, data_level)
             wave.edge(centre - data_ramp / 2, data_ramp, vdd - data_level)
             lines.append(f"alter @v{data}[pwl] = {wave.text()}")
             vectors.append(f"v({output})")
@@ -477,7 +489,7 @@ def predict(values, row, column, axis, kind):
 
 def run_constraints(cell, corner, netlist, header, folder):
     """Setup and hold of every data input, rising and falling, on the constraint grid."""
-    axis = [value * 1e-9 for value in header["constraint_axis_full"]]
+    axis = [value * 1e-9 for value in header["flop_axis"]]
     thresholds = header["thresholds"]
     keys = limit_keys(cell)
     values = {key: {} for key in keys}

@@ -369,13 +369,15 @@ def constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp, clock
     return "\n".join(lines) + "\n" + control(body)
 
 
-def constraint_circuit(cell, corner, pin, netlist, count):
-    """Deck of count copies for a session, whose sources each sweep sets with alter."""
+def constraint_circuit(cell, corner, pin, netlist, count, preamble=None):
+    """Deck of count copies whose sources each sweep sets with alter.
+
+    preamble replaces the title, models and netlist lines of the deck."""
     vdd = corner["vdd"]
     clock = cell.clocks[0]
     title = (f"{cell.name} {pin} falling around {clock} rising at {corner['name']}, "
              f"{count} copies")
-    lines = [spice.header(title, corner, netlist), f"vvdd vdd 0 {vdd}"]
+    lines = [preamble or spice.header(title, corner, netlist), f"vvdd vdd 0 {vdd}"]
     for name in cell.pins:
         if name != pin:
             lines.append(f"v{node(name)} {node(name)} 0 pwl(0 0 1000 0)")

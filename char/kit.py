@@ -1,5 +1,6 @@
 """The kit's Liberty header, corners and axes that the library follows."""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -12,6 +13,12 @@ LIMITS = ROOT / "signoff" / "dyn.limits.toml"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+# Slews of the kit's delay axis that the constraint tables add to the kit's constraint points,
+# in ns. The datasheets and the Verilog read every table at 174 ps. The falling-input hold of
+# a domino input rises steeply with both slews and has its hump near 1 ns of data slew, so the
+# window tables also take 640.8 ps, and their ends are the kit's constraint axis ends
+TYPICAL_SLEW = 0.174
+WINDOW_INNER = (TYPICAL_SLEW, 0.6408)
 
 UNITS = ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
          "pulling_resistance_unit"]
@@ -70,9 +77,18 @@ def read_header(path=None):
         header["thresholds"][key] = float(value)
     header["delay_axes"] = template_axes(library, "lu_table_template", DELAY_TEMPLATE, path)
     slews, _ = template_axes(library, "lu_table_template", CONSTRAINT_TEMPLATE, path)
-    header["constraint_axis"] = [slews[0], slews[-1]]
-    header["constraint_axis_full"] = slews
+    inner = [delay_slew(header["delay_axes"][0], slew, path) for slew in WINDOW_INNER]
+    header["window_axis"] = [slews[0], *inner, slews[-1]]
+    header["flop_axis"] = sorted(set(slews) | {inner[0]})
     return header
+
+
+def delay_slew(slews, wanted, path):
+    """The point of the kit's delay slew axis at wanted ns."""
+    for slew in slews:
+        if math.isclose(slew, wanted, rel_tol=1e-6):
+            return slew
+    raise KitError(f"{path}: the delay slew axis has no point at {wanted:g} ns")
 
 
 def template_axes(library, group, name, path):

@@ -154,14 +154,14 @@ def assemble(cell, header, outcomes):
     for pin in cell.pins:
         if pin in cell.clocks:
             continue
-        size = len(header["constraint_axis"])
+        size = len(header["window_axis"])
         setup, hold = np.full((size, size), np.nan), np.full((size, size), np.nan)
-        points = outcomes[("window", pin)]["points"]
+        window = outcomes[("window", pin)]
         for row in range(size):
             for column in range(size):
-                window = points[(row, column)]
-                setup[row, column] = window["setup"] / time_scale
-                hold[row, column] = window["hold"] / time_scale
+                found = window["points"][(row, column)]
+                setup[row, column] = found["setup"] / time_scale
+                hold[row, column] = (found["hold"] + window["lift"][row][column]) / time_scale
         result["constraints"][pin] = {"setup": setup, "hold": hold}
     for when, power in outcomes[("leakage",)]["powers"].items():
         result["leakage"][when] = power / scales["power"]
@@ -239,7 +239,7 @@ def bracket_text(bracket):
 def check_unmet(outcomes, header, listed):
     """Refuse an unresolved window limit that signoff/pending does not list, and a listed
     one that now resolves; print each listed limit that is unmet."""
-    axis = header["constraint_axis"]
+    axis = header["window_axis"]
     for (corner_name, cell_name), found in outcomes.items():
         unmet_by_pin = {}
         for key, outcome in found.items():
@@ -253,8 +253,17 @@ def check_unmet(outcomes, header, listed):
                                      f"{axis[data_index]:g} ns and clock slew "
                                      f"{axis[clock_index]:g} ns, side state {state}, is not "
                                      f"resolved ({bracket_text(bracket)})")
+                centres = search.centres(axis)
+                for key, point in sorted(outcome["centres"].items()):
+                    for state, kind in point["unresolved"]:
+                        bracket = point["brackets"][state][1]
+                        data_slew, clock_slew = centres[key]
+                        unmet.append(f"{cell_name} {corner_name} {pin}: the {kind} at the centre "
+                                     f"of a table cell, data slew {data_slew:g} ns and clock "
+                                     f"slew {clock_slew:g} ns, side state {state}, is not "
+                                     f"resolved ({bracket_text(bracket)})")
             elif key[0] == "constraints":
-                full = header["constraint_axis_full"]
+                full = header["flop_axis"]
                 for pin in outcome["pins"]:
                     unmet_by_pin.setdefault(pin, [])
                 for pin, kind, edge, (data_index, clock_index), (low, high) in \

@@ -24,6 +24,12 @@ SHARED = 6               # offsets inside a bracket that both limits share
 AROUND = 2               # offsets for each limit around its prediction
 WIDEN = 2                # for each limit past the tested offsets
 SPLIT = 2                # for each limit inside a bracket without an estimate
+CENTRE_RISE = 0.05       # a centre's hold is first sought this share above the chord
+# Lift the corners of a table cell by this multiple of the chord's shortfall at its centre,
+# because the hold bends most off the centre: on 7 x 7 searched holds of A of dyn_and4_1 and
+# A_N of dyn_dcvs_nand2_1 at tt, the chord fell 1.1 ps short of one point with the lift equal
+# to the shortfall, and stayed 4.8 ps or more above every point with this multiple
+LIFT_SHARE = 1.25
 
 
 class Limit:
@@ -363,61 +369,62 @@ def middle(bracket):
 
 
 def run_window(cell, corner, pin, netlist, header, folder):
-    """Setup and hold tables of one data pin at one corner, its points searched in order.
+    """Setup and hold tables of one data pin at one corner, its points searched in order, and
+    the hold at the centre of every cell of the tables.
 
     Every point but the first starts from a bracket around the limit predicted from the
     points before it. The side states are screened at the first point: later points
     search each limit only in the state that set it there, and confirm every other state
-    at the value found, searching the limit in that state too where it fails."""
+    at the value found, searching the limit in that state too where it fails. The hold
+    rises with both slews along a curve whose chord lies below it, so the hold at each
+    cell's centre gives the lift that the cell's corners need for interpolation to cover it."""
     output = cell.output_of(pin)
     states = cell.side_states(pin, output)
     if not states:
         raise measure.MeasureError(f"{cell.name}: {pin} has no side state to search")
     thresholds = header["thresholds"]
-    axis = header["constraint_axis"]
+    axis = header["window_axis"]
     points = [(row, column) for row in range(len(axis)) for column in range(len(axis))]
     solved = [{name: {} for name in LIMITS} for _ in states]
     results = {}
     leading = None
     with Sweeper(cell, corner, pin, netlist, folder) as sweeper:
-        for point in points:
-            row, column = point
-            data_ramp = jobs.ramp_time(axis[row] * 1e-9, thresholds, "fall")
-            clock_ramp = jobs.ramp_time(axis[column] * 1e-9, thresholds, "rise")
-            where = (f"{cell.name} {corner['name']} {pin} falling, slew {axis[row]:g} ns, "
-                     f"{cell.clocks[0]} slew {axis[column]:g} ns")
+        def solve(where, data_slew, clock_slew, names, guesses, key=None):
+            """Brackets of the named limits at one pair of slews in every side state."""
+            data_ramp = jobs.ramp_time(data_slew * 1e-9, thresholds, "fall")
+            clock_ramp = jobs.ramp_time(clock_slew * 1e-9, thresholds, "rise")
 
-            def search(index, names):
+            def search(index, searched):
                 place = f"{where}, side state {state_text(states[index], states[index])}"
                 try:
                     result = search_point(cell, corner, pin, output, states[index], data_ramp,
-                                          clock_ramp, sweeper, guess_of(solved, index, point),
-                                          names)
+                                          clock_ramp, sweeper, guesses(index), searched)
                 except measure.MeasureError as error:
                     raise measure.MeasureError(f"{place}: {error}") from error
-                for name in names:
+                for name in searched:
                     bracket = result[f"{name}_bracket"]
                     if bracket is None:
                         raise measure.MeasureError(f"{place}: the {name} has no bracket after "
                                                    f"{result['transients']} sweeps")
-                    solved[index][name][point] = middle(bracket)
+                    if key is not None:
+                        solved[index][name][key] = middle(bracket)
                 return dict(result, state=index)
 
             # Search each limit in its leading state, or in every state at the first point
             before = sweeper.transients
             plan = {}
-            for name in LIMITS:
+            for name in names:
                 for index in ([leading[name]] if leading else range(len(states))):
                     plan.setdefault(index, []).append(name)
-            found = [search(index, tuple(names)) for index, names in sorted(plan.items())]
-            combined = combine(found)
+            found = [search(index, tuple(searched)) for index, searched in sorted(plan.items())]
+            combined = combine(found, names)
 
             # Confirm the other states at the values found, and search where one fails
             confirmed = {}
             while True:
                 checks = {}
                 for index in range(len(states)):
-                    for name in LIMITS:
+                    for name in names:
                         searched = any(entry["state"] == index and f"{name}_bracket" in entry
                                        for entry in found)
                         if not searched and confirmed.get((index, name)) != combined[name]:
@@ -433,15 +440,60 @@ def run_window(cell, corner, pin, netlist, header, folder):
                             failed.setdefault(index, []).append(name)
                 if not failed:
                     break
-                found += [search(index, tuple(names)) for index, names in sorted(failed.items())]
-                combined = combine(found)
+                found += [search(index, tuple(searched))
+                          for index, searched in sorted(failed.items())]
+                combined = combine(found, names)
             combined["transients"] = sweeper.transients - before
             combined["confirmed"] = sorted(confirmed)
-            results[point] = combined
+            return combined
+
+        for point in points:
+            row, column = point
+            where = (f"{cell.name} {corner['name']} {pin} falling, slew {axis[row]:g} ns, "
+                     f"{cell.clocks[0]} slew {axis[column]:g} ns")
+            results[point] = solve(where, axis[row], axis[column], LIMITS,
+                                   lambda index, point=point: guess_of(solved, index, point),
+                                   point)
             if leading is None:
-                leading = {name: combined[f"{name}_state"] for name in LIMITS}
-        return {"points": results, "transients": sweeper.transients, "copies": sweeper.copies,
+                leading = {name: results[point][f"{name}_state"] for name in LIMITS}
+        holds = np.array([[results[(row, column)]["hold"] for column in range(len(axis))]
+                          for row in range(len(axis))])
+        found = {}
+        for key, (data_slew, clock_slew) in centres(axis).items():
+            where = (f"{cell.name} {corner['name']} {pin} falling, slew {data_slew:g} ns, "
+                     f"{cell.clocks[0]} slew {clock_slew:g} ns, the centre of a table cell")
+            row, column = key
+            chord = float(holds[row:row + 2, column:column + 2].mean())
+            guess = {"hold": (chord + CENTRE_RISE * abs(chord),
+                              max(LEAST_SPREAD, 2 * CENTRE_RISE * abs(chord)))}
+            found[key] = solve(where, data_slew, clock_slew, ("hold",), lambda index: guess)
+        lift = lifts(holds, {key: entry["hold"] for key, entry in found.items()})
+        return {"points": results, "centres": found, "lift": lift,
+                "transients": sweeper.transients, "copies": sweeper.copies,
                 "states": len(states), "leading": leading}
+
+
+def centres(axis):
+    """Data and clock slews at the centre of every cell of a table on axis, by the cell's
+    first row and column."""
+    return {(row, column): ((axis[row] + axis[row + 1]) / 2,
+                            (axis[column] + axis[column + 1]) / 2)
+            for row in range(len(axis) - 1) for column in range(len(axis) - 1)}
+
+
+def lifts(table, found):
+    """How far each point of a table rises so that bilinear interpolation at the centre of
+    every cell lies above the limit found there by LIFT_SHARE of the shortfall; found maps a
+    cell's first row and column to it. A corner shared by several cells takes the largest
+    lift that any of them needs."""
+    table = np.asarray(table, dtype=float)
+    lift = np.zeros_like(table)
+    for (row, column), limit in found.items():
+        short = limit - float(table[row:row + 2, column:column + 2].mean())
+        if short > 0:
+            block = lift[row:row + 2, column:column + 2]
+            lift[row:row + 2, column:column + 2] = np.maximum(block, LIFT_SHARE * short)
+    return lift
 
 
 def guess_of(solved, index, point):
@@ -469,14 +521,14 @@ def guess_of(solved, index, point):
     return guesses
 
 
-def combine(found):
-    """The largest setup and hold of the side states searched at one point, the states that
-    set them, and whether each limit resolved, by side state.
+def combine(found, names=LIMITS):
+    """The largest of each named limit over the side states searched at one point, the states
+    that set them, and whether each limit resolved, by side state.
 
     Each entry of found holds the brackets of the limits searched in its state."""
     result = {"transients": sum(entry["transients"] for entry in found), "unresolved": [],
               "brackets": {}}
-    for name in LIMITS:
+    for name in names:
         searched = [(index, entry) for index, entry in enumerate(found)
                     if entry.get(f"{name}_bracket") is not None]
         if not searched:

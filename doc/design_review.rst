@@ -1,14 +1,14 @@
 Design review
 =============
 
-Five reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized, and N1 to N5 in the review of the plan's budget change after dyn_xc_nand2_1 landed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
+Five reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized, and N1 to N5 in the review of the plan's budget change after dyn_xc_nand2_1 landed. H1 was found in the hold tables after the flip-flops landed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
 
 A check named in the table is part of ``signoff run signoff/dyn.toml``, which judges dyn_and4_1, dyn_dcvs_nand2_1, dyn_xc_nand2_1, dyn_dff_1, dyn_dff2_1 and the routed showcase block.
 
 Severity
 --------
 
-The reviews of the latch-clocking change, of the changes after the resize and of the budget change gave their own severities, which L1 to L5, M1 to M5 and N1 to N5 keep. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
+The reviews of the latch-clocking change, of the changes after the resize and of the budget change gave their own severities, which L1 to L5, M1 to M5 and N1 to N5 keep, and H1 took its severity from its finding. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +133,8 @@ Findings
    * - L1
      - Falling setup and hold tables on about 28 dynamic inputs, 4 x 4 at two corners with 8-step bisection, add 5,000 to 14,000 transients, 30 minutes or more of CI on 2 cores.
      - high
-     - Two window constraints for each input, both to the rising edge, in 2 x 2 tables, found by an eight-copy sweep in one transient.
-     - The characteriser runs 48 window transients for dyn_and4_1 at each corner, and stage 3 prints the transient count and wall time.
+     - Two window constraints for each input, both to the rising edge, in small tables searched by sweeps of several copies in one transient.
+     - The characteriser prints the transients, copies and time of every pin's window jobs, and stage 3 prints its transient count and wall time.
    * - L2
      - A falling-edge hold to the falling CLK edge has no failure to measure, because X falls with precharge either way.
      - high
@@ -183,8 +183,8 @@ Findings
    * - N1
      - The window bench judges setup and hold together at each table point, so scalars taken from different points fail there. For A of dyn_and4_1 at tt, the setup of -2.2 ps cut 30% short is still quiet at the slowest slews, where the true setup is -250 ps.
      - high
-     - Scalar windows are withdrawn. The 2 x 2 tables stay, and the window bench is unchanged.
-     - The window bench judges every point of the 2 x 2 tables of every dynamic input in each ``signoff run``, spec rows ``dyn_and4_1_window_failures``, ``dyn_dcvs_nand2_1_window_failures`` and ``dyn_xc_nand2_1_window_failures``.
+     - Scalar windows are withdrawn. The tables stay, and the window bench judges them.
+     - The window bench judges every point of the tables of every dynamic input in each ``signoff run``, spec rows ``dyn_and4_1_window_failures``, ``dyn_dcvs_nand2_1_window_failures`` and ``dyn_xc_nand2_1_window_failures``.
    * - N2
      - Setup and hold share each sweep of a point, so three scalar limits on three of four points save a quarter of the work, not five eighths.
      - high
@@ -204,7 +204,12 @@ Findings
      - After the scalars landed, the committed Liberty would hold no 2 x 2 table for the rule's test to read, and no later run would check the rule again.
      - medium
      - Withdrawn with N1.
-     - None needed. Both Liberty files keep the 2 x 2 tables, which the window bench reads in each ``signoff run``.
+     - None needed. Both Liberty files keep the tables, which the window bench reads in each ``signoff run``.
+   * - H1
+     - Interpolated holds fell short: 86.7 ps at 174 ps, where A of dyn_and4_1 needs 160 ps.
+     - high
+     - Tables add 174 ps, window holds rise over their cells' centres, flip-flop searches start after a D edge.
+     - Spec rows ``CELL_window_between_failures`` and ``CELL_constraints_174``.
 
 Late-fall run
 -------------

@@ -24,7 +24,7 @@ KIT = {"units": {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1uA"
                       "slew_lower_rise": 20, "slew_lower_fall": 20, "slew_upper_rise": 80,
                       "slew_upper_fall": 80, "slew_derate_from_library": 1},
        "delay_axes": [[0.0186, 0.174], [0.001, 0.039]],
-       "constraint_axis": [0.0186, 2.5074]}
+       "window_axis": [0.0186, 2.5074]}
 CORNER = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
 
 

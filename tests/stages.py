@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 SIGNOFF_RUNS = ROOT / "build" / "signoff"
-BENCH_COUNT = re.compile(r"\[window\] .*: \d+ points, (\d+) transients$")
+BENCH_COUNT = re.compile(r"\[(?:window|flop_check)\] .*: \d+ (?:points|limits), "
+                         r"(\d+) transients$")
 
 
 def run_pytest():

@@ -434,7 +434,7 @@ HEADER = {"units": {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"],
                     "leakage_power_unit": "1pW"},
           "thresholds": THRESHOLDS,
           "delay_axes": [[0.01, 0.1, 0.5], [0.001, 0.01]],
-          "constraint_axis": [0.01, 0.5]}
+          "window_axis": [0.01, 0.5]}
 CORNER = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25}
 
 
@@ -453,7 +453,9 @@ def arc_outcome(delay, tag, capacitance=1e-15):
 
 def window_outcome():
     return {"points": {(row, column): {"setup": 20e-12, "hold": 30e-12}
-                       for row in range(2) for column in range(2)}, "transients": 16}
+                       for row in range(2) for column in range(2)},
+            "centres": {(0, 0): {"hold": 32e-12, "unresolved": []}},
+            "lift": np.array([[2e-12, 2e-12], [2e-12, 2e-12]]), "transients": 16}
 
 
 def test_assemble_scales_units_and_takes_the_larger_capacitance():
@@ -481,7 +483,8 @@ def test_assemble_scales_units_and_takes_the_larger_capacitance():
     assert result["capacitance"]["B"] == pytest.approx(
         {"rise": 0.001, "fall": 0.006, "capacitance": 0.006})
     np.testing.assert_allclose(result["constraints"]["A"]["setup"], np.full((2, 2), 0.02))
-    np.testing.assert_allclose(result["constraints"]["B"]["hold"], np.full((2, 2), 0.03))
+    # The hold takes the lift that the centre of the table needs, and the setup none
+    np.testing.assert_allclose(result["constraints"]["B"]["hold"], np.full((2, 2), 0.032))
     assert result["leakage"] == pytest.approx({"!CLK&!A&!B": 7.0})
 
 
@@ -522,7 +525,8 @@ def test_characterise_reports_the_state_slowest_at_the_screening_points(tmp_path
     monkeypatch.setattr(jobs, "screen_states", fake_screen)
     monkeypatch.setattr(search, "run_window", lambda *arguments: {
         "points": {(row, column): {"setup": 20e-12, "hold": 30e-12}
-                   for row in range(2) for column in range(2)}, "transients": 3})
+                   for row in range(2) for column in range(2)}, "centres": {},
+        "lift": np.zeros((2, 2)), "transients": 3})
     monkeypatch.setattr(jobs, "run_leakage", lambda *arguments: {
         "powers": {"!CLK&!A&!B": 7e-12}, "transients": 1})
     monkeypatch.setattr(jobs, "run_fall_capacitance", lambda *arguments: {

@@ -508,7 +508,7 @@ FLOP = {
     "leakage": [{"name": "low", "when": "!CLK & !D0 & !D1 & !Q0 & !Q1", "inputs": "all low"},
                 {"name": "high", "when": "CLK & D0 & D1 & Q0 & Q1", "inputs": "all high"}],
 }
-FLOP_KIT = dict(KIT, constraint_axis_full=[0.0186, 0.51636, 1.263, 2.5074])
+FLOP_KIT = dict(KIT, flop_axis=[0.0186, 0.51636, 1.263, 2.5074])
 
 # Give every figure its own value in ns at tt; ss adds 1 ns to each time
 FLOP_FIGURES = {"delay": {"Q0": (0.201, 0.302), "Q1": (0.211, 0.312)},
@@ -648,7 +648,7 @@ def test_flop_rise_and_fall_keep_their_places(tmp_path, first, second):
 
 def test_flop_constraint_is_interpolated_at_the_stated_slew(tmp_path):
     # Make a table linear in both slews, so that bilinear interpolation gives it exactly
-    axis = FLOP_KIT["constraint_axis_full"]
+    axis = FLOP_KIT["flop_axis"]
     rows = [[0.05 + 0.4 * data + 0.2 * clock for clock in axis] for data in axis]
     figures = dict(FLOP_FIGURES, hold=dict(FLOP_FIGURES["hold"], D1=(-0.017, rows)))
     page = render(write_flop_libraries(tmp_path, figures=figures), FLOP)

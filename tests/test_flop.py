@@ -219,12 +219,36 @@ def test_each_copy_starts_from_the_old_levels():
                                           "temp": 25}, "cell.spice",
                                    [("setup", "fall"), ("hold", "fall")])
     print(deck)
-    # A setup of a falling edge starts with D and Q high, so the slave node low
-    assert "vd0_0 d0_0 0 pwl(0 1.2 1000 1.2)" in deck
+    # A setup of a falling edge has Q high, so the slave node low, and D comes to its old
+    # high level from low
+    assert "vd0_0 d0_0 0 pwl(0 0 1000 0)" in deck
     assert ".ic v(xdut_0.s0)=0" in deck and ".ic v(xdut_0.s1)=0" in deck
     # A hold of a falling edge keeps the old 1 of D, and Q rises to it from 0
-    assert "vd1_1 d1_1 0 pwl(0 1.2 1000 1.2)" in deck
+    assert "vd1_1 d1_1 0 pwl(0 0 1000 0)" in deck
     assert ".ic v(xdut_1.s1)=1.2" in deck
+
+
+@pytest.mark.parametrize("ramp", [0.03e-9, 4.18e-9])
+def test_data_reaches_its_old_level_well_before_the_first_tested_edge(ramp):
+    cell = Cell(TWO_BITS)
+    roles = flop.ROLES
+    low, high = flop.offset_bounds(ramp, 0.03e-9)
+    offsets = [[high, high], [low, high], [low, low], [high, low]]
+    lines = flop.constraint_commands(cell, {"vdd": 1.2}, roles, offsets, ramp, 0.03e-9,
+                                     "sweep.txt")
+    middle, _ = flop.clock_timing(roles, offsets, ramp, 0.03e-9)
+    firsts = [middle - 0.03e-9 / 2]
+    for line in lines:
+        if line.startswith("alter @vd"):
+            points = [float(value) for value in line.split("= [")[1].rstrip("]").split()]
+            times, levels = points[0::2], points[1::2]
+            # From the opposite level to the old one, and back at the tested edge
+            assert levels[0] == levels[1] == levels[4] != levels[2] == levels[3]
+            assert times[2] == pytest.approx(flop.jobs.START + flop.PRIOR_RAMP)
+            firsts.append(times[3])
+            assert times[3] >= times[2] + flop.PRIOR - 1e-18
+    assert min(firsts) == pytest.approx(flop.jobs.START + flop.PRIOR_RAMP + flop.PRIOR,
+                                        abs=ramp / 2 + 1e-15)
 
 
 def test_a_search_needs_the_slave_node():
@@ -333,7 +357,7 @@ def test_a_reference_that_does_not_switch_is_refused():
 
 # Unresolved limits and signoff/pending
 
-HEADER = {"constraint_axis": [0.0186, 2.5074], "constraint_axis_full": [0.0186, 0.51636, 1.263, 2.5074]}
+HEADER = {"window_axis": [0.0186, 2.5074], "flop_axis": [0.0186, 0.51636, 1.263, 2.5074]}
 
 
 def flop_outcomes(unresolved):

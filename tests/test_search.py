@@ -113,7 +113,7 @@ def use_fake(monkeypatch, sleeps=False, limits=None):
 
 
 def true_limits(cell, pin, state, row, column):
-    axis = KIT["constraint_axis"]
+    axis = KIT["window_axis"]
     return limits_of(pin, dict(state), jobs.ramp_time(axis[row] * 1e-9, KIT["thresholds"], "fall"),
                      jobs.ramp_time(axis[column] * 1e-9, KIT["thresholds"], "rise"))
 
@@ -173,7 +173,7 @@ def test_an_outcome_that_changes_twice_is_refused(name, passes):
 # Search one point
 
 def search_point(cell, pin, state, row, column, sweeper, guesses=None):
-    axis = KIT["constraint_axis"]
+    axis = KIT["window_axis"]
     return search.search_point(
         cell, CORNER, pin, cell.output_of(pin), state,
         jobs.ramp_time(axis[row] * 1e-9, KIT["thresholds"], "fall"),
@@ -204,7 +204,7 @@ def test_one_limit_is_searched_alone(name):
     state = cell.side_states("A", "X")[0]
     setup, hold = true_limits(cell, "A", state, 0, 0)
     guesses = {"setup": (setup + 3 * PS, 2 * PS), "hold": (hold - 3 * PS, 2 * PS)}
-    axis = KIT["constraint_axis"]
+    axis = KIT["window_axis"]
     found = search.search_point(cell, CORNER, "A", "X", state,
                                 jobs.ramp_time(axis[0] * 1e-9, KIT["thresholds"], "fall"),
                                 jobs.ramp_time(axis[0] * 1e-9, KIT["thresholds"], "rise"),
@@ -366,7 +366,7 @@ def test_a_window_end_that_fails_is_refused(monkeypatch):
 def check_widest(cell, pin, found, limits=limits_of):
     states = cell.side_states(pin, cell.output_of(pin))
     for (row, column), point in found["points"].items():
-        axis = KIT["constraint_axis"]
+        axis = KIT["window_axis"]
         ramps = (jobs.ramp_time(axis[row] * 1e-9, KIT["thresholds"], "fall"),
                  jobs.ramp_time(axis[column] * 1e-9, KIT["thresholds"], "rise"))
         each = [limits(pin, dict(state, CLK=True), *ramps) for state in states]
@@ -474,7 +474,7 @@ def window_outcomes(unresolved):
     if unresolved:
         points[(1, 0)] = dict(point, unresolved=[(0, "hold")],
                               brackets=[((-20e-12, -19.9e-12), (30e-12, 29e-12))])
-    return {("tt", "dyn_probe_1"): {("window", "A"): {"points": points}}}
+    return {("tt", "dyn_probe_1"): {("window", "A"): {"points": points, "centres": {}}}}
 
 
 def test_an_unresolved_limit_fails_naming_its_point_and_bracket():
@@ -623,3 +623,51 @@ def test_liberty_is_the_same_on_one_and_four_workers(tmp_path, fake_kit, monkeyp
     print(f"{len(single.splitlines())} lines from one worker and from four")
     assert "setup_rising" in single and "cell_rise" in single
     assert single == several
+
+
+# Lift the hold table where its chord falls short of the hold at a cell's centre
+
+def test_centres_lie_halfway_along_both_axes():
+    assert search.centres([1.0, 3.0, 7.0]) == {(0, 0): (2.0, 2.0), (0, 1): (2.0, 5.0),
+                                               (1, 0): (5.0, 2.0), (1, 1): (5.0, 5.0)}
+
+
+@pytest.mark.parametrize("order", [[(0, 0), (0, 1)], [(0, 1), (0, 0)]])
+def test_a_shared_corner_takes_the_larger_lift_in_either_order(order):
+    table = np.zeros((2, 3))
+    shortfalls = {(0, 0): 4.0, (0, 1): 6.0}
+    lift = search.lifts(table, {key: shortfalls[key] for key in order})
+    share = search.LIFT_SHARE
+    np.testing.assert_allclose(lift, [[4 * share, 6 * share, 6 * share],
+                                      [4 * share, 6 * share, 6 * share]])
+
+
+def test_a_centre_below_its_chord_lifts_nothing():
+    table = np.array([[10.0, 20.0], [30.0, 40.0]])
+    assert not search.lifts(table, {(0, 0): 24.9}).any()
+    lift = search.lifts(table, {(0, 0): 25.1})
+    np.testing.assert_allclose(lift, np.full((2, 2), 0.1 * search.LIFT_SHARE))
+
+
+def bent_hold(pin, state, data_ramp, clock_ramp):
+    """Limits whose hold grows with the square root of the clock ramp, so that its chord
+    between the axis ends lies below it."""
+    setup, hold = limits_of(pin, state, data_ramp, clock_ramp)
+    return setup, hold + 2e-6 * np.sqrt(clock_ramp)
+
+
+def test_the_lifted_hold_covers_a_bent_hold_at_the_centre(tmp_path, monkeypatch):
+    cell = Cell(DCVS)
+    use_fake(monkeypatch, limits=bent_hold)
+    found = search.run_window(cell, CORNER, "A", NETLIST, KIT, tmp_path)
+    axis = KIT["window_axis"]
+    (row, column), (data_slew, clock_slew) = next(iter(search.centres(axis).items()))
+    state = dict(cell.side_states("A", "X")[0], CLK=True)
+    _, hold = bent_hold("A", state, jobs.ramp_time(data_slew * 1e-9, KIT["thresholds"], "fall"),
+                        jobs.ramp_time(clock_slew * 1e-9, KIT["thresholds"], "rise"))
+    table = np.array([[found["points"][(r, c)]["hold"] for c in range(2)] for r in range(2)])
+    lifted = table + found["lift"]
+    print(f"chord {table.mean() / PS:.2f} ps, lifted {lifted.mean() / PS:.2f} ps, "
+          f"hold at the centre {hold / PS:.2f} ps")
+    assert table.mean() < hold < lifted.mean()
+    assert found["centres"][(0, 0)]["unresolved"] == []

@@ -45,9 +45,12 @@ def test_signoff_counts_only_the_bench_transients_of_its_own_run(tmp_path):
         f"> {runs}/spec/window/tt/command.log\n"
         f"printf '[window] dyn_and4_1 at tt: 4 points, 4 transients\\nfailures = 0\\n' "
         f"> {runs}/faults/run/spec/window/tt/command.log\n"
+        f"mkdir -p {runs}/spec/dff_constraints/tt\n"
+        f"echo '[flop_check] dyn_dff_1 at tt: 4 limits, 3 transients' "
+        f"> {runs}/spec/dff_constraints/tt/command.log\n"
         "echo 'SIGNOFF OPEN dyn (not signed off): 13 passed'\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    assert stages.run_signoff([str(script)], runs) == 28
+    assert stages.run_signoff([str(script)], runs) == 31
 
 
 @pytest.mark.parametrize("signoff, statuses, outcome", [

@@ -236,7 +236,7 @@ FLOP = {"name": "dyn_dff2_test", "inputs": ["D0", "D1"], "clock_pins": ["CLK"],
         "flop": [{"state": "IQ0", "output": "Q0", "next_state": "D0", "clocked_on": "CLK"},
                  {"state": "IQ1", "output": "Q1", "next_state": "D1", "clocked_on": "CLK"}],
         "leakage": [{"name": "low", "when": "!CLK & !D0 & !D1 & !Q0 & !Q1"}]}
-FLOP_KIT = dict(KIT, constraint_axis_full=[0.0186, 0.51636, 1.263, 2.5074])
+FLOP_KIT = dict(KIT, flop_axis=[0.0186, 0.51636, 1.263, 2.5074])
 # Give every figure of each bit its own value in ns: rise and fall delay, then setup and hold
 # of a rising and of a falling data input
 FLOP_FIGURES = {"Q0": (0.201, 0.302), "Q1": (0.211, 0.312),
@@ -310,7 +310,7 @@ def test_flop_rise_and_fall_keep_their_places(first, second):
 
 def test_flop_constraints_are_interpolated_at_the_stated_slew():
     # Make a table linear in both slews, so that bilinear interpolation gives it exactly
-    axis = FLOP_KIT["constraint_axis_full"]
+    axis = FLOP_KIT["flop_axis"]
     rows = [[0.05 + 0.1 * data + 0.2 * clock for clock in axis] for data in axis]
     figures = dict(FLOP_FIGURES, D0={"setup": (rows, 0.072), "hold": (-0.013, -0.024)})
     _, constraints = flop_values(flop_text(figures))

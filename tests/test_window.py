@@ -1,5 +1,8 @@
 """Tests of the falling-input window check."""
 
+import re
+
+import numpy as np
 import pytest
 
 from char import window
@@ -113,17 +116,33 @@ SOUND = [[0.0, 0.0, 0.0], [0.0, 0.6, 0.0], [0.0, 1.2, 1.2], [0.0, 0.6, 0.0]]
 SILENT = [[0.0, 0.0, 0.0]] * 4
 
 
-def fake_sweep(waves):
+def wave_text(waves):
+    columns = {f"v({output}_{index})": wave for output, four in waves.items()
+               for index, wave in enumerate(four)}
+    rows = [" time " + " ".join(columns)]
+    rows += [f" {step * 1e-9:.3e} " + " ".join(f"{wave[step]:.3e}"
+                                               for wave in columns.values())
+             for step in range(3)]
+    return "\n".join(rows) + "\n"
+
+
+def fake_run(waves_of):
+    """ngspice in place, writing every file that the deck's wrdata lines name with the
+    waves that waves_of gives for the file's name."""
     def run(deck, folder, name):
-        columns = {f"v({output}_{index})": wave for output, four in waves.items()
-                   for index, wave in enumerate(four)}
-        rows = [" time " + " ".join(columns)]
-        rows += [f" {step * 1e-9:.3e} " + " ".join(f"{wave[step]:.3e}"
-                                                   for wave in columns.values())
-                 for step in range(3)]
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "sweep.txt").write_text("\n".join(rows) + "\n")
+        for path in re.findall(r"^wrdata (\S+)", deck, re.MULTILINE):
+            (folder / path).write_text(wave_text(waves_of(path)))
     return run
+
+
+def fake_sweep(waves):
+    return fake_run(lambda path: waves)
+
+
+def check_point(point, names=None):
+    return window.check_pin(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", [point],
+                            names or list(window.offsets(0.0, 0.0)), point["folder"])[0]
 
 
 @pytest.mark.parametrize("pin, waves, failures", [
@@ -137,7 +156,7 @@ def test_each_point_is_judged_on_the_output_of_its_pin(tmp_path, monkeypatch, pi
     point = {"pin": pin, "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
              "hold": 80e-12, "folder": tmp_path / pin}
     print(f"judging {pin} with X {'sound' if waves['x'] is SOUND else 'silent'}")
-    found = window.check_point(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", point)
+    found = check_point(point)
     assert len(found) == failures
     if failures:
         assert "stays quiet with the setup cut short" in found[0]
@@ -148,7 +167,7 @@ def test_a_sweep_without_the_output_of_the_pin_fails(tmp_path, monkeypatch):
     point = {"pin": "A_N", "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
              "hold": 80e-12, "folder": tmp_path}
     with pytest.raises(window.spice.SimulationError, match=r"no vector v\(y_0\)"):
-        window.check_point(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", point)
+        check_point(point)
 
 
 # Outputs where the setup cut short leaves the cell quiet, and where it glitches at the setup
@@ -157,10 +176,8 @@ GLITCHING = [[0.0, 0.6, 0.0], [0.0, 0.6, 0.0], [0.0, 1.2, 1.2], [0.0, 0.6, 0.0]]
 
 
 def fake_states(waves_by_state):
-    """A sweep whose Y outputs depend on the side state, told apart by the run folder."""
-    def run(deck, folder, name):
-        fake_sweep({"y": waves_by_state[folder.name]})(deck, folder, name)
-    return run
+    """A sweep whose Y outputs depend on the side state, told apart by the file's name."""
+    return fake_run(lambda path: {"y": waves_by_state[path.split("_")[1].removesuffix(".txt")]})
 
 
 @pytest.mark.parametrize("first, second, failures", [
@@ -174,8 +191,91 @@ def test_a_point_works_in_every_side_state_and_is_disturbed_in_one(tmp_path, mon
     monkeypatch.setattr(window.spice, "run", fake_states({"state0": first, "state1": second}))
     point = {"pin": "A_N", "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
              "hold": 80e-12, "folder": tmp_path}
-    found = window.check_point(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", point)
+    found = check_point(point)
     assert [failure for failure in failures if not any(failure in text for text in found)] == []
     assert len(found) == len(failures)
     assert window.point_transients(Cell(DCVS), "A_N") == 2
     assert window.point_transients(Cell(DCVS), "A") == 1
+
+
+# Values between the table points, as STA interpolates them
+
+def table_window(slews, setup, hold):
+    return {kind: {"data_slews": slews, "clock_slews": slews, "values": np.array(values)}
+            for kind, values in (("setup", setup), ("hold", hold))}
+
+
+def test_the_stated_point_is_checked_where_it_is_no_table_point():
+    found = window.between_points(table_window([0.0186e-9, 2.5074e-9], [[1, 2], [3, 4]],
+                                               [[5, 6], [7, 8]]))
+    assert found[0] == (0.174e-9, 0.174e-9)
+    assert found[1] == pytest.approx((1.263e-9, 1.263e-9))
+    assert len(found) == 2
+
+
+def test_a_table_through_the_stated_point_is_checked_at_its_centres_only():
+    slews = [0.0186e-9, 0.174e-9, 2.5074e-9]
+    found = window.between_points(table_window(slews, np.zeros((3, 3)), np.zeros((3, 3))))
+    assert len(found) == 4 and (0.174e-9, 0.174e-9) not in found
+    assert found[0] == pytest.approx((0.0963e-9, 0.0963e-9))
+
+
+def test_setup_and_hold_tables_on_different_axes_are_refused():
+    tables = table_window([0.0186e-9, 2.5074e-9], [[1, 2], [3, 4]], [[5, 6], [7, 8]])
+    tables["hold"]["clock_slews"] = [0.0186e-9, 1.263e-9]
+    with pytest.raises(window.WindowError, match="different axes"):
+        window.between_points(tables)
+
+
+def test_interpolated_values_are_bilinear_in_both_slews():
+    tables = table_window([0.0, 1.0], [[0.0, 10.0], [20.0, 30.0]], [[1.0, 3.0], [5.0, 7.0]])
+    values = window.interpolated(tables, 0.25, 0.5, "A")
+    assert values["setup"] == pytest.approx(10.0)
+    assert values["hold"] == pytest.approx(3.0)
+    with pytest.raises(window.WindowError, match="outside the axis"):
+        window.interpolated(tables, 1.5, 0.5, "A")
+
+
+def test_a_point_between_is_judged_at_its_values_only():
+    # No edge cut short is run between the table points
+    assert window.judge({"setup": True}, {"hold": True}) == []
+    assert window.judge({"setup": False}, {"hold": False}) == [
+        "the output glitches with the data falling at the setup",
+        "the output does not evaluate with the data falling at the hold"]
+
+
+def test_the_points_of_a_pin_share_one_run_and_keep_their_own_outcomes(tmp_path, monkeypatch):
+    runs = []
+    waves = {"point0": {"x": SOUND, "y": SILENT}, "point1": {"x": SILENT, "y": SILENT}}
+
+    def run(deck, folder, name):
+        runs.append(folder)
+        fake_run(lambda path: waves[path.split("_")[0]])(deck, folder, name)
+
+    monkeypatch.setattr(window.spice, "run", run)
+    points = [{"pin": "A", "data_slew": slew, "clock_slew": 0.174e-9, "setup": -60e-12,
+               "hold": 80e-12} for slew in (0.0186e-9, 0.174e-9)]
+    found = window.check_pin(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", points,
+                             list(window.offsets(0.0, 0.0)), tmp_path)
+    assert runs == [tmp_path]
+    assert found[0] == [] and len(found[1]) == 2
+
+
+def test_a_point_between_is_run_at_its_setup_and_hold_only(tmp_path, monkeypatch):
+    monkeypatch.setattr(window.spice, "run", fake_sweep({"x": [SOUND[0], SOUND[2]],
+                                                         "y": SILENT[:2]}))
+    point = {"pin": "A", "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
+             "hold": 80e-12, "folder": tmp_path}
+    assert check_point(point, ["setup", "hold"]) == []
+    monkeypatch.setattr(window.spice, "run", fake_sweep({"x": [SOUND[0], SOUND[1]],
+                                                         "y": SILENT[:2]}))
+    assert check_point(point, ["setup", "hold"]) == [
+        "the output does not evaluate with the data falling at the hold"]
+
+
+def test_points_of_two_pins_in_one_run_are_refused(tmp_path):
+    points = [{"pin": pin, "data_slew": 0.174e-9, "clock_slew": 0.174e-9, "setup": -60e-12,
+               "hold": 80e-12} for pin in ("A", "B")]
+    with pytest.raises(window.WindowError, match="one pin"):
+        window.check_pin(Cell(DCVS), CORNER, THRESHOLDS, "* probe\n", points, ["hold"],
+                         tmp_path)

@@ -20,10 +20,10 @@ module dyn_and4_1 (X, A, B, C, D, CLK);
     (B => X) = (0.181, 0.181);
     (C => X) = (0.188, 0.188);
     (D => X) = (0.190, 0.190);
-    $setuphold(posedge CLK, negedge A, -0.064, 0.087);
-    $setuphold(posedge CLK, negedge B, -0.062, 0.083);
-    $setuphold(posedge CLK, negedge C, -0.055, 0.074);
-    $setuphold(posedge CLK, negedge D, -0.048, 0.064);
+    $setuphold(posedge CLK, negedge A, -0.141, 0.179);
+    $setuphold(posedge CLK, negedge B, -0.136, 0.172);
+    $setuphold(posedge CLK, negedge C, -0.126, 0.157);
+    $setuphold(posedge CLK, negedge D, -0.115, 0.142);
   endspecify
 endmodule
 `endcelldefine

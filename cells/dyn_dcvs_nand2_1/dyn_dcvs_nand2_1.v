@@ -30,10 +30,10 @@ module dyn_dcvs_nand2_1 (X, Y, A, A_N, B, B_N, CLK);
     (CLK => Y) = (0.140, 0.377);
     (A_N => Y) = (0.163, 0.163);
     (B_N => Y) = (0.163, 0.163);
-    $setuphold(posedge CLK, negedge A, -0.043, 0.063);
-    $setuphold(posedge CLK, negedge A_N, -0.045, 0.065);
-    $setuphold(posedge CLK, negedge B, -0.041, 0.060);
-    $setuphold(posedge CLK, negedge B_N, -0.046, 0.063);
+    $setuphold(posedge CLK, negedge A, -0.116, 0.155);
+    $setuphold(posedge CLK, negedge A_N, -0.116, 0.159);
+    $setuphold(posedge CLK, negedge B, -0.111, 0.145);
+    $setuphold(posedge CLK, negedge B_N, -0.116, 0.152);
   endspecify
 endmodule
 `endcelldefine

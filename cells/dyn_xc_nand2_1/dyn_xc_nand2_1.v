@@ -30,10 +30,10 @@ module dyn_xc_nand2_1 (X, Y, A, A_N, B, B_N, CLK);
     (CLK => Y) = (0.137, 0.486);
     (A_N => Y) = (0.162, 0.162);
     (B_N => Y) = (0.161, 0.161);
-    $setuphold(posedge CLK, negedge A, -0.051, 0.075);
-    $setuphold(posedge CLK, negedge A_N, -0.053, 0.077);
-    $setuphold(posedge CLK, negedge B, -0.049, 0.071);
-    $setuphold(posedge CLK, negedge B_N, -0.054, 0.076);
+    $setuphold(posedge CLK, negedge A, -0.127, 0.170);
+    $setuphold(posedge CLK, negedge A_N, -0.127, 0.174);
+    $setuphold(posedge CLK, negedge B, -0.121, 0.158);
+    $setuphold(posedge CLK, negedge B_N, -0.129, 0.169);
   endspecify
 endmodule
 `endcelldefine

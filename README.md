@@ -17,7 +17,7 @@ You need a machine with the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scri
 
 The project needs the `signoff` command, which judges the library and builds nothing. Its configuration is `signoff/dyn.toml`, which includes the locked specification `signoff/dyn.limits.toml` with the kit and the corners (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). The last line of a run is the verdict, and only a last line of SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. No release is cut while `signoff/pending` holds a row.
 
-The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1, dcvs_window for dyn_dcvs_nand2_1 and xc_window for dyn_xc_nand2_1). At every point of each setup and hold table, in its own transient under `signoff`'s models and netlist, it checks that the cell works with the data falling at the value in every side state of the input, and is disturbed in at least one of them with the value cut short by 30% of its size. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `CELL_window_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
+The arcs check of `signoff` does not simulate the falling-input window constraints of a domino cell, because no input sequence that the precharge rule allows shows them. The window bench stands in for it (`char/window.py`, run by `signoff` as the `[[bench]]` named window for dyn_and4_1, dcvs_window for dyn_dcvs_nand2_1 and xc_window for dyn_xc_nand2_1). At every point of each setup and hold table, in a transient of its own under `signoff`'s models and netlist, with one ngspice run for the table points of each pin and one for its points between them, it checks that the cell works with the data falling at the value in every side state of the input, and is disturbed in at least one of them with the value cut short by 30% of its size. Between the table points it checks that the cell works in every side state at the setup and hold that STA interpolates there: at 174 ps on both pins where that is no table point, and at the centre of every table cell. A dual-rail input is judged on the output whose function holds it, so A and B on X and A_N and B_N on Y. The spec rows `CELL_window_failures` and `CELL_window_between_failures` must be zero, and the rows `project:tool:CELL/window` of `signoff/pending` record why the stand-in is needed.
 
 A domino cell is worth placing only where it beats the kit's static gate beside it. Every spec row's name begins with the name of its cell, and a keeper row names its node or output. The benches run on the extracted netlists at tt and ss, with an input slew of 174 ps and a load of 39 fF on every output.
 
@@ -61,9 +61,9 @@ Each cell has a folder under `cells/` with the following files:
 | `CELL.v` | Verilog model with specify delays, generated from `cell.toml` and the tt Liberty |
 | `datasheet.md` | One-page datasheet, generated from `cell.toml` and both Liberty files |
 
-The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`. Every domino cell is marked `dont_use` there, so that synthesis never maps static logic onto a clocked cell, and you instantiate it by name. The flip-flops are not, and each bit is an `ff` group with setup and hold tables of a rising and of a falling data edge on the kit's 4 x 4 constraint axes. Their CLK to Q tables have no reset arc, because the cells have no reset, so place them only where a register needs none.
+The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`. Every domino cell is marked `dont_use` there, so that synthesis never maps static logic onto a clocked cell, and you instantiate it by name. The flip-flops are not, and each bit is an `ff` group with setup and hold tables of a rising and of a falling data edge on 5 x 5 axes: the kit's four constraint points and 174 ps, where the datasheets and the Verilog read them. Their CLK to Q tables have no reset arc, because the cells have no reset, so place them only where a register needs none.
 
-The setup and hold of a flip-flop are where CLK to Q has grown by 10% over its value with the data edge far from the clock edge, the usual definition for static flip-flops. The characteriser (`char/flop.py`) searches them with copies of the cell in one transient with one rising clock edge. Each copy tests one kind and data edge. It starts from the old output level, which an initial condition sets on the slave node that `cell.toml` names for each bit. Both bits of dyn_dff2_1 take their own offsets in the same copies. `signoff` simulates these constraints itself in its arcs check.
+The setup and hold of a flip-flop are where CLK to Q has grown by 10% over its value with the data edge far from the clock edge, the usual definition for static flip-flops. The characteriser (`char/flop.py`) searches them with copies of the cell in one transient with one rising clock edge. Each copy tests one kind and data edge. It starts from the old output level, which an initial condition sets on the slave node that `cell.toml` names for each bit. Its data comes from the opposite level in a 30 ps edge and reaches its old level 1 ns before the clock edge or any tested data edge starts, as in a register whose data changes every cycle, because the stack nodes of the clocked inverters settle for microseconds after a data edge. Both bits of dyn_dff2_1 take their own offsets in the same copies. `signoff` simulates each table value at one grid point in its arcs check, which a push-out well past 10% still passes. The flip-flop bench (`char/flop_check.py`, run by `signoff` as the `[[bench]]` named dff_constraints for dyn_dff_1 and dff2_constraints for dyn_dff2_1) therefore searches every setup and hold again at 174 ps on both pins on the extracted netlist, with its own decks, one ngspice process a transient and an even split of each bracket, with the data taking its level 4 ns before the middle of the clock edge and a reference copy of each output edge in every transient. The spec rows `CELL_constraints_174` require every Liberty value there within 5% or 2 ps of the value found.
 
 Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
 
@@ -112,13 +112,13 @@ The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units 
 | Internal energy | Supply energy from the input edge to the end of the run, less the final leakage over that time and less the load's C V squared where the supply charges the load |
 | Pin capacitance | Charge delivered by the input's source over the swing, at 174 ps and 1 fF, rising in the state of its arc and falling (data inputs) while CLK is low. The `capacitance` is the larger of the two. |
 | Leakage | Power of all sources after each declared state has been driven by a transient and held for 100 us, so that floating internal nodes settle. `cell_leakage_power` is the mean of the states. |
-| Falling-input setup and hold | 2 x 2 tables on the outer points of the kit's constraint axis. Copies of the cell in one transient see the data input fall at different offsets around the rising CLK edge, and each evaluates for 1 ns after the later edge. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input. Each pin and corner is one job, which runs in one ngspice process in pipe mode. The process keeps circuits of 2, 4, 6 and 8 copies loaded, sets their sources with `alter` before each transient, and runs each transient on the smallest circuit that has a copy for every offset, because every copy costs its transistor evaluations whether its edge is needed or not. The job searches its four points in a fixed order. The first point starts from the ramps of both edges with eight offsets. Every later point starts from two offsets around each limit predicted from the points before it in the same job, and a prediction that misses is widened past the tested offsets, toward the crossing that the two levels nearest the threshold predict where they give one. Inside a bracket, two offsets straddle the crossing that the levels predict. A bracket is narrowed until it is below 0.25 ps and below a tenth of its limit, or until 12 sweeps have run. A limit that is not resolved then fails the characterisation, unless `signoff/pending` lists it as `project:char:CELL/PIN/CORNER`. Each limit is reported beyond the passing end of its bracket by 0.75 ps, or by a tenth of the limit where that is less, because a deck with other offsets in it can find the boundary up to about 0.4 ps away, and the limit cut 30% short must still lie past the boundary. An input with several side states is searched in each at the first point, and the larger setup and the larger hold are reported, because the states move the window. At the later points each limit is searched in the state that set it at the first point, and every other state is run once with the data edge a guard closer to the clock edge than each value found. A state that fails there is searched too, and the larger value is reported, so every state works at every reported value with the same margin, as the window bench requires. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
+| Falling-input setup and hold | 4 x 4 tables on the ends of the kit's constraint axis and on 174 ps and 640.8 ps of its delay axis, because the hold grows steeply with both slews and has a hump near 1 ns of data slew. The hold's chords lie below it, so interpolation between the points would under-state it, and the job also searches the hold alone at the centre of every table cell. Every corner of a cell whose chord falls short of the hold at the centre rises by 1.25 times the shortfall, because the hold bends most off the centre, and a corner shared by several cells takes the largest rise. The setup's chords lie above it on every pin searched on a 7 x 7 grid, so its tables take no rise. Copies of the cell in one transient see the data input fall at different offsets around the rising CLK edge, and each evaluates for 1 ns after the later edge. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input. Each pin and corner is one job, which runs in one ngspice process in pipe mode. The process keeps circuits of 2, 4, 6 and 8 copies loaded, sets their sources with `alter` before each transient, and runs each transient on the smallest circuit that has a copy for every offset, because every copy costs its transistor evaluations whether its edge is needed or not. The job searches its sixteen points in a fixed order, then the centres. The first point starts from the ramps of both edges with eight offsets. Every later point starts from two offsets around each limit predicted from the points before it in the same job, and a prediction that misses is widened past the tested offsets, toward the crossing that the two levels nearest the threshold predict where they give one. Inside a bracket, two offsets straddle the crossing that the levels predict. A bracket is narrowed until it is below 0.25 ps and below a tenth of its limit, or until 12 sweeps have run. A limit that is not resolved then fails the characterisation, unless `signoff/pending` lists it as `project:char:CELL/PIN/CORNER`. Each limit is reported beyond the passing end of its bracket by 0.75 ps, or by a tenth of the limit where that is less, because a deck with other offsets in it can find the boundary up to about 0.4 ps away, and the limit cut 30% short must still lie past the boundary. An input with several side states is searched in each at the first point, and the larger setup and the larger hold are reported, because the states move the window. At the later points each limit is searched in the state that set it at the first point, and every other state is run once with the data edge a guard closer to the clock edge than each value found. A state that fails there is searched too, and the larger value is reported, so every state works at every reported value with the same margin, as the window bench requires. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
 
 The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 fF, and its window limits at 174 ps on both pins.
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, its ngspice session in pipe mode, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the comparison of two Liberty files (`char/compare.py`, whose limits are tried just inside and past each), the largest step of 20 ns of every keeper bench with every keeper fault run on the schematic at ss with that step, where it must fail the row that its `[[fault]]` entry names, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. The tests of the block's simulation drop the latency of each flip-flop from the reference model, swap the output register's bits in the reference and in the netlist, and bypass the input register, and the simulation must report mismatches in each. The tests of `char/flop.py` try its stop rule just inside and past both bounds, its bracket with the offsets recorded in both orders, its push-out estimates against a parabola and a flat tail, and whole searches of both bits against a stand-in push-out, and the tests of `benches/area_ratio.py` compare its ratio with a hand calculation from the committed LEF and refuse a missing or garbled LEF or netlist. The patch `dff2_clk_d_swapped_layout.patch` exchanges the CLK and D0 pins of dyn_dff2_1 in the layout source, which LVS must catch, and `dff2_clk_d_swapped.patch` makes the same exchange in the schematic too, so that LVS passes and the logic check must catch it. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, its ngspice session in pipe mode, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the comparison of two Liberty files (`char/compare.py`, whose limits are tried just inside and past each), the largest step of 20 ns of every keeper bench with every keeper fault run on the schematic at ss with that step, where it must fail the row that its `[[fault]]` entry names, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. `window_outer_points.py` cuts every window table of the committed Liberty down to its outer points, so that the hold at 174 ps is interpolated between 18.6 ps and 2507.4 ps, which the window bench must catch between the table points, and `flop_without_174.py` drops 174 ps from both axes of every flip-flop table, which the flip-flop bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. The tests of the block's simulation drop the latency of each flip-flop from the reference model, swap the output register's bits in the reference and in the netlist, and bypass the input register, and the simulation must report mismatches in each. The tests of `char/flop_check.py` try its comparison just inside and past 5% and 2 ps on either side of a limit, with the limits in both orders, its search's bracket with an outcome that flips back, its resolution just inside and past its bound and its widening on either side, and refuse a missing or garbled Liberty, a setup that reaches back to the preceding data edge and an output off its old level. The tests of the window search lift a hold that grows with the square root of the clock slew over its centre, and give a corner shared by two cells the larger lift in either order. The tests of the window bench judge points between the table points at their setup and hold only, and find 174 ps among them only where it is no table point. The tests of `char/flop.py` try its stop rule just inside and past both bounds, its bracket with the offsets recorded in both orders, its push-out estimates against a parabola and a flat tail, and whole searches of both bits against a stand-in push-out, and the tests of `benches/area_ratio.py` compare its ratio with a hand calculation from the committed LEF and refuse a missing or garbled LEF or netlist. The patch `dff2_clk_d_swapped_layout.patch` exchanges the CLK and D0 pins of dyn_dff2_1 in the layout source, which LVS must catch, and `dff2_clk_d_swapped.patch` makes the same exchange in the schematic too, so that LVS passes and the logic check must catch it. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 
@@ -126,7 +126,7 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 | --- | --- |
 | `doc/template.md` | Row template measured from the kit |
 | `doc/design_review.rst` | Every finding of the design reviews, with its severity, its fix and the test or run that covers it |
-| `doc/liberty_comparison.md` | Both Liberty files before and after the last change of the characteriser, compared by `char/compare.py`: every delay and slew within 0.5%, every window limit within 0.75 ps |
+| `doc/liberty_comparison.md` | Both Liberty files before and after the change that runs each window search in one ngspice session, compared by `char/compare.py`: every delay and slew within 0.5%, every window limit within 0.75 ps |
 | `cells/CELL/sizing.md` | Device sizes of the cell, the reasons for them and the bench runs that set them |
 | `cells/CELL/datasheet.md` | Function, ports, delays, window constraints, pin capacitances and leakage of the cell at tt and ss |
 | `blocks/showcase/timing.md` | Worst setup and hold slack of the routed showcase block, the time borrowed through each latch and the slacks of each flip-flop pin, at tt and ss |

@@ -58,18 +58,18 @@ Delays and output transitions are read from the Liberty tables at an input slew 
 
 ## Input window
 
-A data input that falls later than the setup time before the rising CLK edge, and earlier than the hold time after it, can leave X wrong or glitching. A negative setup time means that the input may fall that long after the edge. The times are interpolated in the fall_constraint tables at a slew of 174 ps on both pins and are given in ps.
+A data input that falls later than the setup time before the rising CLK edge, and earlier than the hold time after it, can leave X wrong or glitching. A negative setup time means that the input may fall that long after the edge. The times are read from the fall_constraint tables at a slew of 174 ps on both pins, a point of both table axes, and are given in ps. Each hold includes a rise that keeps the table's interpolation above the hold that the cell needs at the centre of every table cell.
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of A falling to CLK rising | -64 | -108 |
-| Hold of A falling to CLK rising | 87 | 138 |
-| Setup of B falling to CLK rising | -62 | -106 |
-| Hold of B falling to CLK rising | 83 | 133 |
-| Setup of C falling to CLK rising | -55 | -95 |
-| Hold of C falling to CLK rising | 74 | 119 |
-| Setup of D falling to CLK rising | -48 | -85 |
-| Hold of D falling to CLK rising | 64 | 105 |
+| Setup of A falling to CLK rising | -141 | -191 |
+| Hold of A falling to CLK rising | 179 | 239 |
+| Setup of B falling to CLK rising | -136 | -185 |
+| Hold of B falling to CLK rising | 172 | 229 |
+| Setup of C falling to CLK rising | -126 | -172 |
+| Hold of C falling to CLK rising | 157 | 210 |
+| Setup of D falling to CLK rising | -115 | -158 |
+| Hold of D falling to CLK rising | 142 | 191 |
 
 ## Capacitance and leakage
 

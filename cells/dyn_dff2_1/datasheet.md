@@ -48,18 +48,18 @@ Delays and output transitions are read from the Liberty tables at an input slew 
 
 ## Setup and hold
 
-A data input must be stable from the setup time before the rising CLK edge to the hold time after it, or the output that it drives (Q0 for D0, Q1 for D1) can take a wrong value. A negative hold time means that the input may change that long before the edge. The times are interpolated in the rise_constraint tables for a rising input and in the fall_constraint tables for a falling input, at a slew of 174 ps on both pins, and are given in ps.
+A data input must be stable from the setup time before the rising CLK edge to the hold time after it, or the output that it drives (Q0 for D0, Q1 for D1) can take a wrong value. A negative hold time means that the input may change that long before the edge. The times are read from the rise_constraint tables for a rising input and from the fall_constraint tables for a falling input, at a slew of 174 ps on both pins, a point of both table axes, and are given in ps.
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of D0 rising to CLK rising | 54 | 92 |
-| Setup of D0 falling to CLK rising | 94 | 155 |
-| Hold of D0 rising to CLK rising | -39 | -65 |
-| Hold of D0 falling to CLK rising | -18 | -25 |
-| Setup of D1 rising to CLK rising | 55 | 92 |
-| Setup of D1 falling to CLK rising | 95 | 155 |
-| Hold of D1 rising to CLK rising | -39 | -65 |
-| Hold of D1 falling to CLK rising | -18 | -25 |
+| Setup of D0 rising to CLK rising | 51 | 84 |
+| Setup of D0 falling to CLK rising | 79 | 140 |
+| Hold of D0 rising to CLK rising | -38 | -61 |
+| Hold of D0 falling to CLK rising | -9 | -18 |
+| Setup of D1 rising to CLK rising | 51 | 84 |
+| Setup of D1 falling to CLK rising | 79 | 140 |
+| Hold of D1 rising to CLK rising | -38 | -61 |
+| Hold of D1 falling to CLK rising | -9 | -18 |
 
 ## Capacitance and leakage
 

@@ -41,14 +41,14 @@ Delays and output transitions are read from the Liberty tables at an input slew 
 
 ## Setup and hold
 
-D must be stable from the setup time before the rising CLK edge to the hold time after it, or Q can take a wrong value. A negative hold time means that the input may change that long before the edge. The times are interpolated in the rise_constraint tables for a rising input and in the fall_constraint tables for a falling input, at a slew of 174 ps on both pins, and are given in ps.
+D must be stable from the setup time before the rising CLK edge to the hold time after it, or Q can take a wrong value. A negative hold time means that the input may change that long before the edge. The times are read from the rise_constraint tables for a rising input and from the fall_constraint tables for a falling input, at a slew of 174 ps on both pins, a point of both table axes, and are given in ps.
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of D rising to CLK rising | 67 | 109 |
-| Setup of D falling to CLK rising | 112 | 180 |
-| Hold of D rising to CLK rising | -47 | -74 |
-| Hold of D falling to CLK rising | -43 | -61 |
+| Setup of D rising to CLK rising | 62 | 97 |
+| Setup of D falling to CLK rising | 96 | 162 |
+| Hold of D rising to CLK rising | -47 | -69 |
+| Hold of D falling to CLK rising | -32 | -48 |
 
 ## Capacitance and leakage
 

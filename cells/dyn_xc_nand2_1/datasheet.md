@@ -66,18 +66,18 @@ Delays and output transitions are read from the Liberty tables at an input slew 
 
 ## Input window
 
-A data input that falls later than the setup time before the rising CLK edge, and earlier than the hold time after it, can leave the output that it drives (X for A and B, Y for A_N and B_N) wrong or glitching. A negative setup time means that the input may fall that long after the edge. The times are interpolated in the fall_constraint tables at a slew of 174 ps on both pins and are given in ps.
+A data input that falls later than the setup time before the rising CLK edge, and earlier than the hold time after it, can leave the output that it drives (X for A and B, Y for A_N and B_N) wrong or glitching. A negative setup time means that the input may fall that long after the edge. The times are read from the fall_constraint tables at a slew of 174 ps on both pins, a point of both table axes, and are given in ps. Each hold includes a rise that keeps the table's interpolation above the hold that the cell needs at the centre of every table cell.
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of A falling to CLK rising | -51 | -87 |
-| Hold of A falling to CLK rising | 75 | 120 |
-| Setup of A_N falling to CLK rising | -53 | -87 |
-| Hold of A_N falling to CLK rising | 77 | 119 |
-| Setup of B falling to CLK rising | -49 | -84 |
-| Hold of B falling to CLK rising | 71 | 114 |
-| Setup of B_N falling to CLK rising | -54 | -88 |
-| Hold of B_N falling to CLK rising | 76 | 119 |
+| Setup of A falling to CLK rising | -127 | -172 |
+| Hold of A falling to CLK rising | 170 | 223 |
+| Setup of A_N falling to CLK rising | -127 | -171 |
+| Hold of A_N falling to CLK rising | 174 | 225 |
+| Setup of B falling to CLK rising | -121 | -165 |
+| Hold of B falling to CLK rising | 158 | 209 |
+| Setup of B_N falling to CLK rising | -129 | -172 |
+| Hold of B_N falling to CLK rising | 169 | 220 |
 
 ## Capacitance and leakage
 
