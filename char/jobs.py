@@ -345,30 +345,6 @@ def output_vectors(cell, count):
     return [f"v({node(output)}_{index})" for index in range(count) for output in cell.outputs]
 
 
-def constraint_deck(cell, corner, pin, state, netlist, offsets, data_ramp, clock_ramp,
-                    preamble=None):
-    """One transient of a copy of the cell for each offset of the falling data edge.
-
-    preamble replaces the title, models and netlist lines of the deck."""
-    vdd = corner["vdd"]
-    clock = cell.clocks[0]
-    clock_wave, sides, data, stop = constraint_waves(cell, pin, state, offsets, data_ramp,
-                                                     clock_ramp, vdd)
-    title = f"{cell.name} {pin} falling around {clock} rising at {corner['name']}"
-    lines = [preamble or spice.header(title, corner, netlist)]
-    lines.append(f"vvdd vdd 0 {vdd}")
-    lines.append(pwl_source(node(clock), clock_wave))
-    for name, level in sides.items():
-        lines.append(f"v{node(name)} {node(name)} 0 {level}")
-    copies = constraint_copies(cell, pin, len(offsets))
-    per_copy = len(copies) // len(offsets)
-    for index, wave in enumerate(data):
-        lines.append(pwl_source(f"{node(pin)}_{index}", wave))
-        lines += copies[index * per_copy:(index + 1) * per_copy]
-    body = transient(stop, "sweep.txt", output_vectors(cell, len(offsets)))
-    return "\n".join(lines) + "\n" + control(body)
-
-
 def constraint_circuit(cell, corner, pin, netlist, count, preamble=None):
     """Deck of count copies whose sources each sweep sets with alter.
 

@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from char import jobs, kit, measure, spice, tables
-from char.point import SLEW as STATED_SLEW
 from char.cell import Cell, DeclarationError
+from char.point import SLEW as STATED_SLEW
 
 ROOT = Path(__file__).resolve().parent.parent
 SHORT = 0.3    # a constraint cut by this share of its size must disturb the cell

@@ -318,32 +318,34 @@ def pwl_points(text):
     return [float(value) for value in text.replace("[", " ").replace("]", " ").split()]
 
 
-def test_a_session_sweep_drives_the_copies_as_the_window_bench_deck_does(fake_kit):
+def test_a_sweep_alters_every_source_and_places_each_data_edge_at_its_offset(fake_kit):
     cell = Cell(DCVS)
     state = cell.side_states("A_N", "Y")[-1]
     offsets = [-20 * PS, 5 * PS, 40 * PS]
-    deck = jobs.constraint_deck(cell, CORNER, "A_N", state, NETLIST, offsets, 30 * PS,
-                                300 * PS)
     circuit = jobs.constraint_circuit(cell, CORNER, "A_N", NETLIST, 4)
     commands = jobs.constraint_commands(cell, CORNER, "A_N", state, offsets, 30 * PS,
                                         300 * PS, 4, "sweep1.txt")
     print("\n".join(commands))
 
-    # Compare each source of the deck with the wave that the commands give it
-    sources = {match.group(1): pwl_points(match.group(2))
-               for match in re.finditer(r"^v(\w+) \S+ 0 pwl\(([^)]*)\)", deck, re.M)}
-    levels = {match.group(1): float(match.group(2))
-              for match in re.finditer(r"^v(\w+) \S+ 0 ([0-9.]+)$", deck, re.M)}
+    # Alter every pwl source of the circuit, the unused fourth copy like the third
+    sources = set(re.findall(r"^v(\w+) \S+ 0 pwl\(", circuit, re.M))
     altered = {match.group(1): pwl_points(match.group(2))
                for command in commands
                for match in [re.match(r"alter @v(\w+)\[pwl\] = (.*)", command)] if match}
-    for name, points in sources.items():
-        assert altered[name][:len(points)] == pytest.approx(points, abs=1e-18), name
+    assert set(altered) == sources
     assert altered["a_n_3"] == altered["a_n_2"]
-    for name, level in levels.items():
-        if name != "vdd":
-            assert altered[name] == pytest.approx([0.0, level, 1000.0, level]), name
-    assert next(line for line in deck.splitlines() if line.startswith("tran ")) in commands
+    for name in ("a", "b", "b_n"):
+        level = VDD if state[name.upper()] else 0.0
+        assert altered[name] == pytest.approx([0.0, level, 1000.0, level]), name
+
+    # Place each falling data edge at its offset from the middle of the clock edge
+    clock = altered["clk"]
+    middle = (clock[2] + clock[4]) / 2
+    for index, offset in enumerate(offsets):
+        wave = altered[f"a_n_{index}"]
+        assert wave[1] == wave[3] == VDD and wave[5] == 0.0
+        assert (wave[2] + wave[4]) / 2 - middle == pytest.approx(offset, abs=1e-18)
+    assert any(line.startswith("tran ") for line in commands)
     assert "wrdata sweep1.txt v(x_0) v(y_0) v(x_1) v(y_1) v(x_2) v(y_2)" in commands
 
     # Check that the circuit holds four copies with sources of the names altered
