@@ -112,7 +112,7 @@ The tables use the kit's 7 x 7 slew and load axes, and the thresholds and units 
 | Internal energy | Supply energy from the input edge to the end of the run, less the final leakage over that time and less the load's C V squared where the supply charges the load |
 | Pin capacitance | Charge delivered by the input's source over the swing, at 174 ps and 1 fF, rising in the state of its arc and falling (data inputs) while CLK is low. The `capacitance` is the larger of the two. |
 | Leakage | Power of all sources after each declared state has been driven by a transient and held for 100 us, so that floating internal nodes settle. `cell_leakage_power` is the mean of the states. |
-| Falling-input setup and hold | 4 x 4 tables on the ends of the kit's constraint axis and on 174 ps and 640.8 ps of its delay axis, because the hold grows steeply with both slews and has a hump near 1 ns of data slew. The hold's chords lie below it, so interpolation between the points would under-state it, and the job also searches the hold alone at the centre of every table cell. Every corner of a cell whose chord falls short of the hold at the centre rises by 1.25 times the shortfall, because the hold bends most off the centre, and a corner shared by several cells takes the largest rise. The setup's chords lie above it on every pin searched on a 7 x 7 grid, so its tables take no rise. Copies of the cell in one transient see the data input fall at different offsets around the rising CLK edge, and each evaluates for 1 ns after the later edge. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input. Each pin and corner is one job, which runs in one ngspice process in pipe mode. The process keeps circuits of 2, 4, 6 and 8 copies loaded, sets their sources with `alter` before each transient, and runs each transient on the smallest circuit that has a copy for every offset, because every copy costs its transistor evaluations whether its edge is needed or not. The job searches its sixteen points in a fixed order, then the centres. The first point starts from the ramps of both edges with eight offsets. Every later point starts from two offsets around each limit predicted from the points before it in the same job, and a prediction that misses is widened past the tested offsets, toward the crossing that the two levels nearest the threshold predict where they give one. Inside a bracket, two offsets straddle the crossing that the levels predict. A bracket is narrowed until it is below 0.25 ps and below a tenth of its limit, or until 12 sweeps have run. A limit that is not resolved then fails the characterisation, unless `signoff/pending` lists it as `project:char:CELL/PIN/CORNER`. Each limit is reported beyond the passing end of its bracket by 0.75 ps, or by a tenth of the limit where that is less, because a deck with other offsets in it can find the boundary up to about 0.4 ps away, and the limit cut 30% short must still lie past the boundary. An input with several side states is searched in each at the first point, and the larger setup and the larger hold are reported, because the states move the window. At the later points each limit is searched in the state that set it at the first point, and every other state is run once with the data edge a guard closer to the clock edge than each value found. A state that fails there is searched too, and the larger value is reported, so every state works at every reported value with the same margin, as the window bench requires. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
+| Falling-input setup and hold | 4 x 4 tables on the ends of the kit's constraint axis and on 174 ps and 640.8 ps of its delay axis, because the hold grows steeply with both slews and has a hump near 1 ns of data slew. The hold's chords lie below it, so interpolation between the points would under-state it, and the job also searches the hold alone at the centre of every table cell. Every corner of a cell whose chord falls short of the hold at the centre rises by 1.25 times the shortfall, because the hold bends most off the centre, and a corner shared by several cells takes the largest rise. The setup's chords lay above it at every point of the five pins and corners searched on the kit's 7 x 7 delay slew grid, so its tables take no rise. Copies of the cell in one transient see the data input fall at different offsets around the rising CLK edge, and each evaluates for 1 ns after the later edge. The setup holds while the output stays below 10% of VDD, the hold once it ends above 90% of VDD, each with 1 fF on every output, where the output is the one whose function holds the input. Each pin and corner is one job, which runs in one ngspice process in pipe mode. The process keeps circuits of 2, 4, 6 and 8 copies loaded, sets their sources with `alter` before each transient, and runs each transient on the smallest circuit that has a copy for every offset, because every copy costs its transistor evaluations whether its edge is needed or not. The job searches its sixteen points in a fixed order, then the centres. The first point starts from the ramps of both edges with eight offsets. Every later point starts from two offsets around each limit predicted from the points before it in the same job, and a prediction that misses is widened past the tested offsets, toward the crossing that the two levels nearest the threshold predict where they give one. Inside a bracket, two offsets straddle the crossing that the levels predict. A bracket is narrowed until it is below 0.25 ps and below a tenth of its limit, or until 12 sweeps have run. A limit that is not resolved then fails the characterisation, unless `signoff/pending` lists it as `project:char:CELL/PIN/CORNER`. Each limit is reported beyond the passing end of its bracket by 0.75 ps, or by a tenth of the limit where that is less, because a deck with other offsets in it can find the boundary up to about 0.4 ps away, and the limit cut 30% short must still lie past the boundary. An input with several side states is searched in each at the first point, and the larger setup and the larger hold are reported, because the states move the window. At the later points each limit is searched in the state that set it at the first point, and every other state is run once with the data edge a guard closer to the clock edge than each value found. A state that fails there is searched too, and the larger value is reported, so every state works at every reported value with the same margin, as the window bench requires. In a search at ss with 174 ps on both pins, A_N of dyn_dcvs_nand2_1 needed a hold of 183.6 ps with B high and 178.0 ps with B low. |
 
 The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 fF, and its window limits at 174 ps on both pins.
 
