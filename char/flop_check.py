@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from char import jobs, kit, measure, point, spice, tables
+from char import flop, jobs, kit, measure, point, spice, tables
 from char.cell import Cell, DeclarationError
 from char.jobs import Waveform, node, ramp_time
 from char.window import WindowError, signoff_corner, signoff_preamble
@@ -36,12 +36,9 @@ class CheckError(RuntimeError):
 
 
 def levels(kind, edge, vdd):
-    """Levels of D and of the output before the clock edge: a setup stores D's new level and
-    a hold the old one, so that a hold's output moves against its data edge."""
-    old_data = 0.0 if edge == "rise" else vdd
-    out_edge = edge if kind == "setup" else ("fall" if edge == "rise" else "rise")
-    old_output = 0.0 if out_edge == "rise" else vdd
-    return old_data, old_output, out_edge
+    """Levels of D and of the output before the clock edge, and the output's edge."""
+    old_data, old_output = flop.old_levels(kind, edge, vdd)
+    return old_data, old_output, flop.output_edge(kind, edge)
 
 
 def timing(data_ramp, clock_ramp, offsets):

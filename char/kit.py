@@ -6,6 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from char import point
 from layout import pdk
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,7 +18,7 @@ CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 # in ns. The datasheets and the Verilog read every table at 174 ps. The falling-input hold of
 # a domino input rises steeply with both slews and has its hump near 1 ns of data slew, so the
 # window tables also take 640.8 ps, and their ends are the kit's constraint axis ends
-TYPICAL_SLEW = 0.174
+TYPICAL_SLEW = point.SLEW * 1e9
 WINDOW_INNER = (TYPICAL_SLEW, 0.6408)
 
 UNITS = ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
