@@ -308,7 +308,15 @@ def domino_opening(declaration, first):
     return [f"{name} is a {declaration['footing']} {declaration['style']} cell. "
             f"Its function is {declaration['function']}." + dont_use_text(first), "",
             f"The data inputs must be {declaration['input_rule']}. "
-            f"The input rule in precharge is {declaration['precharge_input_rule']}.", ""]
+            f"The input rule in precharge is {declaration['precharge_input_rule']}. "
+            + low_phase(declaration["clock_pins"][0]), ""]
+
+
+def low_phase(clock):
+    """The shortest low phase of a domino cell's clock, which no Liberty table bounds."""
+    return (f"{clock} must stay low until every output has fallen below 10% of VDD, which takes "
+            f"the Liberty's {clock}-falling delay plus its fall transition at the output's load. "
+            "The Liberty holds no min_pulse_width, so STA does not check this.")
 
 
 def flop_opening(declaration, first):

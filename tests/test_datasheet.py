@@ -218,6 +218,10 @@ def test_page_follows_the_declaration(tmp_path):
     assert figure(page, "Keeper", "Declared") == "feedback, gated by X"
     assert figure(page, "Longest evaluate phase", "Declared") == "250 ns"
     assert "through the longest evaluate phase of 250 ns" in page
+    assert ("The input rule in precharge is none, because the foot is off while CLK is low. "
+            "CLK must stay low until every output has fallen below 10% of VDD, which takes the "
+            "Liberty's CLK-falling delay plus its fall transition at the output's load. The "
+            "Liberty holds no min_pulse_width, so STA does not check this.\n") in page
     assert "6 sites (2.88 um) wide, and its area is 9.07 um2" in page
     assert f"The figures at every corner come from the run `{RUN}`." in page
     assert tmp_path.name not in page
@@ -604,7 +608,8 @@ def test_flop_page_follows_the_declaration_without_domino_items(tmp_path):
                    for row in rows]
     assert constraints == [f"{kind} of {pin} {edge} to CLK rising" for pin in ("D0", "D1")
                            for kind in ("Setup", "Hold") for edge in ("rising", "falling")]
-    for word in ("precharge", "keeper", "evaluate", "Footing", "dont_use", "window"):
+    for word in ("precharge", "keeper", "evaluate", "Footing", "dont_use", "window",
+                 "min_pulse_width"):
         assert word.lower() not in page.lower(), word
 
 

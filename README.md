@@ -65,7 +65,7 @@ The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_
 
 The setup and hold of a flip-flop are where CLK to Q has grown by 10% over its value with the data edge far from the clock edge, the usual definition for static flip-flops. The characteriser (`char/flop.py`) searches them with copies of the cell in one transient with one rising clock edge. Each copy tests one kind and data edge. It starts from the old output level, which an initial condition sets on the slave node that `cell.toml` names for each bit. Its data comes from the opposite level in a 30 ps edge and reaches its old level 1 ns before the clock edge or any tested data edge starts, as in a register whose data changes every cycle, because the stack nodes of the clocked inverters settle for microseconds after a data edge. Both bits of dyn_dff2_1 take their own offsets in the same copies. `signoff` simulates each table value at one grid point in its arcs check, which a push-out well past 10% still passes. The flip-flop bench (`char/flop_check.py`, run by `signoff` as the `[[bench]]` named dff_constraints for dyn_dff_1 and dff2_constraints for dyn_dff2_1) therefore searches every setup and hold again at 174 ps on both pins on the extracted netlist, with its own decks, one ngspice process a transient and an even split of each bracket, with the data taking its level 4 ns before the middle of the clock edge and a reference copy of each output edge in every transient. The spec rows `CELL_constraints_174` require every Liberty value there within 5% or 2 ps of the value found.
 
-Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low.
+Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low. CLK must stay low until every output has fallen below 10% of VDD, which takes the Liberty's CLK-falling delay plus its fall transition at the output's load. The Liberty holds no min_pulse_width, so STA does not check this.
 
 The inputs of dyn_dcvs_nand2_1 and dyn_xc_nand2_1 come in dual-rail pairs (A, A_N) and (B, B_N), and both rails of a pair must never be high together, which each cell's `legal` rule in `signoff/dyn.toml` states. A pair that a footed domino stage drives has both rails low in precharge and one rail rising in evaluate. A pair from a latch and a kit inverter has one rail high from precharge on, which the foot allows.
 

@@ -4,7 +4,7 @@
 
 dyn_dcvs_nand2_1 is a footed dual-rail DCVS domino cell. Its function is X = A & B and Y = A_N | B_N while CLK is high, X and Y low while CLK is low. The Liberty marks it dont_use, so synthesis never maps logic onto it, and you place it by name.
 
-The data inputs must be dual-rail pairs (A, A_N) and (B, B_N), never both rails of a pair high, each rail monotonic rising while CLK is high and stable from the rising to the falling CLK edge once risen. The input rule in precharge is none, because the foot is off while CLK is low.
+The data inputs must be dual-rail pairs (A, A_N) and (B, B_N), never both rails of a pair high, each rail monotonic rising while CLK is high and stable from the rising to the falling CLK edge once risen. The input rule in precharge is none, because the foot is off while CLK is low. CLK must stay low until every output has fallen below 10% of VDD, which takes the Liberty's CLK-falling delay plus its fall transition at the output's load. The Liberty holds no min_pulse_width, so STA does not check this.
 
 ## Ports
 
