@@ -1,19 +1,16 @@
 """Second search of the flip-flops' setup and hold at 174 ps."""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from char import flop, jobs, kit, measure, point, spice, tables
-from char.cell import Cell, DeclarationError
+from char.cell import DeclarationError
 from char.jobs import Waveform, node, ramp_time
-from char.window import WindowError, signoff_corner, signoff_preamble
+from char.window import WindowError, bench_start, signoff_preamble
 
-ROOT = Path(__file__).resolve().parent.parent
 PUSH_OUT = 0.1          # a limit holds while CLK to Q grows by at most this share
 PRIOR = 4e-9            # D reaches the level that it holds at the clock edge this long before
 TAIL = 1.5e-9           # settling time after the later of the clock and data edges
@@ -78,14 +75,14 @@ def deck(cell, corner, copies, data_ramp, clock_ramp, preamble):
     for index, (kind, edge, offsets) in enumerate(copies):
         _, old_output, _ = levels(kind, edge, vdd)
         pins = {clock: node(clock)}
-        for flop, offset in zip(cell.flops, offsets):
-            data = f"{node(flop['next_state'])}_{index}"
-            output = f"{node(flop['output'])}_{index}"
-            pins[flop["next_state"]], pins[flop["output"]] = data, output
+        for bit, offset in zip(cell.flops, offsets):
+            data = f"{node(bit['next_state'])}_{index}"
+            output = f"{node(bit['output'])}_{index}"
+            pins[bit["next_state"]], pins[bit["output"]] = data, output
             lines.append(jobs.pwl_source(data, data_wave(kind, edge, offset, middle, data_ramp,
                                                          vdd)))
             lines.append(f"cload_{output} {output} 0 {jobs.CONSTRAINT_LOAD}")
-            lines.append(f".ic v(xdut_{index}.{flop['slave']})={vdd - old_output:g}")
+            lines.append(f".ic v(xdut_{index}.{bit['slave']})={vdd - old_output:g}")
             vectors.append(f"v({output})")
         lines.append(jobs.instance_lines(cell, f"_{index}", pin_nodes=pins))
     body = jobs.transient(stop, "sweep.txt", vectors, STEP)
@@ -247,16 +244,11 @@ def compare(cell, liberty, simulated):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell")
-    args = parser.parse_args(argv)
     try:
-        cell = Cell.load(args.cell)
+        cell, corner, folder = bench_start(argv, __doc__, "flop_check")
         if not cell.flops:
             raise CheckError(f"{cell.name} is no flip-flop")
-        corner = signoff_corner()
         name = corner["name"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flop_check")) / "flop_check"
         preamble = signoff_preamble(f"{cell.name} setup and hold at {name}")
         thresholds = kit.read_header()["thresholds"]
         lines, outside, transients = check(cell, corner, kit.committed_liberty(corner),

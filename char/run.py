@@ -240,28 +240,24 @@ def check_unmet(outcomes, header, listed):
     """Refuse an unresolved window limit that signoff/pending does not list, and a listed
     one that now resolves; print each listed limit that is unmet."""
     axis = header["window_axis"]
+    centres = search.centres(axis)
     for (corner_name, cell_name), found in outcomes.items():
         unmet_by_pin = {}
         for key, outcome in found.items():
             if key[0] == "window":
                 pin = key[1]
                 unmet = unmet_by_pin.setdefault(pin, [])
-                for (data_index, clock_index), point in sorted(outcome["points"].items()):
+                places = [(f"at data slew {axis[row]:g} ns and clock slew {axis[column]:g} ns",
+                           point) for (row, column), point in sorted(outcome["points"].items())]
+                places += [(f"at the centre of a table cell, data slew {centres[key][0]:g} ns "
+                            f"and clock slew {centres[key][1]:g} ns", point)
+                           for key, point in sorted(outcome["centres"].items())]
+                for place, point in places:
                     for state, kind in point["unresolved"]:
-                        bracket = point["brackets"][state][0 if kind == "setup" else 1]
-                        unmet.append(f"{cell_name} {corner_name} {pin}: the {kind} at data slew "
-                                     f"{axis[data_index]:g} ns and clock slew "
-                                     f"{axis[clock_index]:g} ns, side state {state}, is not "
-                                     f"resolved ({bracket_text(bracket)})")
-                centres = search.centres(axis)
-                for key, point in sorted(outcome["centres"].items()):
-                    for state, kind in point["unresolved"]:
-                        bracket = point["brackets"][state][1]
-                        data_slew, clock_slew = centres[key]
-                        unmet.append(f"{cell_name} {corner_name} {pin}: the {kind} at the centre "
-                                     f"of a table cell, data slew {data_slew:g} ns and clock "
-                                     f"slew {clock_slew:g} ns, side state {state}, is not "
-                                     f"resolved ({bracket_text(bracket)})")
+                        bracket = point["brackets"][state][search.LIMITS.index(kind)]
+                        unmet.append(f"{cell_name} {corner_name} {pin}: the {kind} {place}, "
+                                     f"side state {state}, is not resolved "
+                                     f"({bracket_text(bracket)})")
             elif key[0] == "constraints":
                 full = header["flop_axis"]
                 for pin in outcome["pins"]:

@@ -178,17 +178,23 @@ def report(points, found, place, sound):
     return count
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def bench_start(argv, description, run):
+    """The cell named on the command line, the corner that signoff names and the run folder
+    of a bench under signoff."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cell")
     args = parser.parse_args(argv)
+    cell = Cell.load(args.cell)
+    corner = signoff_corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / run)) / run
+    return cell, corner, folder
+
+
+def main(argv=None):
     try:
-        cell = Cell.load(args.cell)
-        corner = signoff_corner()
+        cell, corner, folder = bench_start(argv, __doc__, "window")
         name = corner["name"]
-        folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "window")) / "window"
-        windows = read_windows(ROOT / "lib" / f"{corner['library']}.lib", cell.name,
-                               cell.clocks[0])
+        windows = read_windows(kit.committed_liberty(corner), cell.name, cell.clocks[0])
         data_pins = [pin for pin in cell.pins if pin not in cell.clocks]
         missing = [pin for pin in data_pins if pin not in windows]
         if missing:

@@ -488,6 +488,21 @@ def test_an_unresolved_limit_fails_naming_its_point_and_bracket():
         assert words in str(caught.value)
 
 
+def test_an_unresolved_centre_fails_naming_the_centre_and_the_hold_bracket():
+    outcomes = window_outcomes(False)
+    window = outcomes[("tt", "dyn_probe_1")][("window", "A")]
+    window["centres"] = {(0, 0): {"hold": 40e-12, "unresolved": [(1, "hold")],
+                                  "brackets": {1: [(-5e-12, -6e-12), (40e-12, 38e-12)]}}}
+    with pytest.raises(run.CharacterisationError) as caught:
+        run.check_unmet(outcomes, KIT, set())
+    print(caught.value)
+    for words in ("dyn_probe_1", "tt", " A:", "the hold at the centre of a table cell",
+                  "data slew 1.263 ns", "clock slew 1.263 ns", "side state 1",
+                  "passing at 40.000 ps, failing at 38.000 ps"):
+        assert words in str(caught.value)
+    run.check_unmet(outcomes, KIT, {"project:char:dyn_probe_1/A/tt"})
+
+
 def test_a_listed_unresolved_limit_is_reported_as_unmet(capsys):
     run.check_unmet(window_outcomes(True), KIT, {"project:char:dyn_probe_1/A/tt"})
     printed = capsys.readouterr().out
