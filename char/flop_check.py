@@ -12,10 +12,15 @@ from char.jobs import Waveform, node, ramp_time
 from char.window import WindowError, bench_start, signoff_preamble
 
 PUSH_OUT = 0.1          # a limit holds while CLK to Q grows by at most this share
-PRIOR = 4e-9            # D reaches the level that it holds at the clock edge this long before
+# Every copy stands in a register that the preceding clock edge loaded. Times are from the
+# middle of the tested clock edge back to the middle of an earlier edge
+CHANGE = 4.1e-9         # D of a copy whose data changes every cycle takes its old level here
+PULSE = 3.3e-9          # the preceding clock edge rises here, which clocks the old output in
+HIGH = 0.8e-9           # and falls this long after it
+PRIOR = 2e-9            # D of a hold copy takes the level to be stored here, after the pulse
 TAIL = 1.5e-9           # settling time after the later of the clock and data edges
 STEP = 20e-12           # largest time step
-START = 0.2e-9          # the preceding D edge starts here
+START = 0.2e-9          # the earliest D edge starts here
 FAR = 0.5e-9            # a data edge this far past both ramps passes surely
 REACH = 20e-12          # the first offsets span the Liberty's value by this on either side
 COUNT = 6               # offsets of one limit in one transient
@@ -26,6 +31,13 @@ ABSOLUTE = 2e-12        # or within this
 ENDED = 0.1             # an output stands within this share of VDD of its rail
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
+# What D did before the tested edge: a setup is searched with D held at its old level, as in
+# a register that holds its data, and with D changing every cycle, and a hold with D taking
+# the level to be stored after the preceding clock edge
+HISTORIES = {"setup": ("held", "changing"), "hold": ("changed",)}
+HISTORY_TEXT = {"held": "D held", "changing": "D changing every cycle",
+                "changed": "D changed after the preceding clock edge"}
+ROLES = [(kind, edge, history) for kind in KINDS for edge in EDGES for history in HISTORIES[kind]]
 
 
 class CheckError(RuntimeError):
@@ -41,47 +53,75 @@ def levels(kind, edge, vdd):
 def timing(data_ramp, clock_ramp, offsets):
     """Middle of the clock edge and stop time of a transient whose copies have the given
     offsets, each (kind, offset)."""
-    middle = START + data_ramp + PRIOR
+    middle = START + data_ramp / 2 + CHANGE
     after = [offset for kind, offset in offsets if kind == "hold"]
     stop = middle + max(clock_ramp / 2, max(after, default=0.0) + data_ramp / 2) + TAIL
     return middle, stop
 
 
-def data_wave(kind, edge, offset, middle, data_ramp, vdd):
-    """D of one copy: from the opposite level to the old one, which it reaches PRIOR before
-    the middle of the clock edge, then back at the tested offset, before the clock edge for
-    a setup and after it for a hold."""
+def clock_wave(middle, clock_ramp, vdd):
+    """CLK: the preceding pulse, then the tested rising edge."""
+    wave = Waveform(0.0)
+    wave.edge(middle - PULSE - clock_ramp / 2, clock_ramp, vdd)
+    wave.edge(middle - PULSE + HIGH - clock_ramp / 2, clock_ramp, 0.0)
+    wave.edge(middle - clock_ramp / 2, clock_ramp, vdd)
+    return wave
+
+
+def data_wave(kind, edge, history, offset, middle, data_ramp, vdd):
+    """D of one copy: at its old level through the preceding clock pulse, from the operating
+    point where it is held and from an edge before the pulse where it changes every cycle; a
+    hold copy's D comes to its old level after the pulse. It then moves at the tested offset,
+    before the clock edge for a setup and after it for a hold."""
     old, _, _ = levels(kind, edge, vdd)
-    wave = Waveform(vdd - old)
-    wave.edge(START, data_ramp, old)
+    if history == "held":
+        wave = Waveform(old)
+    else:
+        wave = Waveform(vdd - old)
+        back = CHANGE if history == "changing" else PRIOR
+        wave.edge(middle - back - data_ramp / 2, data_ramp, old)
     centre = middle - offset if kind == "setup" else middle + offset
     wave.edge(centre - data_ramp / 2, data_ramp, vdd - old)
     return wave
 
 
+def check_timeline(copies, middle, data_ramp, clock_ramp):
+    """Refuse a transient in which a D edge overlaps the preceding clock pulse or a tested
+    edge the preceding D edge."""
+    pulse_start = middle - PULSE - clock_ramp / 2
+    pulse_end = middle - PULSE + HIGH + clock_ramp / 2
+    if middle - CHANGE + data_ramp / 2 > pulse_start or middle - PRIOR - data_ramp / 2 < pulse_end:
+        raise CheckError("a preceding D edge overlaps the preceding clock pulse")
+    for kind, _, _, offsets in copies:
+        for offset in offsets:
+            if kind == "setup" and middle - offset - data_ramp / 2 < pulse_end:
+                raise CheckError("a setup offset reaches back to the preceding clock pulse")
+            if kind == "hold" and offset - data_ramp / 2 < -PRIOR + data_ramp / 2:
+                raise CheckError("a hold offset reaches back to the preceding D edge")
+
+
 def deck(cell, corner, copies, data_ramp, clock_ramp, preamble):
-    """One transient of a copy for each entry of copies, (kind, edge, offset of each bit)."""
+    """One transient of a copy for each entry of copies, (kind, edge, history, offset of each
+    bit)."""
     vdd = corner["vdd"]
     clock = cell.clocks[0]
-    middle, stop = timing(data_ramp, clock_ramp,
-                          [(kind, offset) for kind, _, offsets in copies for offset in offsets])
-    if min((middle - offset - data_ramp / 2 for kind, _, offsets in copies
-            for offset in offsets if kind == "setup"), default=math.inf) < START + data_ramp:
-        raise CheckError("a setup offset reaches back to the preceding D edge")
-    clock_wave = Waveform(0.0)
-    clock_wave.edge(middle - clock_ramp / 2, clock_ramp, vdd)
-    lines = [preamble, f"vvdd vdd 0 {vdd}", jobs.pwl_source(node(clock), clock_wave)]
+    middle, stop = timing(data_ramp, clock_ramp, [(kind, offset) for kind, _, _, offsets in copies
+                                                  for offset in offsets])
+    check_timeline(copies, middle, data_ramp, clock_ramp)
+    lines = [preamble, f"vvdd vdd 0 {vdd}",
+             jobs.pwl_source(node(clock), clock_wave(middle, clock_ramp, vdd))]
     vectors = []
-    for index, (kind, edge, offsets) in enumerate(copies):
+    for index, (kind, edge, history, offsets) in enumerate(copies):
         _, old_output, _ = levels(kind, edge, vdd)
         pins = {clock: node(clock)}
         for bit, offset in zip(cell.flops, offsets):
             data = f"{node(bit['next_state'])}_{index}"
             output = f"{node(bit['output'])}_{index}"
             pins[bit["next_state"]], pins[bit["output"]] = data, output
-            lines.append(jobs.pwl_source(data, data_wave(kind, edge, offset, middle, data_ramp,
-                                                         vdd)))
+            lines.append(jobs.pwl_source(data, data_wave(kind, edge, history, offset, middle,
+                                                         data_ramp, vdd)))
             lines.append(f"cload_{output} {output} 0 {jobs.CONSTRAINT_LOAD}")
+            # The pulse clocks the same level in again
             lines.append(f".ic v(xdut_{index}.{bit['slave']})={vdd - old_output:g}")
             vectors.append(f"v({output})")
         lines.append(jobs.instance_lines(cell, f"_{index}", pin_nodes=pins))
@@ -140,33 +180,35 @@ class Search:
 
 
 def search(cell, corner, guesses, data_ramp, clock_ramp, preamble, folder):
-    """Limits of every bit, kind and data edge, the lowest passing offsets, in s, and the
-    transients run. guesses maps (bit, kind, edge) to the Liberty's value."""
+    """Limits of every bit and role, the lowest passing offsets, in s, keyed (bit, kind, edge,
+    history), and the transients run. guesses maps (bit, kind, edge) to the Liberty's value."""
     vdd = corner["vdd"]
     far = clock_ramp / 2 + data_ramp / 2 + FAR
     bits = range(len(cell.flops))
-    searches = {key: Search(value) for key, value in guesses.items()}
+    searches = {(bit, kind, edge, history): Search(guesses[(bit, kind, edge)])
+                for bit in bits for kind, edge, history in ROLES}
     for transient in range(ROUNDS):
-        open_roles = [(kind, edge) for kind in KINDS for edge in EDGES
-                      if any(not searches[(bit, kind, edge)].resolved() for bit in bits)]
+        open_roles = [role for role in ROLES
+                      if any(not searches[(bit, *role)].resolved() for bit in bits)]
         if not open_roles:
             return {key: found.bracket()[1] for key, found in searches.items()}, transient
-        copies = [("setup", "rise", [far] * len(bits)), ("setup", "fall", [far] * len(bits))]
+        # A reference copy of each output edge, with D held
+        copies = [("setup", "rise", "held", [far] * len(bits)),
+                  ("setup", "fall", "held", [far] * len(bits))]
         planned = {}
-        for kind, edge in open_roles:
-            rows = [searches[(bit, kind, edge)].offsets() if not
-                    searches[(bit, kind, edge)].resolved() else None for bit in bits]
-            planned[(kind, edge)] = (len(copies), rows)
+        for role in open_roles:
+            rows = [searches[(bit, *role)].offsets() if not searches[(bit, *role)].resolved()
+                    else None for bit in bits]
+            planned[role] = (len(copies), rows)
             for slot in range(COUNT):
-                copies.append((kind, edge, [row[slot] if row else
-                                            searches[(bit, kind, edge)].bracket()[1]
-                                            for bit, row in zip(bits, rows)]))
+                copies.append((*role, [row[slot] if row else searches[(bit, *role)].bracket()[1]
+                                       for bit, row in zip(bits, rows)]))
         text, middle, stop = deck(cell, corner, copies, data_ramp, clock_ramp, preamble)
         run = Path(folder) / f"transient{transient}"
         spice.run(text, run, "check")
         data = spice.read_wrdata(run / "sweep.txt")
         delays = []
-        for index, (kind, edge, _) in enumerate(copies):
+        for index, (kind, edge, _, _) in enumerate(copies):
             _, _, out_edge = levels(kind, edge, vdd)
             delays.append([clock_to_output(data["time"], data[f"v({node(flop['output'])}_{index})"],
                                            middle, clock_ramp, stop, out_edge, vdd)
@@ -177,15 +219,14 @@ def search(cell, corner, guesses, data_ramp, clock_ramp, preamble, folder):
                 if not math.isfinite(references[edge][bit]):
                     raise CheckError(f"bit {bit}: the output did not {edge} with D far from the "
                                      "clock edge")
-        for (kind, edge), (first, rows) in planned.items():
-            _, _, out_edge = levels(kind, edge, vdd)
+        for role, (first, rows) in planned.items():
+            _, _, out_edge = levels(*role[:2], vdd)
             for bit, row in zip(bits, rows):
                 if row is None:
                     continue
                 limit = (1 + PUSH_OUT) * references[out_edge][bit]
                 for slot, offset in enumerate(row):
-                    searches[(bit, kind, edge)].outcomes[offset] = \
-                        delays[first + slot][bit] <= limit
+                    searches[(bit, *role)].outcomes[offset] = delays[first + slot][bit] <= limit
     raise CheckError(f"a limit is not resolved after {ROUNDS} transients")
 
 
@@ -226,19 +267,20 @@ def check(cell, corner, path, thresholds, preamble, folder):
 
 
 def compare(cell, liberty, simulated):
-    """A line for every limit, and the count of Liberty values outside the allowed distance
-    from the simulated ones; both map (bit, kind, edge) to a limit in s."""
-    if set(liberty) != set(simulated):
+    """A line for every simulated limit, and the count of those from which the Liberty's value
+    lies further than allowed; liberty maps (bit, kind, edge) and simulated (bit, kind, edge,
+    history) to a limit in s."""
+    if {key[:3] for key in simulated} != set(liberty):
         raise CheckError("the simulated limits are not those that the Liberty gives")
     lines, outside = [], 0
-    for (bit, kind, edge), value in sorted(simulated.items()):
+    for (bit, kind, edge, history), value in sorted(simulated.items()):
         stated = liberty[(bit, kind, edge)]
         off = stated - value
         far = abs(off) > allowed(value)
         outside += far
-        lines.append(f"[flop_check] {cell.flops[bit]['next_state']} {kind} of a {edge} D: "
-                     f"simulated {value * 1e12:.2f} ps, Liberty {stated * 1e12:.2f} ps, "
-                     f"off by {off * 1e12:+.2f} ps"
+        lines.append(f"[flop_check] {cell.flops[bit]['next_state']} {kind} of a {edge} D, "
+                     f"{HISTORY_TEXT[history]}: simulated {value * 1e12:.2f} ps, Liberty "
+                     f"{stated * 1e12:.2f} ps, off by {off * 1e12:+.2f} ps"
                      + (f", more than the {allowed(value) * 1e12:.2f} ps allowed" if far else ""))
     return lines, outside
 

@@ -24,20 +24,33 @@ def test_a_hold_stores_the_old_level_and_a_setup_the_new(kind, edge, expected):
     assert flop_check.levels(kind, edge, VDD) == expected
 
 
-def test_data_comes_to_its_old_level_long_before_the_clock_edge():
+def test_a_preceding_pulse_clocks_in_the_old_output_after_every_setup_data_edge():
     ramp = 0.29e-9
     middle, _ = flop_check.timing(ramp, ramp, [("hold", -40 * PS)])
-    assert middle == pytest.approx(flop_check.START + ramp + flop_check.PRIOR)
-    wave = flop_check.data_wave("hold", "rise", -40 * PS, middle, ramp, VDD)
-    times, levels = zip(*wave.points)
+    assert middle == pytest.approx(flop_check.START + ramp / 2 + flop_check.CHANGE)
+    times, levels = zip(*flop_check.clock_wave(middle, ramp, VDD).points)
+    assert levels == (0.0, 0.0, VDD, VDD, 0.0, 0.0, VDD)
+    assert (times[1] + times[2]) / 2 == pytest.approx(middle - flop_check.PULSE)
+    assert (times[3] + times[4]) / 2 == pytest.approx(middle - flop_check.PULSE
+                                                      + flop_check.HIGH)
+    assert (times[5] + times[6]) / 2 == pytest.approx(middle)
+    # Held, D stands at its old level until the tested edge
+    times, levels = zip(*flop_check.data_wave("setup", "fall", "held", 100 * PS, middle, ramp,
+                                              VDD).points)
+    assert levels == (VDD, VDD, 0.0)
+    assert (times[1] + times[2]) / 2 == pytest.approx(middle - 100 * PS)
+    # Changing every cycle, D takes its old level before the pulse
+    times, levels = zip(*flop_check.data_wave("setup", "rise", "changing", 100 * PS, middle,
+                                              ramp, VDD).points)
     assert levels == (VDD, VDD, 0.0, 0.0, VDD)
-    assert times[2] == pytest.approx(middle - flop_check.PRIOR)
-    # The tested edge of a hold lies after the clock edge by the offset, at its middle
+    assert (times[1] + times[2]) / 2 == pytest.approx(middle - flop_check.CHANGE)
+    # A hold copy's D takes the level to be stored after the pulse, and the tested edge lies
+    # after the clock edge by the offset
+    times, levels = zip(*flop_check.data_wave("hold", "rise", "changed", -40 * PS, middle, ramp,
+                                              VDD).points)
+    assert levels == (VDD, VDD, 0.0, 0.0, VDD)
+    assert (times[1] + times[2]) / 2 == pytest.approx(middle - flop_check.PRIOR)
     assert (times[3] + times[4]) / 2 == pytest.approx(middle - 40 * PS)
-    wave = flop_check.data_wave("setup", "fall", 100 * PS, middle, ramp, VDD)
-    times, levels = zip(*wave.points)
-    assert levels == (0.0, 0.0, VDD, VDD, 0.0)
-    assert (times[3] + times[4]) / 2 == pytest.approx(middle - 100 * PS)
 
 
 def test_the_stop_leaves_the_latest_hold_edge_time_to_settle():
@@ -47,19 +60,39 @@ def test_the_stop_leaves_the_latest_hold_edge_time_to_settle():
     assert stop == pytest.approx(middle + 300 * PS + ramp / 2 + flop_check.TAIL)
 
 
-def test_a_setup_that_reaches_back_to_the_preceding_edge_is_refused():
-    cell = Cell(dict(ONE_BIT, flop=[dict(ONE_BIT["flop"][0], slave="s1")]))
+ONE_BIT_SLAVE = dict(ONE_BIT, flop=[dict(ONE_BIT["flop"][0], slave="s1")])
+
+
+@pytest.mark.parametrize("copy, words", [
+    (("setup", "rise", "held", [flop_check.PULSE - flop_check.HIGH]), "reaches back"),
+    (("hold", "rise", "changed", [-flop_check.PRIOR + 0.2e-9]), "reaches back"),
+])
+def test_an_offset_that_reaches_back_to_an_earlier_edge_is_refused(copy, words):
     corner = {"name": "tt", "vdd": VDD}
-    copies = [("setup", "rise", [flop_check.PRIOR + 1e-9])]
-    with pytest.raises(flop_check.CheckError, match="reaches back"):
-        flop_check.deck(cell, corner, copies, 0.29e-9, 0.29e-9, "* models\n")
+    with pytest.raises(flop_check.CheckError, match=words):
+        flop_check.deck(Cell(ONE_BIT_SLAVE), corner, [copy], 0.29e-9, 0.29e-9, "* models\n")
+
+
+@pytest.mark.parametrize("setup, hold", [(300 * PS, -40 * PS), (1.9e-9, -1.4e-9)])
+def test_offsets_clear_of_the_earlier_edges_are_taken(setup, hold):
+    corner = {"name": "tt", "vdd": VDD}
+    copies = [("setup", "rise", "held", [setup]), ("hold", "rise", "changed", [hold])]
+    flop_check.deck(Cell(ONE_BIT_SLAVE), corner, copies, 0.29e-9, 0.29e-9, "* models\n")
+
+
+def test_slow_edges_that_overlap_the_pulse_are_refused():
+    corner = {"name": "tt", "vdd": VDD}
+    with pytest.raises(flop_check.CheckError, match="overlaps the preceding clock pulse"):
+        flop_check.deck(Cell(ONE_BIT_SLAVE), corner, [("setup", "rise", "held", [0.5e-9])],
+                        0.29e-9, 1.2e-9, "* models\n")
 
 
 def test_every_copy_sets_its_slave_and_the_other_bit_keeps_its_own_offset():
     cell = Cell(dict(TWO_BITS, flop=[dict(entry, slave=f"s{index}")
                                      for index, entry in enumerate(TWO_BITS["flop"])]))
     corner = {"name": "tt", "vdd": VDD}
-    text, middle, stop = flop_check.deck(cell, corner, [("hold", "fall", [-10 * PS, -20 * PS])],
+    text, middle, stop = flop_check.deck(cell, corner,
+                                         [("hold", "fall", "changed", [-10 * PS, -20 * PS])],
                                          0.29e-9, 0.29e-9, "* models\n")
     print(text)
     # A hold of a falling D stores its old 1, so Q rises from 0 and the slave starts high
@@ -124,28 +157,43 @@ def test_a_bracket_is_resolved_just_inside_the_resolution(width, resolved):
 def test_the_liberty_must_lie_within_five_percent_or_two_ps(simulated, stated, outside):
     cell = Cell(ONE_BIT)
     lines, count = flop_check.compare(cell, {(0, "hold", "fall"): stated * PS},
-                                      {(0, "hold", "fall"): simulated * PS})
+                                      {(0, "hold", "fall", "changed"): simulated * PS})
     print(lines[0])
     assert count == outside
     assert ("more than" in lines[0]) == bool(outside)
 
 
+@pytest.mark.parametrize("held, changing", [(103.2, 102.1), (102.1, 103.2)])
+def test_every_history_of_a_setup_is_held_to_the_one_liberty_value(held, changing):
+    cell = Cell(ONE_BIT)
+    stated = {(0, "setup", "fall"): 98.0 * PS}
+    simulated = {(0, "setup", "fall", "held"): held * PS,
+                 (0, "setup", "fall", "changing"): changing * PS}
+    lines, count = flop_check.compare(cell, stated, simulated)
+    print("\n".join(lines))
+    # 5% of 103.2 ps is 5.16 ps, which 98 ps misses, and 5% of 102.1 ps is 5.1 ps, which it meets
+    assert count == 1
+    far = [line for line in lines if "more than" in line]
+    assert len(far) == 1 and ("D held" in far[0]) == (held > changing)
+
+
 def test_the_count_takes_every_limit_whatever_its_order():
     cell = Cell(ONE_BIT)
     keys = [(0, kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
-    simulated = {key: 50 * PS for key in keys}
-    stated = dict(simulated)
+    simulated = {(0, *role): 50 * PS for role in flop_check.ROLES}
+    stated = {key: 50 * PS for key in keys}
     stated[keys[0]], stated[keys[3]] = 60 * PS, 40 * PS
     _, count = flop_check.compare(cell, stated, simulated)
     _, reversed_count = flop_check.compare(cell, dict(reversed(list(stated.items()))),
                                            dict(reversed(list(simulated.items()))))
-    assert count == reversed_count == 2
+    # Both histories of the setup of a rising D, and the hold of a falling D
+    assert count == reversed_count == 3
 
 
 def test_limits_that_the_liberty_does_not_give_are_refused():
     cell = Cell(ONE_BIT)
     with pytest.raises(flop_check.CheckError, match="not those"):
-        flop_check.compare(cell, {(0, "hold", "fall"): 0.0}, {(0, "hold", "rise"): 0.0})
+        flop_check.compare(cell, {(0, "hold", "fall"): 0.0}, {(0, "hold", "rise", "changed"): 0.0})
 
 
 # The measurement
