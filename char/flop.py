@@ -24,13 +24,19 @@ TAIL = 1.5e-9            # settling time after the later of the clock and data e
 STEP = 50e-12
 STEPS_PER_RAMP = 40
 LATE = 0.5e-9            # a data edge this far past both ramps passes surely
-# Every copy's D comes from the opposite level to its old one in a fast edge, and reaches the
-# old level PRIOR before the clock edge or any tested D edge starts, as in a register whose
-# data changes every cycle: after a D edge the stack nodes of the clocked inverters take
-# microseconds to settle, and a start from D held for ever gave holds of dyn_dff_1 3 to 4.5 ps
-# shorter. A longer PRIOR costs every copy its time steps
+# Every copy stands in a register that the preceding clock edge loaded: a clock pulse before
+# the tested edge clocks in the old output. A setup copy's data has its old level through the
+# pulse, from the operating point, as in a register that holds its data, or from an edge
+# PULSE_AFTER before the pulse, as in a register whose data changes every cycle, and the
+# Liberty takes the larger of the two setups. A hold copy's data takes its old level as the
+# pulse falls, PRIOR before the clock edge or any tested data edge starts: the stack nodes
+# of the clocked inverters take microseconds to settle after a D edge, and a start from D
+# held for ever gave holds of dyn_dff_1 3 to 4.5 ps shorter. A longer PRIOR costs every copy
+# its time steps
 PRIOR = 1e-9
-PRIOR_RAMP = 30e-12
+PRIOR_RAMP = 30e-12      # ramp of every edge before the tested ones, the pulse's too
+PULSE_AFTER = 0.8e-9     # the pulse rises this long after a changing setup's data edge ends
+HIGH = 0.5e-9            # and stays high this long
 EARLY = 0.2e-9           # a data edge this far on the wrong side of both ramps fails surely
 RAMP_SHARE = 0.1         # a first sweep spreads by this share of the slews' change at least
 DATA_SLOPE = 0.25        # shift of a limit over the change of the data slew, before one is known
@@ -63,14 +69,18 @@ def bit_nodes(copy, flop):
     return f"{node(flop['next_state'])}_{copy}", f"{node(flop['output'])}_{copy}"
 
 
-# Constraint transients: one rising clock edge. Every copy tests one kind and data edge in
-# each bit, and starts from the output's old level, which an initial condition on the slave's
-# storage node sets, with the clock low. Its data starts from the opposite of its old level
-# and reaches the old level PRIOR before the first tested edge, which the master follows. A
-# setup copy's data moves to the new level before the clock edge, and a hold copy's data,
-# which holds the level to be stored, moves away after it.
+# Constraint transients: a clock pulse, then the tested rising clock edge. Every copy tests
+# one kind, data edge and history in each bit, and starts from the output's old level, which
+# an initial condition on the slave's storage node sets, with the clock low, and which the
+# pulse clocks in again. A setup copy's data moves to the new level before the tested clock
+# edge, and a hold copy's data, which holds the level to be stored, moves away after it.
 
-ROLES = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+HISTORIES = {"setup": ("held", "changing"), "hold": ("changed",)}
+ROLES = [(kind, edge, history) for kind in KINDS for edge in EDGES for history in HISTORIES[kind]]
+CHANGING_START = jobs.START                                   # a changing setup's data edge
+PULSE_START = CHANGING_START + PRIOR_RAMP + PULSE_AFTER         # the pulse's rise
+FALL_START = PULSE_START + PRIOR_RAMP + HIGH                    # its fall
+HOLD_START = FALL_START                                         # a hold copy's data edge
 
 
 def offset_bounds(data_ramp, clock_ramp):
@@ -85,16 +95,23 @@ def old_levels(kind, edge, vdd):
     return data, output
 
 
+def start_level(kind, edge, history, vdd):
+    """The data's level at the operating point: its old level where it is held, and the
+    opposite where an edge brings it to its old level."""
+    data, _ = old_levels(kind, edge, vdd)
+    return data if history == "held" else vdd - data
+
+
 def clock_timing(roles, offsets, data_ramp, clock_ramp):
     """Middle of the clock edge and stop time of a sweep, so that every tested data edge and
-    the clock edge start PRIOR after the preceding data edge, which runs from START, and the
-    outputs settle before the stop."""
+    the clock edge start PRIOR after a hold copy's data edge, and the outputs settle before
+    the stop."""
     before = [0.0]
     after = [0.0]
-    for (kind, _), bits in zip(roles, offsets):
+    for (kind, _, _), bits in zip(roles, offsets):
         for offset in bits:
             (before if kind == "setup" else after).append(offset)
-    middle = (jobs.START + PRIOR_RAMP + PRIOR + data_ramp / 2 + max(max(before), -min(after))
+    middle = (HOLD_START + PRIOR_RAMP + PRIOR + data_ramp / 2 + max(max(before), -min(after))
               + clock_ramp / 2)
     stop = middle + max(clock_ramp / 2, max(after) + data_ramp / 2) + TAIL
     return middle, stop
@@ -108,12 +125,12 @@ def constraint_circuit(cell, corner, netlist, roles):
     lines = [spice.header(f"{cell.name} setup and hold at {corner['name']}, {len(roles)} copies",
                           corner, netlist), f"vvdd vdd 0 {vdd}",
              f"v{node(clock)} {node(clock)} 0 pwl(0 0 1000 0)"]
-    for copy, (kind, edge) in enumerate(roles):
-        data_level, output_level = old_levels(kind, edge, vdd)
+    for copy, (kind, edge, history) in enumerate(roles):
+        _, output_level = old_levels(kind, edge, vdd)
+        start = start_level(kind, edge, history, vdd)
         pins = {clock: node(clock)}
         for flop in cell.flops:
             data, output = bit_nodes(copy, flop)
-            start = vdd - data_level
             lines.append(f"v{data} {data} 0 pwl(0 {start:g} 1000 {start:g})")
             pins[flop["next_state"]] = data
             pins[flop["output"]] = output
@@ -123,22 +140,32 @@ def constraint_circuit(cell, corner, netlist, roles):
     return "\n".join(lines) + "\n.end\n"
 
 
+def data_wave(kind, edge, history, centre, data_ramp, vdd):
+    """Data of one copy and bit, whose tested edge has its middle at centre."""
+    data_level, _ = old_levels(kind, edge, vdd)
+    wave = Waveform(start_level(kind, edge, history, vdd))
+    if history != "held":
+        wave.edge(CHANGING_START if history == "changing" else HOLD_START, PRIOR_RAMP,
+                  data_level)
+    wave.edge(centre - data_ramp / 2, data_ramp, vdd - data_level)
+    return wave
+
+
 def constraint_commands(cell, corner, roles, offsets, data_ramp, clock_ramp, path):
     """Commands of one sweep: offsets holds, for each copy, the offset of each bit."""
     vdd = corner["vdd"]
     middle, stop = clock_timing(roles, offsets, data_ramp, clock_ramp)
     clock = Waveform(0.0)
+    clock.edge(PULSE_START, PRIOR_RAMP, vdd)
+    clock.edge(FALL_START, PRIOR_RAMP, 0.0)
     clock.edge(middle - clock_ramp / 2, clock_ramp, vdd)
     lines = [f"alter @v{node(cell.clocks[0])}[pwl] = {clock.text()}"]
     vectors = []
-    for copy, ((kind, edge), bits) in enumerate(zip(roles, offsets)):
-        data_level, _ = old_levels(kind, edge, vdd)
+    for copy, ((kind, edge, history), bits) in enumerate(zip(roles, offsets)):
         for flop, offset in zip(cell.flops, bits):
             data, output = bit_nodes(copy, flop)
             centre = middle - offset if kind == "setup" else middle + offset
-            wave = Waveform(vdd - data_level)
-            wave.edge(jobs.START, PRIOR_RAMP, data_level)
-            wave.edge(centre - data_ramp / 2, data_ramp, vdd - data_level)
+            wave = data_wave(kind, edge, history, centre, data_ramp, vdd)
             lines.append(f"alter @v{data}[pwl] = {wave.text()}")
             vectors.append(f"v({output})")
     step = max(STEP, max(data_ramp, clock_ramp) / STEPS_PER_RAMP)
@@ -168,7 +195,7 @@ def sweep_delays(cell, data, roles, offsets, data_ramp, clock_ramp, vdd):
     middle, stop = clock_timing(roles, offsets, data_ramp, clock_ramp)
     time = data["time"]
     found = []
-    for copy, (kind, edge) in enumerate(roles):
+    for copy, (kind, edge, _) in enumerate(roles):
         found.append([test_delay(time, data[f"v({bit_nodes(copy, flop)[1]})"],
                                  middle - clock_ramp / 2, middle, stop,
                                  output_edge(kind, edge), vdd)
@@ -383,77 +410,114 @@ class ConstraintSweeper:
         self.close(exception[0] is not None)
 
 
-def limit_keys(cell):
+def limit_keys(cell, out_edge):
+    """A key (bit, kind, edge, history) for every limit that the search brackets whose output
+    moves on out_edge."""
+    return [(bit, *role) for bit in range(len(cell.flops)) for role in ROLES
+            if output_edge(*role[:2]) == out_edge]
+
+
+def table_keys(cell, out_edge):
+    """A key (bit, kind, edge) for every limit that the Liberty carries whose output moves on
+    out_edge."""
     return [(bit, kind, edge) for bit in range(len(cell.flops)) for kind in KINDS
-            for edge in EDGES]
+            for edge in EDGES if output_edge(kind, edge) == out_edge]
+
+
+def joined_ends(limits, key):
+    """Bracket of the larger of the limits of every history of key, (bit, kind, edge): the
+    larger limit lies above the highest failing end and at most at the highest passing end.
+    A missing end is None."""
+    ends = [limits[(*key, history)].ends() for history in HISTORIES[key[1]]]
+    lows = [low for low, _ in ends if low is not None]
+    highs = [high for _, high in ends]
+    return (max(lows) if lows else None), (None if None in highs else max(highs))
+
+
+def open_keys(limits, keys):
+    """Keys of the limits to sweep again: every unresolved limit of a history whose bracket
+    of the larger limit is open, unless its passing end lies below that bracket."""
+    found = []
+    for key in keys:
+        low, high = joined_ends(limits, key)
+        if low is not None and high is not None and resolved(low, high):
+            continue
+        for history in HISTORIES[key[1]]:
+            limit = limits[(*key, history)]
+            own_high = limit.ends()[1]
+            if not limit.resolved() and (own_high is None or low is None or own_high > low):
+                found.append((*key, history))
+    return found
 
 
 def plan_copies(limits, offsets, bits):
     """Roles and offsets of the copies of one sweep: for each role with an open limit in any
-    bit, one copy for each slot, in which a bit whose limit of that role is resolved repeats
+    bit, one copy for each slot, in which a bit whose limit of that role is not swept repeats
     its passing end and is not recorded."""
     roles, chosen = [], []
-    for kind, edge in ROLES:
-        keys = [(bit, kind, edge) for bit in range(bits)]
+    for role in ROLES:
+        keys = [(bit, *role) for bit in range(bits)]
+        if not any(key in limits for key in keys):
+            continue
         slots = max((len(offsets[key]) for key in keys if key in offsets), default=0)
         for slot in range(slots):
-            roles.append((kind, edge))
+            roles.append(role)
             chosen.append([offsets[key][slot] if key in offsets and slot < len(offsets[key])
                            else None for key in keys])
-    filled = [[offset if offset is not None else limits[(bit, kind, edge)].ends()[1]
-               for bit, offset in enumerate(row)] for (kind, edge), row in zip(roles, chosen)]
+    filled = [[offset if offset is not None else limits[(bit, *role)].ends()[1]
+               for bit, offset in enumerate(row)] for role, row in zip(roles, chosen)]
     return roles, filled, chosen
 
 
-def search_point(cell, data_ramp, clock_ramp, sweeper, predictions):
-    """Brackets of every limit of one point, and the sweeps taken; predictions maps each key
-    to (offset, half-width) or to None.
+def search_point(cell, out_edge, data_ramp, clock_ramp, sweeper, predictions):
+    """Brackets of every limit of one point whose output moves on out_edge, and the sweeps
+    taken; predictions maps each key to (offset, half-width) or to None.
 
-    The first sweep adds a setup copy of each data edge at the surely passing offset, whose
-    delays are the references of the push-out of every limit whose output moves the same
-    way."""
+    The first sweep adds a setup copy at the surely passing offset, with its data held, whose
+    delays are the references of the push-out of every limit. A point ends once the larger
+    limit of the histories of each kind and data edge is resolved."""
     lowest, highest = offset_bounds(data_ramp, clock_ramp)
     bits = len(cell.flops)
-    limits = {key: Limit(lowest, highest) for key in limit_keys(cell)}
+    limits = {key: Limit(lowest, highest) for key in limit_keys(cell, out_edge)}
     offsets = {key: first_offsets(limit, predictions.get(key)) for key, limit in limits.items()}
     roles, filled, chosen = plan_copies(limits, offsets, bits)
-    references = [("setup", "rise"), ("setup", "fall")]
-    roles = references + roles
-    filled = [[highest] * bits, [highest] * bits] + filled
-    chosen = [[None] * bits, [None] * bits] + chosen
+    roles = [("setup", out_edge, "held")] + roles
+    filled = [[highest] * bits] + filled
+    chosen = [[None] * bits] + chosen
     sweeps = 0
     while True:
         delays = sweeper.sweep(roles, filled, data_ramp, clock_ramp)
         sweeps += 1
         if sweeps == 1:
-            found = {output_edge(*role): row for role, row in zip(references, delays)}
-            for (bit, kind, edge), limit in limits.items():
-                limit.reference = found[output_edge(kind, edge)][bit]
+            for (bit, kind, _, _), limit in limits.items():
+                limit.reference = delays[0][bit]
                 if not math.isfinite(limit.reference):
-                    raise measure.MeasureError(f"bit {bit} {edge}: the output did not switch "
-                                               "with the data edge far from the clock edge")
+                    raise measure.MeasureError(f"bit {bit} {out_edge}: the output did not "
+                                               "switch with the data edge far from the clock "
+                                               "edge")
                 if kind == "setup":
                     limit.record(highest, limit.reference)
         swept = {}
-        for (kind, edge), row, measured in zip(roles, chosen, delays):
+        for role, row, measured in zip(roles, chosen, delays):
             for bit, (offset, delay) in enumerate(zip(row, measured)):
                 if offset is not None:
-                    entry = swept.setdefault((bit, kind, edge), ([], []))
+                    entry = swept.setdefault((bit, *role), ([], []))
                     entry[0].append(offset)
                     entry[1].append(delay)
         for key, (offsets_swept, delays_swept) in swept.items():
             limits[key].record_sweep(offsets_swept, delays_swept)
-        open_keys = [key for key, limit in limits.items() if not limit.resolved()]
-        if not open_keys or sweeps >= SWEEP_LIMIT:
+        sweeping = open_keys(limits, table_keys(cell, out_edge))
+        if not sweeping or sweeps >= SWEEP_LIMIT:
             break
         offsets = {}
-        for key in open_keys:
+        for key in sweeping:
             try:
                 offsets[key] = next_offsets(limits[key])
             except measure.MeasureError as error:
-                raise measure.MeasureError(f"bit {key[0]} {key[1]} of a {key[2]} data edge at "
-                                           f"ramps of {data_ramp * 1e12:.1f} ps (data) and "
-                                           f"{clock_ramp * 1e12:.1f} ps (clock): {error}") from error
+                raise measure.MeasureError(
+                    f"bit {key[0]} {key[1]} of a {key[2]} data edge, {key[3]}, at ramps of "
+                    f"{data_ramp * 1e12:.1f} ps (data) and {clock_ramp * 1e12:.1f} ps (clock): "
+                    f"{error}") from error
         roles, filled, chosen = plan_copies(limits, offsets, bits)
     return limits, sweeps
 
@@ -487,37 +551,45 @@ def predict(values, row, column, axis, kind):
     return last + shift, max(LEAST_SPREAD, SPREAD * abs(shift), RAMP_SHARE * moved)
 
 
-def run_constraints(cell, corner, netlist, header, folder):
-    """Setup and hold of every data input, rising and falling, on the constraint grid."""
+def run_constraints(cell, corner, netlist, header, folder, out_edge):
+    """Setup and hold of every data input on the constraint grid whose output moves on
+    out_edge: the setup of that data edge and the hold of the other. A setup is the larger of
+    those of its histories."""
     axis = [value * 1e-9 for value in header["flop_axis"]]
     thresholds = header["thresholds"]
-    keys = limit_keys(cell)
-    values = {key: {} for key in keys}
-    brackets = {key: {} for key in keys}
+    keys = limit_keys(cell, out_edge)
+    found = {key: {} for key in keys}
+    values = {key: {} for key in table_keys(cell, out_edge)}
+    brackets = {key: {} for key in table_keys(cell, out_edge)}
     unresolved = []
     with ConstraintSweeper(cell, corner, netlist, folder) as sweeper:
         for row, data_slew in enumerate(axis):
             for column, clock_slew in enumerate(axis):
                 data_ramp = ramp_time(data_slew, thresholds, "rise")
                 clock_ramp = ramp_time(clock_slew, thresholds, "rise")
-                predictions = {key: predict(values[key], row, column, axis, key[1])
+                predictions = {key: predict(found[key], row, column, axis, key[1])
                                for key in keys}
-                limits, _ = search_point(cell, data_ramp, clock_ramp, sweeper, predictions)
+                limits, _ = search_point(cell, out_edge, data_ramp, clock_ramp, sweeper,
+                                         predictions)
                 for key, limit in limits.items():
-                    low, high = limit.ends()
+                    high = limit.ends()[1]
+                    if high is not None:
+                        found[key][(row, column)] = high
+                for key in values:
+                    low, high = joined_ends(limits, key)
                     if high is None or low is None:
                         raise measure.MeasureError(f"{cell.name} {corner['name']}: bit {key[0]} "
                                                    f"{key[1]} {key[2]} has no bracket")
                     values[key][(row, column)] = high
                     brackets[key][(row, column)] = (low, high)
-                    if not limit.resolved():
+                    if not resolved(low, high):
                         pin = cell.flops[key[0]]["next_state"]
                         unresolved.append((pin, key[1], key[2], (row, column), (low, high)))
         transients, copies = sweeper.transients, sweeper.copies
     tables = {}
-    for (bit, kind, edge), found in values.items():
+    for (bit, kind, edge), table_values in values.items():
         pin = cell.flops[bit]["next_state"]
-        table = np.array([[found[(row, column)] for column in range(len(axis))]
+        table = np.array([[table_values[(row, column)] for column in range(len(axis))]
                           for row in range(len(axis))])
         tables.setdefault(pin, {}).setdefault(kind, {})[edge] = table
     return {"tables": tables, "brackets": brackets, "unresolved": unresolved,

@@ -31,13 +31,11 @@ ABSOLUTE = 2e-12        # or within this
 ENDED = 0.1             # an output stands within this share of VDD of its rail
 KINDS = ("setup", "hold")
 EDGES = ("rise", "fall")
-# What D did before the tested edge: a setup is searched with D held at its old level, as in
-# a register that holds its data, and with D changing every cycle, and a hold with D taking
-# the level to be stored after the preceding clock edge
-HISTORIES = {"setup": ("held", "changing"), "hold": ("changed",)}
+# What D did before the tested edge, in the characteriser's roles: a setup is searched with D
+# held at its old level, as in a register that holds its data, and with D changing every
+# cycle, and a hold with D taking the level to be stored after the preceding clock edge
 HISTORY_TEXT = {"held": "D held", "changing": "D changing every cycle",
                 "changed": "D changed after the preceding clock edge"}
-ROLES = [(kind, edge, history) for kind in KINDS for edge in EDGES for history in HISTORIES[kind]]
 
 
 class CheckError(RuntimeError):
@@ -186,9 +184,9 @@ def search(cell, corner, guesses, data_ramp, clock_ramp, preamble, folder):
     far = clock_ramp / 2 + data_ramp / 2 + FAR
     bits = range(len(cell.flops))
     searches = {(bit, kind, edge, history): Search(guesses[(bit, kind, edge)])
-                for bit in bits for kind, edge, history in ROLES}
+                for bit in bits for kind, edge, history in flop.ROLES}
     for transient in range(ROUNDS):
-        open_roles = [role for role in ROLES
+        open_roles = [role for role in flop.ROLES
                       if any(not searches[(bit, *role)].resolved() for bit in bits)]
         if not open_roles:
             return {key: found.bracket()[1] for key, found in searches.items()}, transient

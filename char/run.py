@@ -46,9 +46,12 @@ def library_scales(header):
 
 
 def flop_plan(cell, corner, header, netlist, folder):
-    """The jobs of a flip-flop at one corner, the constraint search first as the longest."""
-    return [("constraints", ("constraints",),
-             lambda: flop.run_constraints(cell, corner, netlist, header, folder / "constraints")),
+    """The jobs of a flip-flop at one corner, the constraint searches of each output edge first
+    as the longest."""
+    return [*[(f"constraints_{edge}", ("constraints", edge),
+               lambda edge=edge: flop.run_constraints(cell, corner, netlist, header,
+                                                      folder / f"constraints_{edge}", edge))
+              for edge in flop.EDGES],
             ("clock_arcs", ("clock_arcs",),
              lambda: flop.run_arcs(cell, corner, netlist, header, folder / "clock_arcs",
                                    CAPACITANCE_POINT[0])),
@@ -110,10 +113,12 @@ def assemble_flop(cell, header, outcomes):
     for pin, found in arcs["capacitance"].items():
         rise, fall = found["rise"] / capacitance_scale, found["fall"] / capacitance_scale
         result["capacitance"][pin] = {"rise": rise, "fall": fall, "capacitance": max(rise, fall)}
-    for pin, kinds in outcomes[("constraints",)]["tables"].items():
-        result["constraints"][pin] = {kind: {edge: table / time_scale
-                                             for edge, table in edges.items()}
-                                      for kind, edges in kinds.items()}
+    for edge in flop.EDGES:
+        for pin, kinds in outcomes[("constraints", edge)]["tables"].items():
+            for kind, edges in kinds.items():
+                for data_edge, table in edges.items():
+                    result["constraints"].setdefault(pin, {}).setdefault(kind, {})[data_edge] = \
+                        table / time_scale
     for when, power in outcomes[("leakage",)]["powers"].items():
         result["leakage"][when] = power / scales["power"]
     return result
@@ -195,7 +200,7 @@ def characterise(cells, corners, header, workers):
         # Start the flip-flops' constraint searches first, as the longest jobs, and gather
         # the outcomes in the order of the plan
         order = {label: index for index, (_, label) in enumerate(planned)}
-        planned.sort(key=lambda entry: entry[1][3] != ("constraints",))
+        planned.sort(key=lambda entry: entry[1][3][0] != "constraints")
         for job, label in planned:
             tasks[pool.submit(timed, job)] = label
         total = len(tasks)

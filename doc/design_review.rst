@@ -1,14 +1,14 @@
 Design review
 =============
 
-Five reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized, and N1 to N5 in the review of the plan's budget change after dyn_xc_nand2_1 landed. H1 was found in the hold tables after the flip-flops landed. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
+Five reviews of the plan raised the findings in the table below: R1 to R14 in the first, cases 1 to 5 in the second, L1 to L5 in the review of the plan's latch-clocking change, M1 to M5 in the review of the plan's changes after dyn_and4_1 was resized, and N1 to N5 in the review of the plan's budget change after dyn_xc_nand2_1 landed. H1 was found in the hold tables after the flip-flops landed, and H2 in their setup tables after H1 was mended. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it in the repository today. Where the part is not built yet, the row names the step of the plan that brings it and its row in ``signoff/pending``, which stays until the part is built.
 
 A check named in the table is part of ``signoff run signoff/dyn.toml``, which judges dyn_and4_1, dyn_dcvs_nand2_1, dyn_xc_nand2_1, dyn_dff_1, dyn_dff2_1 and the routed showcase block.
 
 Severity
 --------
 
-The reviews of the latch-clocking change, of the changes after the resize and of the budget change gave their own severities, which L1 to L5, M1 to M5 and N1 to N5 keep, and H1 took its severity from its finding. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
+The reviews of the latch-clocking change, of the changes after the resize and of the budget change gave their own severities, which L1 to L5, M1 to M5 and N1 to N5 keep, and H1 and H2 took theirs from their findings. The reviews behind R1 to R14 and cases 1 to 5 gave none, so their severities were assigned for this table by reading each finding against the scale below.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +210,11 @@ Findings
      - high
      - Tables add 174 ps, window holds rise over their cells' centres, flip-flop searches start after a D edge.
      - Spec rows ``CELL_window_between_failures`` and ``CELL_constraints_174``.
+   * - H2
+     - With a clock edge after D's change, flip-flop benches found falling-D setups 6.0 to 11.7 ps over the Liberty.
+     - high
+     - A clock pulse loads old Q; the Liberty takes the larger setup, D held or changing.
+     - Spec rows ``CELL_constraints_174``.
 
 Late-fall run
 -------------

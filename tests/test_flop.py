@@ -204,9 +204,9 @@ def test_every_data_edge_starts_after_the_start_and_ends_before_the_stop():
     ramp = 4.18e-9
     low, high = flop.offset_bounds(ramp, 0.03e-9)
     roles = flop.ROLES
-    offsets = [[low], [high], [low], [high]]
+    offsets = [[low] if index % 2 else [high] for index in range(len(roles))]
     middle, stop = flop.clock_timing(roles, offsets, ramp, 0.03e-9)
-    for (kind, _), (offset,) in zip(roles, offsets):
+    for (kind, _, _), (offset,) in zip(roles, offsets):
         centre = middle - offset if kind == "setup" else middle + offset
         assert centre - ramp / 2 >= flop.jobs.START - 1e-18
         assert centre + ramp / 2 < stop
@@ -217,37 +217,64 @@ def test_each_copy_starts_from_the_old_levels():
                                      enumerate(TWO_BITS["flop"])]))
     deck = flop.constraint_circuit(cell, {"name": "tt", "process": "tt", "vdd": 1.2,
                                           "temp": 25}, "cell.spice",
-                                   [("setup", "fall"), ("hold", "fall")])
+                                   [("setup", "fall", "held"), ("hold", "fall", "changed"),
+                                    ("setup", "fall", "changing")])
     print(deck)
-    # A setup of a falling edge has Q high, so the slave node low, and D comes to its old
-    # high level from low
-    assert "vd0_0 d0_0 0 pwl(0 0 1000 0)" in deck
+    # A setup of a falling edge has Q high, so the slave node low; a held D stands at its old
+    # high level from the start, and a changing D comes to it from low
+    assert "vd0_0 d0_0 0 pwl(0 1.2 1000 1.2)" in deck
     assert ".ic v(xdut_0.s0)=0" in deck and ".ic v(xdut_0.s1)=0" in deck
+    assert "vd0_2 d0_2 0 pwl(0 0 1000 0)" in deck and ".ic v(xdut_2.s0)=0" in deck
     # A hold of a falling edge keeps the old 1 of D, and Q rises to it from 0
     assert "vd1_1 d1_1 0 pwl(0 0 1000 0)" in deck
     assert ".ic v(xdut_1.s1)=1.2" in deck
 
 
+def alter_points(line):
+    """Times and levels of an altered source, without the level held to the end."""
+    points = [float(value) for value in line.split("= [")[1].rstrip("]").split()][:-2]
+    return points[0::2], points[1::2]
+
+
 @pytest.mark.parametrize("ramp", [0.03e-9, 4.18e-9])
-def test_data_reaches_its_old_level_well_before_the_first_tested_edge(ramp):
+def test_the_pulse_clocks_the_old_output_in_after_every_setup_data_edge(ramp):
     cell = Cell(TWO_BITS)
     roles = flop.ROLES
     low, high = flop.offset_bounds(ramp, 0.03e-9)
-    offsets = [[high, high], [low, high], [low, low], [high, low]]
+    offsets = [[high, low] if index % 2 else [low, high] for index in range(len(roles))]
     lines = flop.constraint_commands(cell, {"vdd": 1.2}, roles, offsets, ramp, 0.03e-9,
                                      "sweep.txt")
     middle, _ = flop.clock_timing(roles, offsets, ramp, 0.03e-9)
-    firsts = [middle - 0.03e-9 / 2]
-    for line in lines:
-        if line.startswith("alter @vd"):
-            points = [float(value) for value in line.split("= [")[1].rstrip("]").split()]
-            times, levels = points[0::2], points[1::2]
+    times, levels = alter_points(lines[0])
+    assert lines[0].startswith("alter @vclk")
+    # The pulse, then the tested edge
+    assert levels == [0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2]
+    assert times[1] == pytest.approx(flop.PULSE_START)
+    assert times[3] == pytest.approx(flop.FALL_START)
+    assert (times[5] + times[6]) / 2 == pytest.approx(middle)
+    firsts = [times[5]]
+    data = [line for line in lines if line.startswith("alter @vd")]
+    assert len(data) == 2 * len(roles)
+    for index, line in enumerate(data):
+        kind, _, history = roles[index // 2]
+        times, levels = alter_points(line)
+        if history == "held":
+            # At the old level from the start, and away at the tested edge
+            assert levels[0] == levels[1] != levels[2]
+            tested = times[1]
+        else:
             # From the opposite level to the old one, and back at the tested edge
             assert levels[0] == levels[1] == levels[4] != levels[2] == levels[3]
-            assert times[2] == pytest.approx(flop.jobs.START + flop.PRIOR_RAMP)
-            firsts.append(times[3])
-            assert times[3] >= times[2] + flop.PRIOR - 1e-18
-    assert min(firsts) == pytest.approx(flop.jobs.START + flop.PRIOR_RAMP + flop.PRIOR,
+            if history == "changing":
+                assert times[2] + flop.PULSE_AFTER == pytest.approx(flop.PULSE_START)
+            else:
+                # A hold copy's data takes its old level as the pulse falls
+                assert kind == "hold" and times[1] == pytest.approx(flop.FALL_START)
+                assert times[3] >= times[2] + flop.PRIOR - 1e-18
+            tested = times[3]
+        assert tested > flop.FALL_START + flop.PRIOR_RAMP
+        firsts.append(tested)
+    assert min(firsts) == pytest.approx(flop.HOLD_START + flop.PRIOR_RAMP + flop.PRIOR,
                                         abs=ramp / 2 + 1e-15)
 
 
@@ -278,14 +305,64 @@ def test_a_test_from_the_wrong_level_is_refused():
 
 def test_copies_carry_every_bit_and_repeat_a_resolved_one():
     cell = Cell(TWO_BITS)
-    limits = {key: flop.Limit(-1e-10, 1e-10) for key in flop.limit_keys(cell)}
-    limits[(1, "setup", "rise")].reference = 1e-10
-    limits[(1, "setup", "rise")].record(5e-11, 1e-10)
-    offsets = {(0, "setup", "rise"): [1e-11, 2e-11], (1, "hold", "fall"): [3e-11]}
+    limits = {key: flop.Limit(-1e-10, 1e-10) for key in flop.limit_keys(cell, "fall")}
+    limits.update({key: flop.Limit(-1e-10, 1e-10) for key in flop.limit_keys(cell, "rise")})
+    limits[(1, "setup", "rise", "held")].reference = 1e-10
+    limits[(1, "setup", "rise", "held")].record(5e-11, 1e-10)
+    offsets = {(0, "setup", "rise", "held"): [1e-11, 2e-11],
+               (1, "hold", "fall", "changed"): [3e-11]}
     roles, filled, chosen = flop.plan_copies(limits, offsets, 2)
-    assert roles == [("setup", "rise"), ("setup", "rise"), ("hold", "fall")]
+    assert roles == [("setup", "rise", "held"), ("setup", "rise", "held"),
+                     ("hold", "fall", "changed")]
     assert chosen == [[1e-11, None], [2e-11, None], [None, 3e-11]]
     assert filled[0] == [1e-11, 5e-11]
+
+
+# The larger limit of the histories of a setup
+
+def setup_limits(held, changing):
+    """Limits of the setup of a rising D of one bit, each history's from its (failing,
+    passing) offsets in ps, either of which may be None."""
+    limits = {}
+    for history, ends in (("held", held), ("changing", changing)):
+        samples = {}
+        if ends[0] is not None:
+            samples[ends[0]] = 200.0
+        if ends[1] is not None:
+            samples[ends[1]] = 105.0
+        limits[(0, "setup", "rise", history)] = limit_with(samples)
+    return limits
+
+
+@pytest.mark.parametrize("held, changing", [((10, 12), (11, 13)), ((11, 13), (10, 12))])
+def test_the_larger_limit_lies_between_the_highest_ends(held, changing):
+    low, high = flop.joined_ends(setup_limits(held, changing), (0, "setup", "rise"))
+    assert (low, high) == pytest.approx((11 * PS, 13 * PS))
+
+
+@pytest.mark.parametrize("held, changing, expected", [
+    ((None, 12), (10, 13), (10, 13)), ((10, 13), (None, 12), (10, 13)),
+    ((10, None), (11, 12), (11, None)), ((11, 12), (10, None), (11, None)),
+])
+def test_a_missing_end_leaves_the_larger_limit_open_on_its_side(held, changing, expected):
+    low, high = flop.joined_ends(setup_limits(held, changing), (0, "setup", "rise"))
+    assert low == pytest.approx(expected[0] * PS)
+    assert high is None if expected[1] is None else high == pytest.approx(expected[1] * PS)
+
+
+@pytest.mark.parametrize("held, changing, swept", [
+    ((102.9, 103.1), (95, 101), []),
+    ((102.9, 103.1), (100, 104), ["changing"]),
+    ((102, 104), (95, 101), ["held"]),
+    ((102, 104), (101, 105), ["held", "changing"]),
+    ((102, 104), (95, None), ["held", "changing"]),
+    ((95, 101), (102.9, 103.1), []),
+    ((100, 104), (102.9, 103.1), ["held"]),
+])
+def test_a_history_is_swept_while_it_may_hold_the_larger_limit(held, changing, swept):
+    limits = setup_limits(held, changing)
+    found = flop.open_keys(limits, [(0, "setup", "rise")])
+    assert found == [(0, "setup", "rise", history) for history in swept]
 
 
 def test_a_leakage_state_with_the_clock_high_raises_it_before_the_data_move():
@@ -320,39 +397,99 @@ class FakeSweeper:
         self.transients += 1
         self.copies += len(roles)
         found = []
-        for (kind, edge), row in zip(roles, offsets):
-            reference = 100 * PS if flop.output_edge(kind, edge) == "rise" else 90 * PS
-            found.append([self.delay((bit, kind, edge), offset, reference)
+        for role, row in zip(roles, offsets):
+            reference = 100 * PS if flop.output_edge(*role[:2]) == "rise" else 90 * PS
+            found.append([self.delay((bit, *role), offset, reference)
                           for bit, offset in enumerate(row)])
         return found
 
 
-def test_a_point_resolves_every_limit_near_its_crossing():
+def all_keys(cell):
+    return [key for edge in flop.EDGES for key in flop.limit_keys(cell, edge)]
+
+
+@pytest.mark.parametrize("out_edge", flop.EDGES)
+def test_a_point_resolves_the_larger_limit_of_every_kind_and_edge(out_edge):
     cell = Cell(TWO_BITS)
-    crossings = {key: (17.3 + 3 * index) * PS for index, key in enumerate(flop.limit_keys(cell))}
+    crossings = {key: (17.3 + 3 * index) * PS for index, key in enumerate(all_keys(cell))}
+    # The held setup is the larger in one data edge and the changing one in the other
+    crossings[(0, "setup", "fall", "held")] = 60 * PS
     sweeper = FakeSweeper(crossings)
-    limits, sweeps = flop.search_point(cell, 0.1e-9, 0.1e-9, sweeper, {})
+    limits, sweeps = flop.search_point(cell, out_edge, 0.1e-9, 0.1e-9, sweeper, {})
+    assert sorted(limits) == sorted(flop.limit_keys(cell, out_edge))
+    for key in flop.table_keys(cell, out_edge):
+        low, high = flop.joined_ends(limits, key)
+        larger = max(crossings[(*key, history)] for history in flop.HISTORIES[key[1]])
+        assert flop.resolved(low, high)
+        assert low <= larger <= high + 1e-18
     for key, limit in limits.items():
         low, high = limit.ends()
-        assert limit.resolved()
         assert low <= crossings[key] <= high + 1e-18
     assert sweeps <= flop.SWEEP_LIMIT
 
 
+def test_the_searches_of_each_output_edge_share_no_role():
+    cell = Cell(ONE_BIT)
+    rising, falling = flop.limit_keys(cell, "rise"), flop.limit_keys(cell, "fall")
+    assert not set(rising) & set(falling)
+    assert sorted(rising + falling) == sorted((0, *role) for role in flop.ROLES)
+    assert (0, "hold", "fall", "changed") in rising and (0, "setup", "fall", "held") in falling
+
+
 def test_a_good_prediction_saves_sweeps():
     cell = Cell(ONE_BIT)
-    crossings = {key: 40 * PS for key in flop.limit_keys(cell)}
-    _, blind = flop.search_point(cell, 0.1e-9, 0.1e-9, FakeSweeper(crossings), {})
+    crossings = {key: 40 * PS for key in all_keys(cell)}
+    _, blind = flop.search_point(cell, "rise", 0.1e-9, 0.1e-9, FakeSweeper(crossings), {})
     predictions = {key: (41 * PS, 5 * PS) for key in crossings}
-    _, guided = flop.search_point(cell, 0.1e-9, 0.1e-9, FakeSweeper(crossings), predictions)
+    _, guided = flop.search_point(cell, "rise", 0.1e-9, 0.1e-9, FakeSweeper(crossings),
+                                  predictions)
     assert guided < blind
 
 
 def test_a_reference_that_does_not_switch_is_refused():
     cell = Cell(ONE_BIT)
-    crossings = {key: 1.0 for key in flop.limit_keys(cell)}
+    crossings = {key: 1.0 for key in all_keys(cell)}
     with pytest.raises(measure.MeasureError, match="did not switch"):
-        flop.search_point(cell, 0.1e-9, 0.1e-9, FakeSweeper(crossings), {})
+        flop.search_point(cell, "fall", 0.1e-9, 0.1e-9, FakeSweeper(crossings), {})
+
+
+@pytest.mark.parametrize("larger", ["held", "changing"])
+def test_the_tables_carry_the_larger_setup_of_the_two_histories(monkeypatch, tmp_path, larger):
+    cell = Cell(dict(ONE_BIT, flop=[dict(ONE_BIT["flop"][0], slave="s1")]))
+    smaller = "changing" if larger == "held" else "held"
+    crossings = {key: 20 * PS for key in all_keys(cell)}
+    for edge, shift in (("rise", 0.0), ("fall", 30 * PS)):
+        crossings[(0, "setup", edge, larger)] = 50 * PS + shift
+        crossings[(0, "setup", edge, smaller)] = 45 * PS + shift
+
+    class Sweeper(FakeSweeper):
+        def __init__(self, *arguments):
+            super().__init__(crossings)
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+    monkeypatch.setattr(flop, "ConstraintSweeper", Sweeper)
+    header = {"flop_axis": [0.0186, 0.174], "thresholds": {"slew_lower_rise": 20.0,
+                                                           "slew_upper_rise": 80.0}}
+    tables = {}
+    for out_edge in flop.EDGES:
+        found = flop.run_constraints(cell, {"name": "tt"}, "cell.spice", header, tmp_path,
+                                     out_edge)
+        assert found["unresolved"] == []
+        for kind, edges in found["tables"]["D"].items():
+            for edge, table in edges.items():
+                tables[(kind, edge)] = table
+    assert sorted(tables) == [(kind, edge) for kind in ("hold", "setup")
+                              for edge in ("fall", "rise")]
+    # The passing end lies at most a resolved width above the crossing
+    for edge, crossing in (("rise", 50 * PS), ("fall", 80 * PS)):
+        assert np.all(tables[("setup", edge)] >= crossing)
+        assert np.all(tables[("setup", edge)] < crossing + flop.RESOLUTION)
+    assert np.all(tables[("hold", "rise")] < 20 * PS + flop.RESOLUTION)
 
 
 # Unresolved limits and signoff/pending

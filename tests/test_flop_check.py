@@ -180,7 +180,7 @@ def test_every_history_of_a_setup_is_held_to_the_one_liberty_value(held, changin
 def test_the_count_takes_every_limit_whatever_its_order():
     cell = Cell(ONE_BIT)
     keys = [(0, kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")]
-    simulated = {(0, *role): 50 * PS for role in flop_check.ROLES}
+    simulated = {(0, *role): 50 * PS for role in flop_check.flop.ROLES}
     stated = {key: 50 * PS for key in keys}
     stated[keys[0]], stated[keys[3]] = 60 * PS, 40 * PS
     _, count = flop_check.compare(cell, stated, simulated)

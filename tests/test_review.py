@@ -14,7 +14,7 @@ HEADER = ["Finding", "Failing case", "Severity", "Fix, or the reason for none",
           "Test or run that covers it"]
 FINDINGS = ([f"R{n}" for n in range(1, 15)] + [f"Case {n}" for n in range(1, 6)]
             + [f"L{n}" for n in range(1, 6)] + [f"M{n}" for n in range(1, 6)]
-            + [f"N{n}" for n in range(1, 6)] + ["H1"])
+            + [f"N{n}" for n in range(1, 6)] + ["H1", "H2"])
 SEVERITIES = {"high", "medium", "low"}
 
 

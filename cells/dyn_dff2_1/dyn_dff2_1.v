@@ -37,11 +37,11 @@ module dyn_dff2_1 (Q0, Q1, D0, D1, CLK);
 
   specify
     (posedge CLK => (Q0 +: D0)) = (0.310, 0.288);
-    $setuphold(posedge CLK, posedge D0, 0.051, -0.038, q0_notifier);
-    $setuphold(posedge CLK, negedge D0, 0.079, -0.009, q0_notifier);
+    $setuphold(posedge CLK, posedge D0, 0.054, -0.038, q0_notifier);
+    $setuphold(posedge CLK, negedge D0, 0.086, -0.009, q0_notifier);
     (posedge CLK => (Q1 +: D1)) = (0.310, 0.288);
-    $setuphold(posedge CLK, posedge D1, 0.051, -0.038, q1_notifier);
-    $setuphold(posedge CLK, negedge D1, 0.079, -0.009, q1_notifier);
+    $setuphold(posedge CLK, posedge D1, 0.054, -0.038, q1_notifier);
+    $setuphold(posedge CLK, negedge D1, 0.086, -0.009, q1_notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -22,8 +22,8 @@ module dyn_dff_1 (Q, D, CLK);
 
   specify
     (posedge CLK => (Q +: D)) = (0.278, 0.272);
-    $setuphold(posedge CLK, posedge D, 0.062, -0.047, q_notifier);
-    $setuphold(posedge CLK, negedge D, 0.096, -0.032, q_notifier);
+    $setuphold(posedge CLK, posedge D, 0.065, -0.046, q_notifier);
+    $setuphold(posedge CLK, negedge D, 0.103, -0.032, q_notifier);
   endspecify
 endmodule
 `endcelldefine

@@ -63,7 +63,7 @@ Each cell has a folder under `cells/` with the following files:
 
 The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`. Every domino cell is marked `dont_use` there, so that synthesis never maps static logic onto a clocked cell, and you instantiate it by name. The flip-flops are not, and each bit is an `ff` group with setup and hold tables of a rising and of a falling data edge on 5 x 5 axes: the kit's four constraint points and 174 ps, where the datasheets and the Verilog read them. Their CLK to Q tables have no reset arc, because the cells have no reset, so place them only where a register needs none.
 
-The setup and hold of a flip-flop are where CLK to Q has grown by 10% over its value with the data edge far from the clock edge, the usual definition for static flip-flops. The characteriser (`char/flop.py`) searches them with copies of the cell in one transient with one rising clock edge. Each copy tests one kind and data edge. It starts from the old output level, which an initial condition sets on the slave node that `cell.toml` names for each bit. Its data comes from the opposite level in a 30 ps edge and reaches its old level 1 ns before the clock edge or any tested data edge starts, as in a register whose data changes every cycle, because the stack nodes of the clocked inverters settle for microseconds after a data edge. Both bits of dyn_dff2_1 take their own offsets in the same copies. `signoff` simulates each table value at one grid point in its arcs check, which a push-out well past 10% still passes. The flip-flop bench (`char/flop_check.py`, run by `signoff` as the `[[bench]]` named dff_constraints for dyn_dff_1 and dff2_constraints for dyn_dff2_1) therefore searches every setup and hold again at 174 ps on both pins on the extracted netlist, with its own decks, one ngspice process a transient and an even split of each bracket. Its clock pulse rises 3.3 ns before the tested clock edge and falls 0.8 ns later, both in 174 ps edges, and it searches each setup with the data held at its old level and with the data taking its old level 4.1 ns before the tested edge, and each hold with the data taking the level to be stored 2 ns before it. Every transient has a reference copy of each output edge with the data held. The spec rows `CELL_constraints_174` require the Liberty value within 5% or 2 ps of every limit found there.
+The setup and hold of a flip-flop are where CLK to Q has grown by 10% over its value with the data edge far from the clock edge, the usual definition for static flip-flops. The characteriser (`char/flop.py`) searches them with copies of the cell in transients of a clock pulse and then the tested rising clock edge, in one job for the limits whose output rises and one for those whose output falls. Each copy tests one kind, data edge and history. It starts from the old output level, which an initial condition sets on the slave node that `cell.toml` names for each bit, and which the pulse clocks in again, as the preceding clock edge does in a register. A setup is searched with the data at its old level from the start, as in a register that holds its data, and with the data coming to its old level in a 30 ps edge that ends 0.8 ns before the pulse rises, as in a register whose data changes every cycle, and the Liberty carries the larger of the two. A hold copy's data comes to its old level as the pulse falls, 1 ns before the clock edge or any tested data edge of the transient starts, because the stack nodes of the clocked inverters settle for microseconds after a data edge. Both bits of dyn_dff2_1 take their own offsets in the same copies. `signoff` simulates each table value at one grid point in its arcs check, which a push-out well past 10% still passes. The flip-flop bench (`char/flop_check.py`, run by `signoff` as the `[[bench]]` named dff_constraints for dyn_dff_1 and dff2_constraints for dyn_dff2_1) therefore searches every setup and hold again at 174 ps on both pins on the extracted netlist, with its own decks, one ngspice process a transient and an even split of each bracket. The middle of the rising edge of its clock pulse lies 3.3 ns before that of the tested clock edge, and the pulse falls 0.8 ns later, both in 174 ps edges. It searches each setup with the data held at its old level and with the data taking its old level 4.1 ns before the tested edge, and each hold with the data taking the level to be stored 2 ns before it. Every transient has a reference copy of each output edge with the data held. The spec rows `CELL_constraints_174` require the Liberty value within 5% or 2 ps of every limit found there.
 
 Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low. CLK must stay low until every output has fallen below 10% of VDD, which takes the Liberty's CLK-falling delay plus its fall transition at the output's load. The Liberty holds no min_pulse_width, so STA does not check this.
 
@@ -118,7 +118,7 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, its ngspice session in pipe mode, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the comparison of two Liberty files (`char/compare.py`, whose limits are tried just inside and past each), the largest step of 20 ns of every keeper bench with every keeper fault run on the schematic at ss with that step, where it must fail the row that its `[[fault]]` entry names, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. `window_outer_points.py` cuts every window table of the committed Liberty down to its outer points, so that the hold at 174 ps is interpolated between 18.6 ps and 2507.4 ps, which the window bench must catch between the table points, and `flop_without_174.py` drops 174 ps from both axes of every flip-flop table, which the flip-flop bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. The tests of the block's simulation drop the latency of each flip-flop from the reference model, swap the output register's bits in the reference and in the netlist, and bypass the input register, and the simulation must report mismatches in each. The tests of `char/flop_check.py` try its comparison just inside and past 5% and 2 ps on either side of a limit, with the limits in both orders, hold both searched setups of one data edge to the one Liberty value with either the larger, try its search's bracket with an outcome that flips back, its resolution just inside and past its bound and its widening on either side, check the clock pulse and the data edges before each tested edge, and refuse a missing or garbled Liberty, a setup that reaches back to the clock pulse, a hold that reaches back to its preceding data edge, an edge that overlaps the pulse and an output off its old level. The tests of the window search lift a hold that grows with the square root of the clock slew over its centre, and give a corner shared by two cells the larger lift in either order. The tests of the window bench judge points between the table points at their setup and hold only, and find 174 ps among them only where it is no table point. The tests of `char/flop.py` try its stop rule just inside and past both bounds, its bracket with the offsets recorded in both orders, its push-out estimates against a parabola and a flat tail, and whole searches of both bits against a stand-in push-out, and the tests of `benches/area_ratio.py` compare its ratio with a hand calculation from the committed LEF and refuse a missing or garbled LEF or netlist. The patch `dff2_clk_d_swapped_layout.patch` exchanges the CLK and D0 pins of dyn_dff2_1 in the layout source, which LVS must catch, and `dff2_clk_d_swapped.patch` makes the same exchange in the schematic too, so that LVS passes and the logic check must catch it. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, its ngspice session in pipe mode, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the comparison of two Liberty files (`char/compare.py`, whose limits are tried just inside and past each), the largest step of 20 ns of every keeper bench with every keeper fault run on the schematic at ss with that step, where it must fail the row that its `[[fault]]` entry names, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. `window_outer_points.py` cuts every window table of the committed Liberty down to its outer points, so that the hold at 174 ps is interpolated between 18.6 ps and 2507.4 ps, which the window bench must catch between the table points, and `flop_without_174.py` drops 174 ps from both axes of every flip-flop table, which the flip-flop bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. The tests of the block's simulation drop the latency of each flip-flop from the reference model, swap the output register's bits in the reference and in the netlist, and bypass the input register, and the simulation must report mismatches in each. The tests of `char/flop_check.py` try its comparison just inside and past 5% and 2 ps on either side of a limit, with the limits in both orders, hold both searched setups of one data edge to the one Liberty value with either the larger, try its search's bracket with an outcome that flips back, its resolution just inside and past its bound and its widening on either side, check the clock pulse and the data edges before each tested edge, and refuse a missing or garbled Liberty, a setup that reaches back to the clock pulse, a hold that reaches back to its preceding data edge, an edge that overlaps the pulse and an output off its old level. The tests of the window search lift a hold that grows with the square root of the clock slew over its centre, and give a corner shared by two cells the larger lift in either order. The tests of the window bench judge points between the table points at their setup and hold only, and find 174 ps among them only where it is no table point. The tests of `char/flop.py` try its stop rule just inside and past both bounds, its bracket with the offsets recorded in both orders, its push-out estimates against a parabola and a flat tail, the bracket of the larger setup of the two data histories with either the larger and with a missing end, the choice of the histories that a point still sweeps, the clock pulse and the data edges before each tested edge, and whole searches of both bits against a stand-in push-out, whose tables must carry the larger setup whichever history gives it, and the tests of `benches/area_ratio.py` compare its ratio with a hand calculation from the committed LEF and refuse a missing or garbled LEF or netlist. The patch `dff2_clk_d_swapped_layout.patch` exchanges the CLK and D0 pins of dyn_dff2_1 in the layout source, which LVS must catch, and `dff2_clk_d_swapped.patch` makes the same exchange in the schematic too, so that LVS passes and the logic check must catch it. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 

@@ -52,12 +52,12 @@ A data input must be stable from the setup time before the rising CLK edge to th
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of D0 rising to CLK rising | 51 | 84 |
-| Setup of D0 falling to CLK rising | 79 | 140 |
+| Setup of D0 rising to CLK rising | 54 | 88 |
+| Setup of D0 falling to CLK rising | 86 | 152 |
 | Hold of D0 rising to CLK rising | -38 | -61 |
 | Hold of D0 falling to CLK rising | -9 | -18 |
-| Setup of D1 rising to CLK rising | 51 | 84 |
-| Setup of D1 falling to CLK rising | 79 | 140 |
+| Setup of D1 rising to CLK rising | 54 | 88 |
+| Setup of D1 falling to CLK rising | 86 | 152 |
 | Hold of D1 rising to CLK rising | -38 | -61 |
 | Hold of D1 falling to CLK rising | -9 | -18 |
 

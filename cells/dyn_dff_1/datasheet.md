@@ -45,9 +45,9 @@ D must be stable from the setup time before the rising CLK edge to the hold time
 
 | Constraint | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C |
 | --- | --- | --- |
-| Setup of D rising to CLK rising | 62 | 97 |
-| Setup of D falling to CLK rising | 96 | 162 |
-| Hold of D rising to CLK rising | -47 | -69 |
+| Setup of D rising to CLK rising | 65 | 101 |
+| Setup of D falling to CLK rising | 103 | 172 |
+| Hold of D rising to CLK rising | -46 | -70 |
 | Hold of D falling to CLK rising | -32 | -48 |
 
 ## Capacitance and leakage
