@@ -63,7 +63,7 @@ Each cell has a folder under `cells/` with the following files:
 
 The Liberty files of the library are `lib/dyn_tt_1p20V_25C.lib` and `lib/dyn_ss_1p08V_125C.lib`. Every domino cell is marked `dont_use` there, so that synthesis never maps static logic onto a clocked cell, and you instantiate it by name. The flip-flops are not, and each bit is an `ff` group with setup and hold tables of a rising and of a falling data edge on 5 x 5 axes: the kit's four constraint points and 174 ps, where the datasheets and the Verilog read them. Their CLK to Q tables have no reset arc, because the cells have no reset, so place them only where a register needs none.
 
-The setup and hold of a flip-flop are where CLK to Q has grown by 10% over its value with the data edge far from the clock edge, the usual definition for static flip-flops. The characteriser (`char/flop.py`) searches them with copies of the cell in transients of a clock pulse and then the tested rising clock edge, in one job for the limits whose output rises and one for those whose output falls. Each copy tests one kind, data edge and history. It starts from the old output level, which an initial condition sets on the slave node that `cell.toml` names for each bit, and which the pulse clocks in again, as the preceding clock edge does in a register. A setup is searched with the data at its old level from the start, as in a register that holds its data, and with the data coming to its old level in a 30 ps edge that ends 0.8 ns before the pulse rises, as in a register whose data changes every cycle, and the Liberty carries the larger of the two. A hold copy's data comes to its old level as the pulse falls, 1 ns before the clock edge or any tested data edge of the transient starts, because the stack nodes of the clocked inverters settle for microseconds after a data edge. Both bits of dyn_dff2_1 take their own offsets in the same copies. `signoff` simulates each table value at one grid point in its arcs check, which a push-out well past 10% still passes. The flip-flop bench (`char/flop_check.py`, run by `signoff` as the `[[bench]]` named dff_constraints for dyn_dff_1 and dff2_constraints for dyn_dff2_1) therefore searches every setup and hold again at 174 ps on both pins on the extracted netlist, with its own decks, one ngspice process a transient and an even split of each bracket. The middle of the rising edge of its clock pulse lies 3.3 ns before that of the tested clock edge, and the pulse falls 0.8 ns later, both in 174 ps edges. It searches each setup with the data held at its old level and with the data taking its old level 4.1 ns before the tested edge, and each hold with the data taking the level to be stored 2 ns before it. Every transient has a reference copy of each output edge with the data held. The spec rows `CELL_constraints_174` require the Liberty value within 5% or 2 ps of every limit found there.
+The setup and hold of a flip-flop are where CLK to Q has grown by 10% over its value with the data edge far from the clock edge, the usual definition for static flip-flops. The characteriser (`char/flop.py`) searches them with copies of the cell in transients of a clock pulse with 30 ps edges and then the tested rising clock edge, in one job for the limits whose output rises and one for those whose output falls. Each copy tests one kind, data edge and history. It starts from the old output level, which an initial condition sets on the slave node that `cell.toml` names for each bit, and which the pulse clocks in again, as the preceding clock edge does in a register. A setup is searched with the data at its old level from the start, as in a register that holds its data, and with the data coming to its old level in a 30 ps edge that ends 0.8 ns before the pulse rises, as in a register whose data changes every cycle, and the Liberty carries the larger of the two. A hold copy's data comes to its old level as the pulse falls, and the first tested data edge or the clock edge of the transient starts 1 ns later, because the stack nodes of the clocked inverters settle for microseconds after a data edge. Both bits of dyn_dff2_1 take their own offsets in the same copies. `signoff` simulates each table value at one grid point in its arcs check, which a push-out well past 10% still passes. The flip-flop bench (`char/flop_check.py`, run by `signoff` as the `[[bench]]` named dff_constraints for dyn_dff_1 and dff2_constraints for dyn_dff2_1) therefore searches every setup and hold again at 174 ps on both pins on the extracted netlist, with its own decks, one ngspice process a transient and an even split of each bracket. The middle of the rising edge of its clock pulse lies 3.3 ns before that of the tested clock edge, and the pulse falls 0.8 ns later, both in 174 ps edges. It searches each setup with the data held at its old level and with the data taking its old level 4.1 ns before the tested edge, and each hold with the data taking the level to be stored 2 ns before it. Every transient has a reference copy of each output edge with the data held. The spec rows `CELL_constraints_174` require the Liberty value within 5% or 2 ps of every limit found there.
 
 Inputs of a domino cell must be monotonic. Each input may rise while CLK is high, and an input that has risen must stay high until CLK falls, because the dynamic node does not recharge before precharge. An input that falls after CLK has risen leaves an evaluated output high until CLK falls. The Verilog model does the same, and the Liberty gives every data input a falling-edge setup and hold to the rising CLK edge, which bound the window around that edge in which a falling input can leave its output wrong or glitching. Keeping inputs stable while CLK is high is the rule of the block, which launches them from latches that are transparent while CLK is low. CLK must stay low until every output has fallen below 10% of VDD, which takes the Liberty's CLK-falling delay plus its fall transition at the output's load. The Liberty holds no min_pulse_width, so STA does not check this.
 
