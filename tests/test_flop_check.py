@@ -63,28 +63,44 @@ def test_the_stop_leaves_the_latest_hold_edge_time_to_settle():
 ONE_BIT_SLAVE = dict(ONE_BIT, flop=[dict(ONE_BIT["flop"][0], slave="s1")])
 
 
+RAMP = 0.29e-9
+# The largest setup offset whose edge starts after the pulse has fallen, and the least hold
+# offset whose edge starts after the hold copy's preceding D edge has ended
+SETUP_REACH = flop_check.PULSE - flop_check.HIGH - RAMP
+HOLD_REACH = -flop_check.PRIOR + RAMP
+
+
 @pytest.mark.parametrize("copy, words", [
-    (("setup", "rise", "held", [flop_check.PULSE - flop_check.HIGH]), "reaches back"),
-    (("hold", "rise", "changed", [-flop_check.PRIOR + 0.2e-9]), "reaches back"),
+    (("setup", "rise", "held", [SETUP_REACH + 10 * PS]), "reaches back to the preceding clock"),
+    (("hold", "rise", "changed", [HOLD_REACH - 10 * PS]), "reaches back to the preceding D"),
 ])
-def test_an_offset_that_reaches_back_to_an_earlier_edge_is_refused(copy, words):
+def test_an_offset_just_past_an_earlier_edge_is_refused(copy, words):
     corner = {"name": "tt", "vdd": VDD}
     with pytest.raises(flop_check.CheckError, match=words):
-        flop_check.deck(Cell(ONE_BIT_SLAVE), corner, [copy], 0.29e-9, 0.29e-9, "* models\n")
+        flop_check.deck(Cell(ONE_BIT_SLAVE), corner, [copy], RAMP, RAMP, "* models\n")
 
 
-@pytest.mark.parametrize("setup, hold", [(300 * PS, -40 * PS), (1.9e-9, -1.4e-9)])
-def test_offsets_clear_of_the_earlier_edges_are_taken(setup, hold):
+def test_offsets_just_clear_of_the_earlier_edges_are_taken():
     corner = {"name": "tt", "vdd": VDD}
-    copies = [("setup", "rise", "held", [setup]), ("hold", "rise", "changed", [hold])]
-    flop_check.deck(Cell(ONE_BIT_SLAVE), corner, copies, 0.29e-9, 0.29e-9, "* models\n")
+    copies = [("setup", "rise", "held", [SETUP_REACH - 10 * PS]),
+              ("hold", "rise", "changed", [HOLD_REACH + 10 * PS])]
+    flop_check.deck(Cell(ONE_BIT_SLAVE), corner, copies, RAMP, RAMP, "* models\n")
 
 
-def test_slow_edges_that_overlap_the_pulse_are_refused():
+# The slowest clock edge whose pulse ends before a hold copy's D edge starts
+CLOCK_REACH = 2 * (flop_check.PULSE - flop_check.HIGH - flop_check.PRIOR) - RAMP
+
+
+@pytest.mark.parametrize("clock_ramp, refused", [(CLOCK_REACH - 10 * PS, False),
+                                                 (CLOCK_REACH + 10 * PS, True)])
+def test_a_clock_edge_so_slow_that_the_pulse_meets_a_d_edge_is_refused(clock_ramp, refused):
     corner = {"name": "tt", "vdd": VDD}
-    with pytest.raises(flop_check.CheckError, match="overlaps the preceding clock pulse"):
-        flop_check.deck(Cell(ONE_BIT_SLAVE), corner, [("setup", "rise", "held", [0.5e-9])],
-                        0.29e-9, 1.2e-9, "* models\n")
+    copies = [("setup", "rise", "held", [0.5e-9])]
+    if refused:
+        with pytest.raises(flop_check.CheckError, match="overlaps the preceding clock pulse"):
+            flop_check.deck(Cell(ONE_BIT_SLAVE), corner, copies, RAMP, clock_ramp, "* models\n")
+    else:
+        flop_check.deck(Cell(ONE_BIT_SLAVE), corner, copies, RAMP, clock_ramp, "* models\n")
 
 
 def test_every_copy_sets_its_slave_and_the_other_bit_keeps_its_own_offset():

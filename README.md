@@ -118,7 +118,7 @@ The Verilog model takes its specify delays from the tt Liberty at 174 ps and 39 
 
 ## Tests
 
-`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, its ngspice session in pipe mode, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the comparison of two Liberty files (`char/compare.py`, whose limits are tried just inside and past each), the largest step of 20 ns of every keeper bench with every keeper fault run on the schematic at ss with that step, where it must fail the row that its `[[fault]]` entry names, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. `window_outer_points.py` cuts every window table of the committed Liberty down to its outer points, so that the hold at 174 ps is interpolated between 18.6 ps and 2507.4 ps, which the window bench must catch between the table points, and `flop_without_174.py` drops 174 ps from both axes of every flip-flop table, which the flip-flop bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. The tests of the block's simulation drop the latency of each flip-flop from the reference model, swap the output register's bits in the reference and in the netlist, and bypass the input register, and the simulation must report mismatches in each. The tests of `char/flop_check.py` try its comparison just inside and past 5% and 2 ps on either side of a limit, with the limits in both orders, hold both searched setups of one data edge to the one Liberty value with either the larger, try its search's bracket with an outcome that flips back, its resolution just inside and past its bound and its widening on either side, check the clock pulse and the data edges before each tested edge, and refuse a missing or garbled Liberty, a setup that reaches back to the clock pulse, a hold that reaches back to its preceding data edge, an edge that overlaps the pulse and an output off its old level. The tests of the window search lift a hold that grows with the square root of the clock slew over its centre, and give a corner shared by two cells the larger lift in either order. The tests of the window bench judge points between the table points at their setup and hold only, and find 174 ps among them only where it is no table point. The tests of `char/flop.py` try its stop rule just inside and past both bounds, its bracket with the offsets recorded in both orders, its push-out estimates against a parabola and a flat tail, the bracket of the larger setup of the two data histories with either the larger and with a missing end, the choice of the histories that a point still sweeps, the clock pulse and the data edges before each tested edge, and whole searches of both bits against a stand-in push-out, whose tables must carry the larger setup whichever history gives it, and the tests of `benches/area_ratio.py` compare its ratio with a hand calculation from the committed LEF and refuse a missing or garbled LEF or netlist. The patch `dff2_clk_d_swapped_layout.patch` exchanges the CLK and D0 pins of dyn_dff2_1 in the layout source, which LVS must catch, and `dff2_clk_d_swapped.patch` makes the same exchange in the schematic too, so that LVS passes and the logic check must catch it. Test inputs that the project writes are kept in `tests/cases/`.
+`make test` runs `tests/stages.py`, which prints the wall time and the transient count of each stage and stops at the first stage that fails. The unit tests in `tests/` cover the drawing code, the Magic runner, the template measurement, the design review table, the characteriser (its delay, slew and capacitance measurements against hand calculations on an RC stage and a capacitor, its refusal of missing, empty or garbled ngspice output, its ngspice session in pipe mode, and its window search, whose stop rule is tried just inside and past both bounds and whose Liberty built with 1 and with 4 workers from a stand-in ngspice must be the same), the Verilog and datasheet generators, the window bench, the speed and keeper checks, the parameters of the benches, the comparison of two Liberty files (`char/compare.py`, whose limits are tried just inside and past each), the largest step of 20 ns of every keeper bench with every keeper fault run on the schematic at ss with that step, where it must fail the row that its `[[fault]]` entry names, the block flow's clock-tree check, its timing report and its logic simulation, and the width of every signal pin against a Via1 landing. The faults under `tests/faults/` are deliberate test bugs that `signoff run` plants in a copy of the project, and each must make a check fail. The patch `drain_cut.patch` cuts the precharge drain in the layout source, which LVS must catch, and `window_hold_halved.py` halves every falling-input hold in the committed Liberty, which the window bench must catch. `window_outer_points.py` cuts every window table of the committed Liberty down to its outer points, so that the hold at 174 ps is interpolated between 18.6 ps and 2507.4 ps, which the window bench must catch between the table points, and `flop_without_174.py` drops 174 ps from both axes of every flip-flop table, which the flip-flop bench must catch. The patch `keeper_removed.patch` takes the keeper of dyn_and4_1 out of the schematic and the layout, which its keeper rows must catch, and `dcvs_keeper_x_removed.patch` and `dcvs_keeper_y_removed.patch` do the same to each keeper of dyn_dcvs_nand2_1, which the keeper row of that node must catch. The patch `xc_feedback_keepers_removed.patch` takes both feedback keepers out of dyn_xc_nand2_1 and leaves its cross-coupled keepers, so that with every rail low no keeper holds either node, which the keeper row of the Y node must catch. The patch `capture_flop.patch` captures q[0] of the showcase block in a rising-edge sg13g2_dfrbp_1 on the same clock, which samples the precharged 0, and the block's simulation must report the mismatches without a new route. A unit test applies the same patch to a copy of the netlist and checks that the mismatches are exactly the cycles in which q[0] is expected high. The tests of `char/speed_check.py` plant a factor of two and a swapped edge in the figures of every speed bench, which it must refuse, and the tests of `char/keeper_check.py` plant a node figure read from an output, the wrong rail of a dual-rail cell and a node at VSS. The tests of the block flow run its clock-tree check on a CTS log with one tree and on one in which CTS took the domino outputs for clock nets, and compare the time that OpenSTA reports borrowed through a capture latch with the arrival and the opening edge of the same path. The tests of the block's simulation drop the latency of each flip-flop from the reference model, swap the output register's bits in the reference and in the netlist, and bypass the input register, and the simulation must report mismatches in each. The tests of `char/flop_check.py` try its comparison just inside and past 5% and 2 ps on either side of a limit, with the limits in both orders, hold both searched setups of one data edge to the one Liberty value with either the larger, try its search's bracket with an outcome that flips back, its resolution just inside and past its bound and its widening on either side, check the clock pulse and the data edges before each tested edge, refuse a setup offset just past the end of the pulse, a hold offset just past its preceding data edge and a clock edge just slow enough for the pulse to meet a data edge, and take the offsets and the clock edge just inside, and refuse a missing or garbled Liberty and an output off its old level. The tests of the window search lift a hold that grows with the square root of the clock slew over its centre, and give a corner shared by two cells the larger lift in either order. The tests of the window bench judge points between the table points at their setup and hold only, and find 174 ps among them only where it is no table point. The tests of `char/flop.py` try its stop rule just inside and past both bounds, its bracket with the offsets recorded in both orders, its push-out estimates against a parabola and a flat tail, the bracket of the larger setup of the two data histories with either the larger and with a missing end, the choice of the histories that a point still sweeps, the clock pulse and the data edges before each tested edge, and whole searches of both bits against a stand-in push-out, whose tables must carry the larger setup whichever history gives it, and the tests of `benches/area_ratio.py` compare its ratio with a hand calculation from the committed LEF and refuse a missing or garbled LEF or netlist. The patch `dff2_clk_d_swapped_layout.patch` exchanges the CLK and D0 pins of dyn_dff2_1 in the layout source, which LVS must catch, and `dff2_clk_d_swapped.patch` makes the same exchange in the schematic too, so that LVS passes and the logic check must catch it. Test inputs that the project writes are kept in `tests/cases/`.
 
 ## Documents
 
