@@ -77,10 +77,9 @@ def bit_nodes(copy, flop):
 
 HISTORIES = {"setup": ("held", "changing"), "hold": ("changed",)}
 ROLES = [(kind, edge, history) for kind in KINDS for edge in EDGES for history in HISTORIES[kind]]
-CHANGING_START = jobs.START                                   # a changing setup's data edge
-PULSE_START = CHANGING_START + PRIOR_RAMP + PULSE_AFTER         # the pulse's rise
-FALL_START = PULSE_START + PRIOR_RAMP + HIGH                    # its fall
-HOLD_START = FALL_START                                         # a hold copy's data edge
+CHANGING_START = jobs.START                              # a changing setup's data edge
+PULSE_START = CHANGING_START + PRIOR_RAMP + PULSE_AFTER    # the pulse's rise
+FALL_START = PULSE_START + PRIOR_RAMP + HIGH               # its fall, and a hold copy's data edge
 
 
 def offset_bounds(data_ramp, clock_ramp):
@@ -111,7 +110,7 @@ def clock_timing(roles, offsets, data_ramp, clock_ramp):
     for (kind, _, _), bits in zip(roles, offsets):
         for offset in bits:
             (before if kind == "setup" else after).append(offset)
-    middle = (HOLD_START + PRIOR_RAMP + PRIOR + data_ramp / 2 + max(max(before), -min(after))
+    middle = (FALL_START + PRIOR_RAMP + PRIOR + data_ramp / 2 + max(max(before), -min(after))
               + clock_ramp / 2)
     stop = middle + max(clock_ramp / 2, max(after) + data_ramp / 2) + TAIL
     return middle, stop
@@ -145,7 +144,7 @@ def data_wave(kind, edge, history, centre, data_ramp, vdd):
     data_level, _ = old_levels(kind, edge, vdd)
     wave = Waveform(start_level(kind, edge, history, vdd))
     if history != "held":
-        wave.edge(CHANGING_START if history == "changing" else HOLD_START, PRIOR_RAMP,
+        wave.edge(CHANGING_START if history == "changing" else FALL_START, PRIOR_RAMP,
                   data_level)
     wave.edge(centre - data_ramp / 2, data_ramp, vdd - data_level)
     return wave

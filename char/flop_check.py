@@ -57,11 +57,17 @@ def timing(data_ramp, clock_ramp, offsets):
     return middle, stop
 
 
+def pulse_times(middle, clock_ramp):
+    """Start of the preceding pulse's rise and end of its fall."""
+    return middle - PULSE - clock_ramp / 2, middle - PULSE + HIGH + clock_ramp / 2
+
+
 def clock_wave(middle, clock_ramp, vdd):
     """CLK: the preceding pulse, then the tested rising edge."""
+    start, end = pulse_times(middle, clock_ramp)
     wave = Waveform(0.0)
-    wave.edge(middle - PULSE - clock_ramp / 2, clock_ramp, vdd)
-    wave.edge(middle - PULSE + HIGH - clock_ramp / 2, clock_ramp, 0.0)
+    wave.edge(start, clock_ramp, vdd)
+    wave.edge(end - clock_ramp, clock_ramp, 0.0)
     wave.edge(middle - clock_ramp / 2, clock_ramp, vdd)
     return wave
 
@@ -86,8 +92,7 @@ def data_wave(kind, edge, history, offset, middle, data_ramp, vdd):
 def check_timeline(copies, middle, data_ramp, clock_ramp):
     """Refuse a transient in which a D edge overlaps the preceding clock pulse or a tested
     edge the preceding D edge."""
-    pulse_start = middle - PULSE - clock_ramp / 2
-    pulse_end = middle - PULSE + HIGH + clock_ramp / 2
+    pulse_start, pulse_end = pulse_times(middle, clock_ramp)
     if middle - CHANGE + data_ramp / 2 > pulse_start or middle - PRIOR - data_ramp / 2 < pulse_end:
         raise CheckError("a preceding D edge overlaps the preceding clock pulse")
     for kind, _, _, offsets in copies:

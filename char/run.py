@@ -113,12 +113,12 @@ def assemble_flop(cell, header, outcomes):
     for pin, found in arcs["capacitance"].items():
         rise, fall = found["rise"] / capacitance_scale, found["fall"] / capacitance_scale
         result["capacitance"][pin] = {"rise": rise, "fall": fall, "capacitance": max(rise, fall)}
+    # Each output edge's job gives the setup of one data edge and the hold of the other
     for edge in flop.EDGES:
         for pin, kinds in outcomes[("constraints", edge)]["tables"].items():
-            for kind, edges in kinds.items():
-                for data_edge, table in edges.items():
-                    result["constraints"].setdefault(pin, {}).setdefault(kind, {})[data_edge] = \
-                        table / time_scale
+            for kind, tables in kinds.items():
+                result["constraints"].setdefault(pin, {}).setdefault(kind, {}).update(
+                    {data_edge: table / time_scale for data_edge, table in tables.items()})
     for when, power in outcomes[("leakage",)]["powers"].items():
         result["leakage"][when] = power / scales["power"]
     return result

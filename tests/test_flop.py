@@ -274,7 +274,7 @@ def test_the_pulse_clocks_the_old_output_in_after_every_setup_data_edge(ramp):
             tested = times[3]
         assert tested > flop.FALL_START + flop.PRIOR_RAMP
         firsts.append(tested)
-    assert min(firsts) == pytest.approx(flop.HOLD_START + flop.PRIOR_RAMP + flop.PRIOR,
+    assert min(firsts) == pytest.approx(flop.FALL_START + flop.PRIOR_RAMP + flop.PRIOR,
                                         abs=ramp / 2 + 1e-15)
 
 
@@ -530,3 +530,34 @@ def test_a_pin_capacitance_counts_only_the_charge_inside_its_window():
     assert measure.charge_capacitance(time, current, 1.0, 0.0) == pytest.approx(3e-15, rel=2e-3)
     with pytest.raises(measure.MeasureError, match="lies outside the run"):
         measure.charge_capacitance(time, current, 1.0, 1e-9, 3e-9)
+
+
+def test_the_liberty_takes_the_constraint_tables_of_both_output_edges():
+    cell = Cell(dict(ONE_BIT, flop=[dict(ONE_BIT["flop"][0], slave="s1")]))
+    header = {"units": {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"],
+                        "leakage_power_unit": "1pW"}}
+    flat = np.zeros((2, 2))
+    outcomes = {("clock_arcs",): {"clock_energy": {}, "input_energy": {}, "outputs": {},
+                                  "capacitance": {}},
+                ("leakage",): {"powers": {}}}
+    # The job of a rising output holds the setup of a rising D and the hold of a falling one
+    for edge, other, value in (("rise", "fall", 60e-12), ("fall", "rise", 90e-12)):
+        outcomes[("constraints", edge)] = {"tables": {"D": {"setup": {edge: flat + value},
+                                                            "hold": {other: flat - value}}}}
+    found = run.assemble(cell, header, outcomes)["constraints"]["D"]
+    np.testing.assert_allclose(found["setup"]["rise"], flat + 0.06)
+    np.testing.assert_allclose(found["setup"]["fall"], flat + 0.09)
+    np.testing.assert_allclose(found["hold"]["fall"], flat - 0.06)
+    np.testing.assert_allclose(found["hold"]["rise"], flat - 0.09)
+
+
+def test_a_flop_without_the_job_of_an_output_edge_is_refused():
+    cell = Cell(dict(ONE_BIT, flop=[dict(ONE_BIT["flop"][0], slave="s1")]))
+    header = {"units": {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"],
+                        "leakage_power_unit": "1pW"}}
+    outcomes = {("clock_arcs",): {"clock_energy": {}, "input_energy": {}, "outputs": {},
+                                  "capacitance": {}},
+                ("leakage",): {"powers": {}},
+                ("constraints", "rise"): {"tables": {}}}
+    with pytest.raises(KeyError):
+        run.assemble(cell, header, outcomes)
